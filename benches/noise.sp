@@ -1,0 +1,35 @@
+noise dsb noise figure estimate from .noise with the quad held at each lo extreme
+.include common/analog.inc
+.param rf_ac=1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.include common/search.inc
+
+* conversion gain that refers the if noise to the input
+save v(if_p) v(if_n)
+tran 1p 20n 0 1p
+wrdata if.txt v(if_p) v(if_n)
+destroy
+
+* ngspice has no periodic noise analysis, so the quad is held at each lo extreme with the lo at rest
+alterparam lo_amp=0
+alterparam hold1=0
+alterparam hold0=1
+reset
+noise v(xdut.rf_p,xdut.rf_n) vrf lin 3 23.9g 24.1g
+wrdata rf_hold01.txt inoise_spectrum
+destroy
+noise v(if_p,if_n) vrf lin 3 90meg 110meg
+wrdata if_hold01.txt onoise_spectrum
+destroy
+alterparam hold1=1
+alterparam hold0=0
+reset
+noise v(xdut.rf_p,xdut.rf_n) vrf lin 3 23.9g 24.1g
+wrdata rf_hold10.txt inoise_spectrum
+destroy
+noise v(if_p,if_n) vrf lin 3 90meg 110meg
+wrdata if_hold10.txt onoise_spectrum
+.endc

@@ -1,0 +1,69 @@
+.subckt comparator replica iref strobe decision vdd vss
+
+* load resistors R_C
+xrc_replica vdd replica vss rppd w=20u l=76.5u
+xrc_iref vdd iref vss rppd w=20u l=76.5u
+
+* preamplifier
+* A static stage keeps the latch's kickback off the inputs. The replica
+* collector and the tester's pin have different impedances, so a kick common
+* to both inputs would become a differential error.
+xm_pre_replica preamp_replica replica preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xm_pre_iref preamp_iref iref preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xr_pre_tail preamp_tail vss vss rppd w=1u l=85u
+xr_load_replica vdd preamp_replica vss rppd w=1u l=85u
+xr_load_iref vdd preamp_iref vss rppd w=1u l=85u
+
+* kickback capacitors
+* They absorb the latch's kickback and keep the preamplifier's time constant
+* near 17 ns, within the eight cycles that the FSM waits.
+xc_pre_replica preamp_replica vss cap_cmim w=20u l=20u
+xc_pre_iref preamp_iref vss cap_cmim w=20u l=20u
+
+* StrongARM input pair and tail
+* The weak tail keeps the pair's overdrive low, which raises the gain of the
+* integration phase and cuts the latch devices' share of the offset.
+xm_in_set drain_set preamp_replica tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_in_clear drain_clear preamp_iref tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm_tail tail strobe vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cross-coupled latch
+xm_latch_n_set latch_set latch_clear drain_set vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm_latch_n_clear latch_clear latch_set drain_clear vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm_latch_p_set latch_set latch_clear vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm_latch_p_clear latch_clear latch_set vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* reset while strobe is low
+xm_reset_latch_set latch_set strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_reset_latch_clear latch_clear strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_reset_drain_set drain_set strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_reset_drain_clear drain_clear strobe vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* buffers
+* Equal inverters load both latch nodes alike whatever the stored decision.
+xm_set_p set latch_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_set_n set latch_set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_clear_p clear latch_clear vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_clear_n clear latch_clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NOR SR latch
+* latch_set falls when V(replica) < V(iref) and sets held, which the reset phase keeps.
+xm_held_p_clear held_stack clear vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_held_p_feedback held held_n held_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_held_n_clear held clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_held_n_feedback held held_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_held_n_p_set held_n_stack set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_held_n_p_feedback held_n held held_n_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_held_n_n_set held_n set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_held_n_n_feedback held_n held vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output inverter
+xm_out_p decision held_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_out_n decision held_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-up state
+* Without it the operating point leaves the SR latch at its metastable point,
+* where it draws crossover current in every transient started from there.
+.nodeset v(held)=0 v(held_n)=1.2
+
+.ends comparator

@@ -1,0 +1,202 @@
+`timescale 1ns / 1ps
+
+module trim_fsm_tb;
+
+  localparam real ClockPeriod = 20.0;
+  localparam int SettleCycles = 8;
+  localparam int SearchCyclesMin = 38;
+  localparam int SearchCyclesMax = 46;
+  localparam real ResolveTime = 3.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       test_mode = 1'b0;
+  logic       compare = 1'b0;
+  logic [3:0] fuse_code = 4'd0;
+  logic [3:0] dac_code;
+  logic       half_on;
+  logic       replica_on;
+  logic       strobe;
+  logic [3:0] trim_code;
+  logic       trim_done;
+
+  int fall_cycles[] = '{1, 3, 6, 12, 19, 25, 33, 38};
+  int passed = 0;
+  int failed = 0;
+
+  trim_fsm dut (.*);
+
+  always #(ClockPeriod / 2) clk = ~clk;
+
+  // stand-in replica and comparator
+  // The replica current is counted in DAC units, 10 + code, plus the half
+  // unit when half_on is high. The reference is a number of units too.
+  real reference_units = 0.0;
+
+  function automatic real replica_units(logic [3:0] code, logic half);
+    return 10.0 + code + (half ? 0.5 : 0.0);
+  endfunction
+
+  logic decision;
+
+  always @(posedge strobe) begin
+    decision = replica_units(dac_code, half_on) > reference_units;
+    #(ResolveTime) compare = decision;
+  end
+
+  // strobe monitor
+  int cycle = 0;
+  int stable_cycles = 0;
+  int strobe_count = 0;
+  logic [4:0] last_drive = 5'd0;
+  logic last_strobe = 1'b0;
+
+  always @(negedge clk) begin
+    cycle++;
+    if ({dac_code, half_on} !== last_drive) stable_cycles = 0;
+    else stable_cycles++;
+    last_drive = {dac_code, half_on};
+    if (strobe === 1'b1 && last_strobe === 1'b1)
+      check(1'b0, $sformatf("strobe high for more than one cycle, cycle %0d", cycle));
+    if (strobe === 1'b1 && last_strobe !== 1'b1) begin
+      strobe_count++;
+      check(half_on === 1'b0, $sformatf("half unit on at strobe, cycle %0d", cycle));
+      check(stable_cycles >= SettleCycles,
+            $sformatf("DAC held %0d cycles before strobe, cycle %0d", stable_cycles, cycle));
+    end
+    last_strobe = strobe;
+  end
+
+  task automatic check(input logic condition, input string message);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", message);
+    end
+  endtask
+
+  function automatic int nearest_code(real units);
+    int best = 0;
+    for (int code = 1; code < 16; code++)
+      if (((replica_units(code, 1'b1) - units) ** 2) < ((replica_units(best, 1'b1) - units) ** 2))
+        best = code;
+    return best;
+  endfunction
+
+  task automatic idle_checks(input string where);
+    check(dac_code === fuse_code, $sformatf("%s: dac_code %b, fuse_code %b", where, dac_code, fuse_code));
+    check(half_on === 1'b1, $sformatf("%s: half_on %b", where, half_on));
+    check(replica_on === 1'b0, $sformatf("%s: replica_on %b", where, replica_on));
+    check(strobe === 1'b0, $sformatf("%s: strobe %b", where, strobe));
+    check(trim_done === 1'b0, $sformatf("%s: trim_done %b", where, trim_done));
+  endtask
+
+  task automatic leave_test_mode(input string where);
+    @(negedge clk) test_mode = 1'b0;
+    repeat (4) @(negedge clk);
+    idle_checks(where);
+  endtask
+
+  task automatic search(input real units, output int result);
+    int start;
+    reference_units = units;
+    strobe_count = 0;
+    @(negedge clk) test_mode = 1'b1;
+    start = cycle;
+    // two flip-flops synchronise test_mode
+    @(negedge clk);
+    check(replica_on === 1'b0, $sformatf("replica on one cycle after test_mode, %.3f units", units));
+    @(negedge clk);
+    check(replica_on === 1'b1, $sformatf("replica off two cycles after test_mode, %.3f units", units));
+    while (trim_done !== 1'b1 && cycle - start < 2 * SearchCyclesMax) @(negedge clk);
+    check(trim_done === 1'b1, $sformatf("search for %.3f units did not finish", units));
+    check(cycle - start >= SearchCyclesMin && cycle - start <= SearchCyclesMax,
+          $sformatf("search for %.3f units took %0d cycles", units, cycle - start));
+    result = trim_code;
+    // hold the result while test_mode stays high
+    repeat (12) begin
+      @(negedge clk);
+      if (trim_code !== result || trim_done !== 1'b1 || dac_code !== trim_code ||
+          half_on !== 1'b1 || replica_on !== 1'b1) begin
+        check(1'b0, $sformatf("result for %.3f units not held: trim_code %b dac_code %b half_on %b",
+                              units, trim_code, dac_code, half_on));
+        break;
+      end
+    end
+    check(strobe_count == 4, $sformatf("search for %.3f units strobed %0d times", units, strobe_count));
+    leave_test_mode($sformatf("after search for %.3f units", units));
+  endtask
+
+  task automatic expect_search(input real units, input int expected);
+    int result;
+    search(units, result);
+    check(result == expected,
+          $sformatf("reference %.3f units gave code %0d, expected %0d", units, result, expected));
+  endtask
+
+  task automatic abort_search(input int fall_cycle);
+    fuse_code = 4'(fall_cycle);
+    reference_units = 20.0;
+    @(negedge clk) test_mode = 1'b1;
+    repeat (fall_cycle) @(negedge clk);
+    check(trim_done === 1'b0, $sformatf("fall at cycle %0d: search already done", fall_cycle));
+    leave_test_mode($sformatf("fall of test_mode at cycle %0d", fall_cycle));
+    strobe_count = 0;
+    repeat (SearchCyclesMax) @(negedge clk);
+    check(strobe_count == 0, $sformatf("fall at cycle %0d: %0d strobes after the fall", fall_cycle, strobe_count));
+    check(dac_code === fuse_code, $sformatf("fall at cycle %0d: dac_code %b later", fall_cycle, dac_code));
+  endtask
+
+  initial begin
+    int below;
+    int above;
+    real threshold;
+
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+
+    // fused code with test_mode low
+    for (int code = 0; code < 16; code++) begin
+      fuse_code = 4'(code);
+      #1 idle_checks($sformatf("fuse_code %0d", code));
+    end
+    fuse_code = 4'b0110;
+
+    // full search to every code of the table, range ends included
+    for (int code = 0; code < 16; code++) expect_search(replica_units(code, 1'b1), code);
+    expect_search(9.0, 0);
+    expect_search(27.5, 15);
+
+    // both edges of every step
+    // Code k is kept when 10 + k units do not exceed the reference, so a
+    // reference just either side of 10 + k must give k - 1 and k.
+    for (int code = 1; code < 16; code++) begin
+      threshold = 10.0 + code;
+      search(threshold - 0.01, below);
+      search(threshold + 0.01, above);
+      check(above - below == 1,
+            $sformatf("step %0d: codes %0d and %0d either side", code, below, above));
+      check(below == nearest_code(threshold - 0.01),
+            $sformatf("step %0d: code %0d below is not the nearest step", code, below));
+      check(above == nearest_code(threshold + 0.01),
+            $sformatf("step %0d: code %0d above is not the nearest step", code, above));
+    end
+
+    // fall of test_mode mid-search
+    foreach (fall_cycles[index]) abort_search(fall_cycles[index]);
+    fuse_code = 4'b1011;
+    expect_search(16.2, 6);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed == 0 ? 0 : 1);
+  end
+
+  initial begin
+    #(2ms);
+    $display("FAIL bench timed out");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish_and_return(1);
+  end
+
+endmodule
