@@ -1,11 +1,11 @@
 CONFIG := signoff/ondrx24.toml
 PYTHON ?= python3
 
-include rtl/rtl.mk
-include design/design.mk
-
 .PHONY: all rtl receiver test unit-tests signoff bench-times clean
 all: rtl
+
+include rtl/rtl.mk
+include design/design.mk
 
 rtl: $(RTL_BUILD)/trim_fsm_cosim.vvp
 

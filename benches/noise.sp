@@ -11,7 +11,7 @@ set wr_vecnames
 save v(if_p) v(if_n)
 tran 1p 20n 0 1p
 wrdata if.txt v(if_p) v(if_n)
-destroy
+destroy all
 
 * ngspice has no periodic noise analysis, so the quad is held at each lo extreme with the lo at rest
 alterparam lo_amp=0
@@ -19,17 +19,21 @@ alterparam hold1=0
 alterparam hold0=1
 reset
 noise v(xdut.rf_p,xdut.rf_n) vrf lin 3 23.9g 24.1g
+setplot noise1
 wrdata rf_hold01.txt inoise_spectrum
-destroy
+destroy all
 noise v(if_p,if_n) vrf lin 3 90meg 110meg
+setplot noise1
 wrdata if_hold01.txt onoise_spectrum
-destroy
+destroy all
 alterparam hold1=1
 alterparam hold0=0
 reset
 noise v(xdut.rf_p,xdut.rf_n) vrf lin 3 23.9g 24.1g
+setplot noise1
 wrdata rf_hold10.txt inoise_spectrum
-destroy
+destroy all
 noise v(if_p,if_n) vrf lin 3 90meg 110meg
+setplot noise1
 wrdata if_hold10.txt onoise_spectrum
 .endc

@@ -5,12 +5,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .include common/search.inc
-foreach level -40 -26 -22 -18
-  alterparam rf_dbm = $level
+foreach level 40 26 22 18
+  alterparam rf_dbm = -$level
   reset
   save v(if_p) v(if_n)
   tran 1p 16n 0 1p
-  wrdata if_level$level.txt v(if_p) v(if_n)
+  wrdata if_minus$level v(if_p) v(if_n)
   destroy
 end
 .endc

@@ -29,11 +29,13 @@ end
 echo "trim_code = $&code"
 
 * mission mode at the trimmed code, then at mid-scale
+let code_before = previous
 .include common/mission_current.inc
 let error = 100*abs(collector_current/(2*@iref[dc]) - 1)
 let current = 1000*collector_current
 echo "lna_current_ma = $&current"
 echo "error_pct = $&error"
+let code_before = code
 let code = 8
 .include common/mission_current.inc
 let error = 100*abs(collector_current/(2*@iref[dc]) - 1)

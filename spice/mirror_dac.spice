@@ -32,18 +32,18 @@ cwire_reference reference vss 20f
 xqref reference reference emitter_ref vss npn13G2 Nx=1
 xreref emitter_ref vss vss rppd w=1u l=5.0u
 
-* base filter, 1 kohm and 10 pf for 10 ns
-xrbase reference base vss rppd w=1u l=3.6u
-xcbase base vss cap_cmim w=81u l=81u
+* base filter, 500 ohm and 20 pf for 10 ns
+xrbase reference base vss rppd w=1u l=1.66u
+xcbase base vss cap_cmim w=115u l=115u
 
 * replica, 4 units at the current density of q1
 xqrep_0 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_1 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_2 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_3 replica base emitter_rep vss npn13G2 Nx=1
-xrerep emitter_rep replica_source vss rppd w=2u l=2.15u
-* The emitter switch's on-resistance of about 30 ohm is part of the replica's degeneration.
-xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+xrerep emitter_rep replica_source vss rppd w=2u l=2.30u
+* The emitter switch's on-resistance of about 10 ohm is part of the replica's degeneration.
+xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
 cwire_base base vss 20f
 .ends mirror_dac
 

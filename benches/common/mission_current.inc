@@ -1,9 +1,11 @@
-* q1 collector current in mission mode at the code held in vector code
+* q1 collector current in mission mode after a step from code_before to code
+* The step runs as a short transient from the operating point at code_before,
+* because a fresh operating point at some codes stalls in the HBT self-heating model.
 let apply = code
-let apply_previous = code
+let apply_previous = code_before
 .include apply_code.inc
 alterparam half=1
 alterparam replica=0
 reset
-op
+tran 1n 200n
 let collector_current = @q.xdut.xcore.xlna.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_8.qnpn13g2[ic]

@@ -1,0 +1,71 @@
+# Design notes
+
+Each entry is a failure met while building the first transistor-level circuit, with its cause and the fix. Figures are from `signoff sim signoff/ondrx24.toml BENCH --corner tt` unless stated otherwise.
+
+## RF chain
+
+**Inductive input impedance.** The first emitter choke of 0.45 nH resonated with the input capacitance near 43 GHz, and the input looked inductive across the band. The choke was raised to 1.4 nH, which tunes out the emitter capacitance at 24 GHz. The input impedance is now 48 to 52 Ω over the band.
+
+**Emitter current three times too high.** A bench source of 50 Ω wired straight to rf_in shorted the emitter degeneration at DC, and Q1 drew 1.9 mA. Every bench now feeds RF through a 20 pF coupling capacitor, since rf_in carries the emitter's DC.
+
+**ICR band centred low.** With the planned coils the lower mode peaked at 21 GHz and the droop was 2.66 dB. The collector brings 26.3 fF (bench collector_cap) and the first trim capacitor added 6 fF, so C1 was well above the planned 33 fF. The trim capacitor was cut to the smallest cmim, L1 to 1.18 nH and L2 to 0.70 nH, which gives a droop of 1.97 dB.
+
+**Replica reading 5% high.** The trim compared a replica that carried 5% more than half of Q1's current. Q1's emitter resistor had been drawn at 167 Ω rather than 151 Ω, and the replica's emitter switch measured 31 Ω, not the 10 Ω first assumed. Both resistors were resized, and the ratio is now 1.002. The base current of Q_rep still lowers Q1's current by 0.75% in test mode through the 1 kΩ base filter.
+
+**Noise figure at ss_hot.** The first whole sign-off run gave a DSB noise figure of 9.28 dB at ss_hot against 9 dB, with the IF side adding as much as the RF side. The IF current flows through R_X and the held-on switch in series with R_D, while the noise of R_X and the switch reaches the output through R_D, so a larger R_D raises the gain faster than the noise. Each attempt was run with `signoff sim signoff/ondrx24.toml noise --corner ss_hot`.
+
+| attempt | change | nf_dsb_db at ss_hot |
+|---|---|---|
+| 1 | R_D from 1.6 kΩ to 2.2 kΩ, C_IF from 97 fF to 55 fF | 9.11 |
+| 2 | R_D 3.3 kΩ | 8.85 |
+| 3 | R_D 4.5 kΩ | 8.70 |
+
+The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 dB (bench cg).
+
+**Trim error over mismatch at ss_hot.** One of the 20 mismatch samples at ss_hot missed the trim limit with 8.16%. At 85 C the replica's emitter switch grew to about 50 Ω, so the replica read 2.9% low against Q1, and Q_rep's base current through the 1 kΩ base filter moved Q1 by 1.75% between test and mission mode. The switch was widened to 60 µm (about 10 Ω) with the replica's resistor trimmed to match, and the base filter became 500 Ω with 20 pF. The worst sample at ss_hot is now 7.35% (`signoff sim signoff/ondrx24.toml trim --corner ss_hot`).
+
+**Operating point stalled at one code.** At ss_hot one mismatch sample's operating point at mid-scale stopped with 'timestep too small' in Q1's self-heating model. The trim bench now reaches each mission-mode code by a 200 ns transient from the code before it, which starts from a converged point.
+
+## Simulation
+
+**Numeric constant.** ngspice's parameter expressions have no `pi`, so the coil model failed to load. The model uses the number.
+
+**Transient cost.** A 20 ns conversion-gain transient took 58 s, most of it in 41 DAC transistors that never switch during the run. Each DAC group is now one device of unit fingers, which draws the same mismatch as separate units. The run takes 17 s at a 2 ps step.
+
+**Integration method.** Gear integration at a 2 ps step read the conversion gain 0.4 dB low against a 0.5 ps reference. The trapezoidal method at a 1 ps step is within 0.05 dB, so the project runs with reltol 1e-4 and the default method.
+
+**Ten-minute trim bench.** The trim bench left the 24 GHz tone on, which held every step near 1.6 ps through 200 ns transients. The tone is off in that bench.
+
+**Comparison in the control language.** A `>` inside an ngspice `let` redirects the output to a file, so a comparison wrote a file named `0.6`. Benches compare with `gt`, `lt` and `ge`.
+
+**Noise plots.** After `noise`, ngspice leaves the integrated-noise plot current and numbers later plots from the lowest free name. The noise bench clears every plot before each analysis and then selects `noise1`.
+
+**Loop name in a file name.** `wrdata if_level$level.txt` made ngspice look for a variable named `level.txt`. The compression bench writes files without an extension.
+
+## Bias
+
+**Opening the generator's loop.** The generator's output `pbias` is both the amplifier's output and the mirror's gate, so a bench could not break the loop from outside the cell. The generator is a wrapper around `vbe_bias_core`, whose two terminals the wrapper ties together.
+
+**V_G too far above threshold.** A plain diode-connected replica at 8 µA sat 27 to 55 mV above threshold over the corners. A lower current and a 2.2 kΩ drop resistor between the replica's gate and drain give 18 to 41 mV.
+
+**Slow hold return.** At ss_cold the hold switches near V_G at 1.08 V left the gate bias 1.5 mV short after 1 µs. The transmission gates were widened to 2 µm and the output decoupling was cut to 0.2 pF.
+
+**Brown-out run stopped.** The HBT self-heating model of the startup bench's load returned NaN with a 25 ns step. A 5 ns step runs, and the generator recovers.
+
+**A dead generator passed the settling measure.** The settling measure takes its final value from the end of the record, so a current that never started settled at once. The startup bench also measures when the current reaches 98% of the operating-point value, and that measure fails when it never does.
+
+**Contract copy short of I_B.** A w=10u l=1u PMOS copy of pbias carries only 79 to 85% of I_B with its drain 0.12 V below the supply, because the device is in strong inversion at 20 µA. The DAC range absorbs this at typical. It is checked again when the corners are closed.
+
+## Trim logic and comparator
+
+**Reset never seen.** A reset held low from time zero gave Icarus no falling edge, so the FSM never reset. The reset test starts rst_n unknown and drives it low at 1 ns.
+
+**Bridge delays.** d_cosim's output delay defaults to 1 ns. It is set to 100 ps. The input bridges use one threshold at 0.6 V, since a gap between two thresholds gives unknown bits that the FSM clock could take as edges.
+
+**Inputs pulled down at the strobe.** A strong StrongARM tail pulled both inputs down by 0.4 V at the strobe, which would saturate Q_rep. A weak tail (1u/2u) fixed it and cut the latch's share of the offset from 0.11% to 0.04%.
+
+**One-sided decisions.** An SR latch of NAND gates wired straight to the StrongARM loaded its two nodes differently with the stored bit, so every decision went one way. Equal inverters now drive a NOR latch.
+
+**Unequal source impedances.** With the tester's capacitance on iref and none on the replica node, a disturbance common to both inputs became a differential error, and +0.5% of I_REF was misread. A static preamplifier with 0.6 pF on each output keeps the latch's kickback off the inputs. Its 22 kΩ loads give a gain of 5.4.
+
+**Latch at its metastable point.** The operating point left the SR latch balanced, drawing 53 µA. A `.nodeset` inside the subcircuit starts it cleared.
