@@ -3,3 +3,4 @@ line=$(python3 -m measure sine if.txt --column 'v(if_p)' --minus 'v(if_n)' --fre
 echo "$line"
 python3 -m measure nf rf_hold01.txt --rf-columns inoise_spectrum inoise_spectrum@rf_hold10.txt \
     --if-columns onoise_spectrum@if_hold01.txt onoise_spectrum@if_hold10.txt --gain-db "${line#*= }"
+echo "note: nf_dsb_db is an estimate from .noise, since ngspice has no periodic noise analysis"
