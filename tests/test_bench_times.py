@@ -25,6 +25,15 @@ def test_bench_times_per_run(tmp_path):
     assert table["s11"] == pytest.approx([5.0])
 
 
+def test_bench_times_pass_over_links(tmp_path):
+    old = tmp_path / "old.vvp"
+    old.write_text("x")
+    os.utime(old, (10.0, 10.0))
+    make_run(tmp_path / "spec" / "receiver" / "tt", 1000.0, 1200.0)
+    (tmp_path / "spec" / "receiver" / "tt" / "cosim1").symlink_to(old)
+    assert bench_times(tmp_path)["receiver"] == pytest.approx([200.0])
+
+
 @pytest.mark.parametrize("make", [lambda root: None, lambda root: (root / "spec").mkdir()])
 def test_bench_times_fail_without_runs(tmp_path, make):
     make(tmp_path)

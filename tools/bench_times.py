@@ -3,8 +3,12 @@ import sys
 
 
 def run_seconds(folder):
-    """Seconds from the first file that a run wrote to the last."""
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    """Seconds from the first file that a run wrote to the last.
+
+    Links are passed over, since a link to a file built earlier (the FSM's
+    co-simulation image) carries that file's time.
+    """
+    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
     if not times:
         raise ValueError(f"{folder} holds no files")
     return max(times) - min(times)
