@@ -1,36 +1,36 @@
 .subckt comparator replica iref strobe decision vdd vss
 
 * load resistors R_C
-xrc_replica vdd replica vss rppd w=20u l=76.5u
-xrc_iref vdd iref vss rppd w=20u l=76.5u
+xrc_replica vdd replica vss rppd w=20u l=76.5u $ 1 kohm at 20u width, R_C mismatch 0.06% of I_REF
+xrc_iref vdd iref vss rppd w=20u l=76.5u $ matched to xrc_replica
 
 * preamplifier
 * A static stage keeps the latch's kickback off the inputs. The replica
 * collector and the tester's pin have different impedances, so a kick common
 * to both inputs would become a differential error.
-xm_pre_replica preamp_replica replica preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xm_pre_iref preamp_iref iref preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xr_pre_tail preamp_tail vss vss rppd w=1u l=85u
-xr_load_replica vdd preamp_replica vss rppd w=1u l=85u
-xr_load_iref vdd preamp_iref vss rppd w=1u l=85u
+xm_pre_replica preamp_replica replica preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u $ 96/4 for 0.11% sigma, the largest share of the offset
+xm_pre_iref preamp_iref iref preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u $ matched to xm_pre_replica
+xr_pre_tail preamp_tail vss vss rppd w=1u l=85u $ 22 kohm
+xr_load_replica vdd preamp_replica vss rppd w=1u l=85u $ 22 kohm for a gain of 5.4 with the pair in saturation
+xr_load_iref vdd preamp_iref vss rppd w=1u l=85u $ matched to xr_load_replica
 
 * kickback capacitors
 * They absorb the latch's kickback and keep the preamplifier's time constant
 * near 17 ns, within the eight cycles that the FSM waits.
-xc_pre_replica preamp_replica vss cap_cmim w=20u l=20u
-xc_pre_iref preamp_iref vss cap_cmim w=20u l=20u
+xc_pre_replica preamp_replica vss cap_cmim w=20u l=20u $ 600 fF
+xc_pre_iref preamp_iref vss cap_cmim w=20u l=20u $ matched to xc_pre_replica
 
 * StrongARM input pair and tail
 * The weak tail keeps the pair's overdrive low, which raises the gain of the
 * integration phase and cuts the latch devices' share of the offset.
-xm_in_set drain_set preamp_replica tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xm_in_clear drain_clear preamp_iref tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xm_tail tail strobe vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_in_set drain_set preamp_replica tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ 32/1, 0.06% sigma
+xm_in_clear drain_clear preamp_iref tail vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ matched to xm_in_set
+xm_tail tail strobe vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/2, a weak tail
 
 * cross-coupled latch
-xm_latch_n_set latch_set latch_clear drain_set vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm_latch_n_set latch_set latch_clear drain_set vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 8/1, long for matching
 xm_latch_n_clear latch_clear latch_set drain_clear vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xm_latch_p_set latch_set latch_clear vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm_latch_p_set latch_set latch_clear vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 8/1, long for matching
 xm_latch_p_clear latch_clear latch_set vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * reset while strobe is low

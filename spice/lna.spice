@@ -1,7 +1,7 @@
 .subckt lna collector emitter choke_end base vss
 * input device
-xq1_1 collector base emitter vss npn13G2 Nx=1
-xq1_2 collector base emitter vss npn13G2 Nx=1
+xq1_1 collector base emitter vss npn13G2 Nx=1 $ eight units at 72.5 uA each for 1/gm + re near 50 ohm at 0.58 mA
+xq1_2 collector base emitter vss npn13G2 Nx=1 $ separate units, so each draws its own area mismatch
 xq1_3 collector base emitter vss npn13G2 Nx=1
 xq1_4 collector base emitter vss npn13G2 Nx=1
 xq1_5 collector base emitter vss npn13G2 Nx=1
@@ -10,11 +10,11 @@ xq1_7 collector base emitter vss npn13G2 Nx=1
 xq1_8 collector base emitter vss npn13G2 Nx=1
 
 * emitter degeneration
-xre choke_end vss vss rppd w=4u l=2.06u
-xce choke_end vss cap_cmim w=36u l=36u
+xre choke_end vss vss rppd w=4u l=2.06u $ 151 ohm, with the choke's 21 ohm gives 0.10 V at 0.58 mA
+xce choke_end vss cap_cmim w=36u l=36u $ 2 pF, 3 ohm at 24 GHz across R_E
 
 * base decoupling
-xcb base vss cap_cmim w=36u l=36u
+xcb base vss cap_cmim w=36u l=36u $ 2 pF holds the base at RF ground for the common base
 cwire_base base vss 5f
 cwire_collector collector vss 3f
 .ends lna

@@ -15,35 +15,35 @@ xswitch_half_on pbias gate_half_on half_on half_on_b vdd vss gate_switch
 
 * Each group is one device of unit fingers (w=2u l=1u, I_B/5 each). A wide device
 * draws the mismatch of its whole area, as the sum of separate units would.
-* base units, 10 always on
-xmbase reference pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* base units
+xmbase reference pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 10 units, the base of the range (10.5 with the half unit)
 
 * half unit, off during a comparison
-xmhalf reference gate_half_on vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhalf reference gate_half_on vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half a unit, w=1u
 
 * binary units
-xmbit0 reference gate_code0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbit1 reference gate_code1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmbit2 reference gate_code2 vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-xmbit3 reference gate_code3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+xmbit0 reference gate_code0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit
+xmbit1 reference gate_code1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
+xmbit2 reference gate_code2 vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 4 units
+xmbit3 reference gate_code3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u $ 8 units, range 10.5 to 25.5 units for a span of 2.4
 cwire_reference reference vss 20f
 
-* reference device, 1 unit with 8 times the degeneration of q1
-xqref reference reference emitter_ref vss npn13G2 Nx=1
-xreref emitter_ref vss vss rppd w=1u l=5.0u
+* reference device
+xqref reference reference emitter_ref vss npn13G2 Nx=1 $ one unit at 72.5 uA, the density of each Q1 unit
+xreref emitter_ref vss vss rppd w=1u l=5.0u $ 1.37 kohm, 8 times Q1's 172 ohm
 
-* base filter, 500 ohm and 20 pf for 10 ns
-xrbase reference base vss rppd w=1u l=1.66u
-xcbase base vss cap_cmim w=115u l=115u
+* base filter
+xrbase reference base vss rppd w=1u l=1.66u $ 500 ohm, so Q_rep's base current moves Q1 little between test and mission mode
+xcbase base vss cap_cmim w=115u l=115u $ 20 pF, 10 ns against the 160 ns settling of a trim step
 
-* replica, 4 units at the current density of q1
-xqrep_0 replica base emitter_rep vss npn13G2 Nx=1
+* replica in test mode
+xqrep_0 replica base emitter_rep vss npn13G2 Nx=1 $ 4 units, M = 2 against I_REF, separate for mismatch
 xqrep_1 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_2 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_3 replica base emitter_rep vss npn13G2 Nx=1
-xrerep emitter_rep replica_source vss rppd w=2u l=2.30u
-* The emitter switch's on-resistance of about 10 ohm is part of the replica's degeneration.
-xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+xrerep emitter_rep replica_source vss rppd w=2u l=2.30u $ 333 ohm, with the switch twice Q1's 172 ohm
+* The emitter switch's on-resistance is part of the replica's degeneration.
+xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u $ 60u for about 10 ohm on, so its corner drift stays small
 cwire_base base vss 20f
 .ends mirror_dac
 

@@ -41,8 +41,8 @@ xtrim_done trim_done_a trim_done vdd vss trim_logic_buffer
 .ends trim_logic
 
 .subckt trim_logic_buffer in out vdd vss
-xm_first_p middle in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_first_p middle in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter, 2:1 for equal edges
 xm_first_n middle in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm_second_p out middle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm_second_p out middle vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ four times the first, drives the DAC switches and pins
 xm_second_n out middle vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 .ends trim_logic_buffer
