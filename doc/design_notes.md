@@ -28,6 +28,8 @@ The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 
 
 ## Simulation
 
+**ICR as a cell.** signoff reads a cell's schematic on its own, and the ICR's coupled coils come from the coil model in `spice.include`, so the ICR could not be listed as a cell. It is included by the top level with the choke, and the cells are the blocks that the core holds together with the bias blocks and the comparator.
+
 **Numeric constant.** ngspice's parameter expressions have no `pi`, so the coil model failed to load. The model uses the number.
 
 **Transient cost.** A 20 ns conversion-gain transient took 58 s, most of it in 41 DAC transistors that never switch during the run. Each DAC group is now one device of unit fingers, which draws the same mismatch as separate units. The run takes 17 s at a 2 ps step.
