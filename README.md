@@ -61,7 +61,7 @@ All figures below are from the schematic (every block as transistors, coils as t
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -18.9 dBm | | schematic |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | Icarus |
 
-The same run took 68 CPU-minutes over 127 simulations, about 12 minutes on 8 cores, and its longest bench run was p1db at 260 s. `make test` prints these times after the open items.
+Two such runs on 8 cores took 61 and 68 CPU-minutes over 127 simulations, 10 and 12 minutes of wall time, and their longest single simulation took 223 s (receiver) and 260 s (p1db). `make test` prints these times after the open items.
 
 ## Commands
 
