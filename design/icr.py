@@ -8,10 +8,26 @@ import numpy as np
 SOURCE_RESISTANCE = 50.0
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 24e9
-COIL_TERMINAL_CAP = 5e-15
+COIL_TERMINAL_CAP = 5e-15  # cterm of each coil terminal in spice/coils.spice
 HALF_COUPLING = 0.8
-DEFAULT_WIRING_CAP = 3e-15
+# The kit's cap_cmim (capacitors_mod.lib) is cmim_core with CJ = cap_carea,
+# 1.5 fF/um^2 at the typical corner (cornerCAP.lib), and CJSW = 40 aF/um.
+CMIM_AREA_CAP = 1.5e-3  # F/m^2
+CMIM_PERIMETER_CAP = 40e-12  # F/m
+# the smallest cmim, kept on the collector for retuning after extraction
+TRIM_CMIM = (1.2e-6, 1.2e-6)
+# The damping rppd's own body capacitance at its collector end, 0.48 fF for
+# w=1u l=6u in the kit's r3_cmc model (ngspice AC at 24 GHz).
+DAMPING_CAP = 0.48e-15
+# The collector_cap bench holds the LNA cell with its wiring on the collector
+# (cwire_collector), so only wiring beyond the LNA cell is added, and the ICR
+# netlist carries none.
+DEFAULT_WIRING_CAP = 0.0
 BAND = (21e9, 27e9)
+# omega_min / 2 pi. On the transistors a centre of 25 GHz cost 1 dB of
+# conversion gain at 24 GHz, and 26.2 GHz raised the droop at ff_cold to
+# 2.72 dB (doc/design_notes.md, RF chain).
+DEFAULT_CENTRE = 26.0e9
 GAIN_FREQUENCY = 24e9
 SPREAD = (0.9, 1.0, 1.1)
 
@@ -49,8 +65,10 @@ class Design:
     load: float
     centre: float
     collector_cap: float
+    quad_input_cap: float | None
     c1: float
     c2: float
+    c2_cmim: float | None
     l1: float
     l2: float
     omega_o: float
@@ -174,18 +192,38 @@ def _require_positive(name, value):
         raise DesignError(f"{name} must be positive and finite, got {value}")
 
 
+def cmim_capacitance(width, length):
+    """Capacitance of the kit's cap_cmim, area and perimeter terms."""
+    for name, value in (("cmim width", width), ("cmim length", length)):
+        _require_positive(name, value)
+    return CMIM_AREA_CAP * width * length + CMIM_PERIMETER_CAP * 2 * (width + length)
+
+
+def square_cmim_side(capacitance):
+    """Side of the square cap_cmim that gives the capacitance."""
+    area, perimeter = CMIM_AREA_CAP, 4 * CMIM_PERIMETER_CAP
+    return (-perimeter + math.sqrt(perimeter**2 + 4 * area * capacitance)) / (2 * area)
+
+
 def design_icr(
     collector_cap,
     wiring_cap=DEFAULT_WIRING_CAP,
     k=0.33,
     q=4.85,
     load=500.0,
-    centre=25e9,
+    centre=DEFAULT_CENTRE,
     c1=None,
     collector_resistance=math.inf,
+    trim_cap=cmim_capacitance(*TRIM_CMIM),
+    quad_input_cap=None,
 ):
+    """Size the ICR. collector_cap is the collector_cap bench's figure (Q1
+    with the LNA's wiring) and quad_input_cap the quad_input_cap bench's
+    (the held-on quad with its wiring and IF load). Without quad_input_cap
+    the design gives C2 but not the cmim across the secondary."""
     for name, value in (
         ("collector capacitance", collector_cap),
+        ("trim capacitance", trim_cap),
         ("k", k),
         ("Q", q),
         ("load", load),
@@ -202,27 +240,42 @@ def design_icr(
         raise DesignError(
             f"kQ = {k * q:.3f} gives a single peak, and a wideband response needs kQ > 1"
         )
-    device_cap = collector_cap + COIL_TERMINAL_CAP
+    if quad_input_cap is not None:
+        _require_positive("quad input capacitance", quad_input_cap)
+    # everything on the collector node of spice/icr.spice and the LNA: Q1 with
+    # its wiring, the primary's terminal, the damping rppd and the trim cmim
+    device_cap = collector_cap + COIL_TERMINAL_CAP + DAMPING_CAP + trim_cap
     if c1 is None:
         c1 = device_cap + wiring_cap
     else:
         _require_positive("C1", c1)
         if c1 < device_cap:
             raise DesignError(
-                f"C1 = {c1 * 1e15:.1f} fF is below the collector and coil alone "
-                f"({device_cap * 1e15:.1f} fF), so tune the band with L instead"
+                f"C1 = {c1 * 1e15:.1f} fF is below the collector, coil, damping resistor "
+                f"and trim cmim alone ({device_cap * 1e15:.1f} fF), so tune the band with L instead"
             )
 
     # The flow is Fig. 6 of "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver
     # Front-End in 0.18-um CMOS" (Li, Kuo and Kuo, Section II-D). Coil loss
     # weakens the upper mode (Section III-C), so summary() checks the result
     # on the lossy network and the centre sits above the band's geometric mean.
+    # C1 is the total on the collector, so (11), (8) and (7) of Section II fix
+    # L1, then n and L2, then the total C2 across the secondary.
     omega_o = 2 * math.pi * centre / minimum_ratio(k, q)
     l1 = 1 / (omega_o**2 * c1 * (1 - k * k))
     r_source = q / (omega_o * c1)
     turns_ratio = math.sqrt(r_source / load)
     l2 = l1 / turns_ratio**2
     c2 = turns_ratio**2 * c1
+    # C2 across the secondary: the quad, the coil's two terminals in series and the cmim
+    c2_cmim = None
+    if quad_input_cap is not None:
+        c2_cmim = c2 - quad_input_cap - COIL_TERMINAL_CAP / 2
+        if c2_cmim <= 0:
+            raise DesignError(
+                f"the quad ({quad_input_cap * 1e15:.1f} fF) and the coil terminals alone exceed "
+                f"C2 = {c2 * 1e15:.1f} fF, so lower L2 instead"
+            )
 
     # resistors that leave R_S and R_L once the coil losses are counted
     primary_rest = 1 / r_source - 1 / parallel_loss(l1) - 1 / collector_resistance
@@ -253,8 +306,10 @@ def design_icr(
         load=load,
         centre=centre,
         collector_cap=collector_cap,
+        quad_input_cap=quad_input_cap,
         c1=c1,
         c2=c2,
+        c2_cmim=c2_cmim,
         l1=l1,
         l2=l2,
         omega_o=omega_o,
@@ -292,11 +347,18 @@ def summary(design):
         for cap_scale in SPREAD
         for resistor_scale in SPREAD
     ]
+    cmim = []
+    if design.c2_cmim is not None:
+        cmim = [
+            ("c2_cmim_ff", design.c2_cmim * 1e15),
+            ("c2_cmim_side_um", square_cmim_side(design.c2_cmim) * 1e6),
+        ]
     return [
         ("l1_nh", design.l1 * 1e9),
         ("l2_nh", design.l2 * 1e9),
         ("c1_ff", design.c1 * 1e15),
         ("c2_ff", design.c2 * 1e15),
+        *cmim,
         ("r_damp_ohm", design.r_damp),
         ("r_quad_ohm", design.r_quad),
         ("r_source_ohm", design.r_source),
@@ -321,26 +383,37 @@ def _number(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Size the ICR from the measured collector capacitance and "
-        "print the lossy network's gain and droop."
+        description="Size the ICR from the measured collector and quad input capacitances "
+        "and print the lossy network's gain and droop."
     )
     parser.add_argument("--collector-cap", type=_number, required=True,
-                        help="measured collector capacitance of Q1 in F")
+                        help="collector capacitance of Q1 with the LNA's wiring in F "
+                        "(bench collector_cap)")
+    parser.add_argument("--quad-input-cap", type=_number,
+                        help="differential input capacitance of the held-on quad in F "
+                        "(bench quad_input_cap); with it the script sizes the cmim across "
+                        "the secondary")
     parser.add_argument("--wiring-cap", type=_number, default=DEFAULT_WIRING_CAP,
-                        help="wiring capacitance on the collector in F (default 3e-15)")
+                        help="wiring on the collector beyond the LNA cell in F (default 0)")
+    parser.add_argument("--trim-cmim", type=_number, nargs=2, metavar=("W", "L"),
+                        default=TRIM_CMIM,
+                        help="width and length in m of the trim cmim on the collector "
+                        "(default 1.2e-6 1.2e-6)")
     parser.add_argument("--k", type=_number, default=0.33, help="coupling (default 0.33)")
     parser.add_argument("--q", type=_number, default=4.85,
                         help="loaded Q of each resonator (default 4.85)")
     parser.add_argument("--load", type=_number, default=500.0,
                         help="R_L, differential quad input with the secondary's loss, in ohm (default 500)")
-    parser.add_argument("--centre", type=_number, default=25e9,
-                        help="band centre omega_min / 2 pi in Hz (default 25e9)")
+    parser.add_argument("--centre", type=_number, default=DEFAULT_CENTRE,
+                        help=f"band centre omega_min / 2 pi in Hz (default {DEFAULT_CENTRE:g})")
     parser.add_argument("--c1", type=_number,
-                        help="total C1 in F, in place of collector, coil and wiring")
+                        help="total C1 in F, in place of the collector, coil, damping rppd, "
+                        "trim cmim and wiring")
     parser.add_argument("--collector-resistance", type=_number, default=math.inf,
                         help="output resistance of Q1 at RF in ohm (default infinite)")
     arguments = parser.parse_args(argv)
     try:
+        trim_cap = cmim_capacitance(*arguments.trim_cmim)
         design = design_icr(
             collector_cap=arguments.collector_cap,
             wiring_cap=arguments.wiring_cap,
@@ -350,6 +423,8 @@ def main(argv=None):
             centre=arguments.centre,
             c1=arguments.c1,
             collector_resistance=arguments.collector_resistance,
+            trim_cap=trim_cap,
+            quad_input_cap=arguments.quad_input_cap,
         )
     except DesignError as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -1,11 +1,11 @@
 .subckt icr supply collector secondary_p centre secondary_n vss
 * coupled coils
-xcoils supply collector secondary_p centre secondary_n coupled_coils l1=1.18n l2=0.70n k=0.33 $ tuned with C1 = 26 fF collector, 5 fF coil and 3 fF wiring, band centre 25 GHz
+xcoils supply collector secondary_p centre secondary_n coupled_coils l1=1.183n l2=0.694n k=0.33 $ make icr: band centre 26.0 GHz with C1 = 34.2 fF, 26.3 fF collector with the LNA's wiring, 5 fF coil, 2.4 fF trim and 0.5 fF damping rppd
 
 * primary damping and trim
-xrdamp supply collector vss rppd w=1u l=5.9u $ 1.6 kohm, with coil loss and Q1 output loaded Q 4.85 and kQ 1.6
-xctrim1 collector vss cap_cmim w=1.2u l=1.2u $ smallest cmim, kept for retuning after extraction
+xrdamp supply collector vss rppd w=1u l=6.0u $ 1.61 kohm, with the primary's loss R_S = 0.84 kohm for a loaded Q of 4.85 and kQ 1.6
+xctrim1 collector vss cap_cmim w=1.2u l=1.2u $ smallest cmim, 2.35 fF, kept for retuning after extraction
 
 * secondary tuning
-xc2 secondary_p secondary_n cap_cmim w=5.1u l=5.1u $ 39 fF, with the quad's 14 fF and the coil's 2.5 fF gives L2C2 = L1C1
+xc2 secondary_p secondary_n cap_cmim w=5.2u l=5.2u $ 41.5 fF, with the quad's 14.3 fF and the coil's 2.5 fF C2 = 58.2 fF for L2C2 = L1C1
 .ends icr

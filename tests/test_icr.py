@@ -1,7 +1,9 @@
 import dataclasses
 import importlib.util
 import math
+import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -79,8 +81,9 @@ def test_lossy_network_against_hand_solution():
 
 def test_design_follows_the_conventions():
     design = icr.design_icr(collector_cap=25e-15)
-    assert design.c1 == pytest.approx(33e-15)
-    assert design.l1 * design.c1 == pytest.approx(design.l2 * design.c2, rel=1e-12)
+    # collector with the LNA's wiring, coil terminal, trim cmim and damping rppd
+    assert design.c1 == pytest.approx(32.832e-15, rel=1e-9, abs=0)
+    assert design.l1 * design.c1 == pytest.approx(design.l2 * design.c2, rel=1e-12, abs=0)
     assert design.turns_ratio**2 == pytest.approx(design.r_source / design.load, rel=1e-12)
     omega_o = 1 / math.sqrt(design.l1 * design.c1 * (1 - design.k**2))
     assert design.r_source == pytest.approx(design.q / (omega_o * design.c1), rel=1e-12)
@@ -108,7 +111,7 @@ def test_cli_prints_every_figure():
              "ripple_db_ideal"]
     for name in names:
         assert math.isfinite(float(values[name])), name
-    assert float(values["c1_ff"]) == pytest.approx(33.0)
+    assert float(values["c1_ff"]) == pytest.approx(32.83)
     assert float(values["gain_24ghz_db_worst"]) < float(values["gain_24ghz_db"])
     assert float(values["droop_db_worst"]) > float(values["droop_db"])
 
@@ -119,6 +122,11 @@ def test_cli_prints_every_figure():
         ["--collector-cap", "25e-15", "--k", "0.2", "--q", "5"],
         ["--collector-cap", "25e-15", "--k", "0.25", "--q", "4"],
         ["--collector-cap", "25e-15", "--c1", "29e-15"],
+        ["--collector-cap", "25e-15", "--quad-input-cap", "0"],
+        ["--collector-cap", "25e-15", "--quad-input-cap", "nan"],
+        ["--collector-cap", "25e-15", "--quad-input-cap", "80e-15"],
+        ["--collector-cap", "25e-15", "--trim-cmim", "1.2e-6"],
+        ["--collector-cap", "25e-15", "--trim-cmim", "1.2e-6", "-1.2e-6"],
         [],
         ["--collector-cap"],
         ["--collector-cap", "25f"],
@@ -142,3 +150,193 @@ def test_design_refuses_low_c1():
 def test_design_refuses_single_peak():
     with pytest.raises(icr.DesignError):
         icr.design_icr(collector_cap=25e-15, k=0.2, q=5.0)
+
+
+# The netlist's parasitics, each from the source the netlist takes it from:
+# bench collector_cap and bench quad_input_cap at tt.
+NETLIST = ROOT / "spice" / "icr.spice"
+COLLECTOR_CAP_TT = 26.343e-15
+QUAD_INPUT_CAP_TT = 14.385e-15
+
+SPICE_NUMBER = re.compile(
+    r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE
+)
+SPICE_SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if match is None:
+        raise NetlistError(f"not a number: {text!r}")
+    value = float(match.group(1)) * SPICE_SCALE[match.group(2) and match.group(2).lower()]
+    if not math.isfinite(value) or value <= 0:
+        raise NetlistError(f"not a positive value: {text!r}")
+    return value
+
+
+def read_icr(text):
+    """L1, L2 and the trim and secondary cmims of the icr subcircuit."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "icr"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1].extend(line[1:].split())
+        elif inside:
+            lines.append(words)
+
+    def instances(model):
+        found = []
+        for words in lines:
+            positional = [word for word in words if "=" not in word]
+            if positional[-1] != model:
+                continue
+            parameters = {}
+            for word in words:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    parameters[key.lower()] = value
+            found.append((positional[1:-1], parameters))
+        return found
+
+    def value(parameters, key, where):
+        if key not in parameters:
+            raise NetlistError(f"{where} has no {key}")
+        return spice_number(parameters[key])
+
+    def one(found, what):
+        if len(found) != 1:
+            raise NetlistError(f"expected one {what}, found {len(found)}")
+        return found[0]
+
+    _, coils = one(instances("coupled_coils"), "coupled_coils")
+    cmims = instances("cap_cmim")
+    _, trim = one([c for c in cmims if c[0] == ["collector", "vss"]], "trim cmim on the collector")
+    _, across = one([c for c in cmims if sorted(c[0]) == ["secondary_n", "secondary_p"]],
+                    "cmim across the secondary")
+    return {
+        "l1": value(coils, "l1", "coupled_coils"),
+        "l2": value(coils, "l2", "coupled_coils"),
+        "trim": (value(trim, "w", "trim cmim"), value(trim, "l", "trim cmim")),
+        "c2_cmim": (value(across, "w", "secondary cmim"), value(across, "l", "secondary cmim")),
+    }
+
+
+def printed(*arguments):
+    result = run(*arguments)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_script_reproduces_the_netlist():
+    netlist = read_icr(NETLIST.read_text())
+    values = printed("--collector-cap", repr(COLLECTOR_CAP_TT),
+                     "--quad-input-cap", repr(QUAD_INPUT_CAP_TT),
+                     "--trim-cmim", *(repr(size) for size in netlist["trim"]))
+    # totals as the netlist holds them: C1 on the collector node, C2 across the secondary
+    c1 = (COLLECTOR_CAP_TT + icr.COIL_TERMINAL_CAP + icr.DAMPING_CAP
+          + icr.cmim_capacitance(*netlist["trim"]))
+    c2 = icr.cmim_capacitance(*netlist["c2_cmim"]) + QUAD_INPUT_CAP_TT + icr.COIL_TERMINAL_CAP / 2
+    assert values["l1_nh"] == pytest.approx(netlist["l1"] * 1e9, rel=0.02)
+    assert values["l2_nh"] == pytest.approx(netlist["l2"] * 1e9, rel=0.02)
+    assert values["c1_ff"] == pytest.approx(c1 * 1e15, rel=0.02)
+    assert values["c2_ff"] == pytest.approx(c2 * 1e15, rel=0.02)
+
+
+SAMPLE_ICR = """* comment
+.subckt icr supply collector secondary_p centre secondary_n vss
+xcoils supply collector secondary_p centre secondary_n coupled_coils l1=1.2n
++ l2=700p k=0.33 $ l1=9n in a comment
+xrdamp supply collector vss rppd w=1u l=6u
+xctrim1 collector vss cap_cmim w=1.2u l=1.5u
+xc2 secondary_n secondary_p cap_cmim w=5e-6 l=5.1U
+.ends icr
+"""
+
+
+def test_netlist_reader_takes_the_values():
+    netlist = read_icr(SAMPLE_ICR)
+    assert netlist["l1"] * 1e9 == pytest.approx(1.2)
+    assert netlist["l2"] * 1e9 == pytest.approx(0.7)
+    assert [size * 1e6 for size in netlist["trim"]] == pytest.approx([1.2, 1.5])
+    assert [size * 1e6 for size in netlist["c2_cmim"]] == pytest.approx([5.0, 5.1])
+    # the script's default trim is the netlist's
+    netlist = read_icr(NETLIST.read_text())
+    assert netlist["trim"] == pytest.approx(icr.TRIM_CMIM, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("l1=1.2n", "l1=1.2x"),
+        ("l1=1.2n", "l1=abc"),
+        ("l1=1.2n", "l1="),
+        ("l1=1.2n", "l1=-1.2n"),
+        ("l1=1.2n", ""),
+        ("l2=700p", "l2=7.0.0p"),
+        ("l2=700p", ""),
+        ("w=1.2u l=1.5u", "w=1.2u"),
+        ("w=1.2u l=1.5u", "w=1.2u l=1.5uu"),
+        ("w=5e-6 l=5.1U", "l=5.1U"),
+        ("secondary_p cap_cmim", "secondary_p cap_cmom"),
+        ("xctrim1 collector vss cap_cmim w=1.2u l=1.5u",
+         "xctrim1 collector vss cap_cmim w=1.2u l=1.5u\nxctrim2 collector vss cap_cmim w=1u l=1u"),
+        ("coupled_coils", "coils"),
+        (".subckt icr ", ".subckt icr_old "),
+    ],
+)
+def test_netlist_reader_refuses_garbled_or_missing_values(old, new):
+    assert old in SAMPLE_ICR
+    with pytest.raises(NetlistError):
+        read_icr(SAMPLE_ICR.replace(old, new, 1))
+
+
+def test_cmim_follows_the_kit_model():
+    # ngspice AC at 24 GHz of the kit's cap_cmim at tt
+    assert icr.cmim_capacitance(1.2e-6, 1.2e-6) * 1e15 == pytest.approx(2.352, rel=1e-3)
+    assert icr.cmim_capacitance(5.1e-6, 5.1e-6) * 1e15 == pytest.approx(39.831, rel=1e-3)
+    side = icr.square_cmim_side(40e-15)
+    assert icr.cmim_capacitance(side, side) * 1e15 == pytest.approx(40.0, rel=1e-9)
+
+
+def test_parasitics_come_from_the_netlist_sources():
+    coils = (ROOT / "spice" / "coils.spice").read_text()
+    cterm = re.search(r"^\.subckt coupled_coils .*\bcterm=(\S+)", coils, re.MULTILINE)
+    assert spice_number(cterm.group(1)) * 1e15 == pytest.approx(icr.COIL_TERMINAL_CAP * 1e15)
+    # the collector_cap bench measures the LNA cell, its collector wiring included
+    bench = (ROOT / "benches" / "collector_cap.sp").read_text()
+    assert re.search(r"^\.include \.\./spice/lna\.spice$", bench, re.MULTILINE)
+    assert re.search(r"^cwire_collector collector vss ", (ROOT / "spice" / "lna.spice").read_text(),
+                     re.MULTILINE)
+    assert icr.DEFAULT_WIRING_CAP == 0
+
+
+def test_cmim_constants_match_the_kit():
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / \
+        "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        pytest.skip("the IHP SG13G2 kit is not under $PDK_ROOT")
+    model = re.search(r"^\.model cmim_core C \((.*)\)", (models / "capacitors_mod.lib").read_text(),
+                      re.MULTILINE).group(1)
+    assert "CJ=cap_carea" in model.split()
+    perimeter = re.search(r"\bCJSW=(\S+)", model).group(1)
+    corners = (models / "cornerCAP.lib").read_text()
+    typical = re.search(r"^\.LIB cap_typ$(.*?)^\.ENDL", corners,
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE).group(1)
+    area = re.search(r"^\.param cap_carea = (\S+)$", typical, re.MULTILINE).group(1)
+    # per square and per micrometre in the kit, per square metre and metre here
+    assert float(area) * 1e12 == pytest.approx(icr.CMIM_AREA_CAP, rel=1e-12)
+    assert float(perimeter) * 1e6 == pytest.approx(icr.CMIM_PERIMETER_CAP, rel=1e-12)

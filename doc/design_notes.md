@@ -10,6 +10,17 @@ Each entry is a failure met while building the first transistor-level circuit, w
 
 **ICR band centred low.** With the planned coils the lower mode peaked at 21 GHz and the droop was 2.66 dB. The collector brings 26.3 fF (bench collector_cap) and the first trim capacitor added 6 fF, so C1 was well above the planned 33 fF. The trim capacitor was cut to the smallest cmim, L1 to 1.18 nH and L2 to 0.70 nH, which gives a droop of 1.97 dB.
 
+**ICR script apart from the netlist.** `make icr` printed L1 = 1.275 nH and C2 = 60.6 fF against the netlist's 1.18 nH and 56.7 fF. The script added 3 fF of collector wiring that the collector_cap figure already holds (the bench measures the whole LNA cell: 26.3 fF with cwire_collector, 23.3 fF without), and it left out the trim cmim (2.35 fF) and the damping rppd (0.48 fF). It had no figure for the quad, and its band centre of 25 GHz sat below the one that the netlist had been tuned to by hand. With the bookkeeping fixed, the netlist retuned to the script at 25 GHz lost 1 dB of conversion gain, so the script's centre moved up. At 26.2 GHz the droop at ff_cold rose to 2.72 dB, so the centre is 26.0 GHz. The script now counts everything on the collector node, takes the held-on quad's input capacitance from the new bench quad_input_cap (14.4 fF and 832 Ω differential at tt) and sizes the secondary cmim. The netlist holds its values, and tests/test_icr.py checks them within 2%.
+
+| netlist | L1, L2, secondary cmim, damping rppd | cg at tt | droop at tt | droop at ss_hot | droop at ff_cold |
+|---|---|---|---|---|---|
+| by hand, before | 1.18 nH, 0.70 nH, 5.1 µm, l = 5.9 µm | 13.68 dB | 1.98 dB | 2.33 dB | 2.59 dB |
+| script at 25 GHz | 1.28 nH, 0.722 nH, 5.34 µm, l = 6.0 µm | 12.71 dB | 2.10 dB | 2.44 dB | |
+| script at 26 GHz, kept | 1.18 nH, 0.69 nH, 5.2 µm, l = 6.0 µm | 13.59 dB | 2.03 dB | 2.38 dB | 2.48 dB |
+| script at 26.2 GHz | 1.165 nH, 0.689 nH, 5.17 µm, l = 6.0 µm | 13.76 dB | 2.03 dB | 2.37 dB | 2.72 dB |
+
+These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on the circuit before the input capacitor and the trim changes. The script's own worst droop over C and R within 10% reads 3.9 dB. It moves every capacitance by 10% at once, the coil terminals included, a wider spread than the corners give.
+
 **Replica reading 5% high.** The trim compared a replica that carried 5% more than half of Q1's current. Q1's emitter resistor had been drawn at 167 Ω rather than 151 Ω, and the replica's emitter switch measured 31 Ω, not the 10 Ω first assumed. Both resistors were resized, and the ratio is now 1.002. The base current of Q_rep still lowers Q1's current by 0.75% in test mode through the 1 kΩ base filter.
 
 **Noise figure at ss_hot.** The first whole sign-off run gave a DSB noise figure of 9.28 dB at ss_hot against 9 dB, with the IF side adding as much as the RF side. The IF current flows through R_X and the held-on switch in series with R_D, while the noise of R_X and the switch reaches the output through R_D, so a larger R_D raises the gain faster than the noise. Each attempt was run with `signoff sim signoff/ondrx24.toml noise --corner ss_hot`.
