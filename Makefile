@@ -1,7 +1,7 @@
 CONFIG := signoff/ondrx24.toml
 PYTHON ?= python3
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings clean
 all: rtl
 
 include rtl/rtl.mk
@@ -22,10 +22,37 @@ signoff: rtl
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/ondrx24
 
+# 100 mismatch samples of the trim at typical and at the two ends of the range,
+# outside CI, one case after the other on every core
+TRIM_SAMPLES ?= 100
+TRIM_CASES ?= tt:1.0 ss_hot:1.15 ff_cold:0.85
+trim-mismatch: rtl
+	@mkdir -p build/trim_mismatch; for case in $(TRIM_CASES); do \
+		corner=$${case%%:*}; skew=$${case#*:}; out=build/trim_mismatch/$$corner-$$skew; \
+		signoff sim $(CONFIG) trim --corner $$corner --at iref_skew=$$skew --samples $(TRIM_SAMPLES) --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+		echo "trim $$corner iref_skew=$$skew:"; \
+		$(PYTHON) tools/trim_statistics.py $$out/spec/trim/*_sample_*/run.log || exit 1; \
+	done
+
 test: rtl unit-tests test-fsm
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	$(MAKE) --no-print-directory bench-times; exit $$status
+
+# the trimmed error at tt with mismatch of one kind of device at a time,
+# from the nominal deck of the trim-mismatch run
+CONTRIBUTOR_SAMPLES ?= 30
+trim-contributors:
+	$(PYTHON) tools/trim_contributors.py build/trim_mismatch/tt-1.0/spec/trim/tt_iref_skew_1.0 --samples $(CONTRIBUTOR_SAMPLES) --jobs 4 --out build/trim_contributors
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI, from a configuration that adds the crossing corners
+CROSSING_CONFIG ?= crossings/ondrx24_crossings.toml
+CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs_passives,ff_wcs_passives
+CROSSING_BENCHES ?= s11 rfgain cg noise headroom trim bias_loop startup follower_loop follower_startup comparator
+crossings: rtl
+	@mkdir -p build
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

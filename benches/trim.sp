@@ -4,6 +4,9 @@ trim search on the transistor comparator, one short transient per bit
 .control
 set num_threads=1
 
+* The reference is read before mission mode, where the iref pin is open.
+let reference_current = @iref[dc]
+
 * one transient per bit from the msb, half unit off, replica on
 alterparam half=0
 alterparam replica=1
@@ -31,13 +34,15 @@ echo "trim_code = $&code"
 * mission mode at the trimmed code, then at mid-scale
 let code_before = previous
 .include common/mission_current.inc
-let error = 100*abs(collector_current/(2*@iref[dc]) - 1)
+let signed_error = 100*(collector_current/(2*reference_current) - 1)
+let error = abs(signed_error)
 let current = 1000*collector_current
 echo "lna_current_ma = $&current"
 echo "error_pct = $&error"
+echo "signed_error_pct = $&signed_error"
 let code_before = code
 let code = 8
 .include common/mission_current.inc
-let error = 100*abs(collector_current/(2*@iref[dc]) - 1)
+let error = 100*abs(collector_current/(2*reference_current) - 1)
 echo "untrimmed_error_pct = $&error"
 .endc

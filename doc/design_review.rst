@@ -47,3 +47,93 @@ The first plan of ondrx24 was reviewed before any circuit was built. The review 
      - Medium
      - Only the trim and receiver benches run the comparator search, the other RF benches search four operating points, and p1db uses four short levels.
      - ``make test`` prints the time of each bench after the sign-off run.
+
+Revision 2, after the first circuit
+-----------------------------------
+
+Simulation of the first transistor-level circuit found the faults below, and a reading of the revised plan by a reviewer who had no part in it added findings 8 and 9 and checked finding 10. A second reading of the plan found findings 11 to 13, and findings 14 to 16 came from the same simulation runs. Each is fixed in the circuit or the benches, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 8
+     - The DAC's PMOS sat above the degenerated Q_ref at about 0.955 V, so at ss_cold they had 0.12 V across them and worked in triode, losing 15 to 21% of their current.
+     - High
+     - Q_ref's collector is the DAC node, and a PMOS follower in its own well drives the base line from it, so the DAC's drains sit one V_SG lower.
+     - Rows follower_stability and follower_startup at every corner. Row trim_error_skewed.
+   * - 9
+     - The untrimmed current spread 1.57 over the corners, mostly from V_BE/R's drift and the rppd corner. With the reference skewed by 15% the DAC had to span 2.12, so the bottom step was 8.6% and the error at the range ends reached about 9% at 3σ.
+     - High
+     - The generator sums a delta-V_BE/R share from an 8:1 pair into each branch, so its drift is near zero and the spread is the rppd corner's 1.23. The DAC's base is 14.5 units and its range is centred on that spread.
+     - Row trim_range (code 1 to 14 at every corner and skew). ``make trim-mismatch`` at tt, ss_hot at 1.15 and ff_cold at 0.85.
+   * - 10
+     - The noise figure was read against a source at the corner's temperature, T/T0 - 1 off. An inference that ss_cold would then exceed 9 dB does not hold.
+     - Medium
+     - The noise bench holds its 50 Ω source at 290 K at every corner.
+     - Row nf_dsb at every corner.
+   * - 11
+     - Q1's emitter sat on rf_in with 0.10 V of DC, so a DC-coupled 50 Ω source or a DC-grounded antenna shunted R_E and tripled the LNA current.
+     - High
+     - A series cap_cmim C_in inside the core joins rf_in to the emitter node, and the choke is retuned with it. Every bench drives rf_in DC-coupled from 50 Ω.
+     - Rows s11, power and trim_error with the DC-coupled source.
+   * - 12
+     - No row checked the trim result of the FSM with the transistor comparator and DAC, so a comparator output reaching the FSM inverted would pass every row.
+     - High
+     - The receiver bench fuses the FSM's code as a tester would, drops test_mode and measures Q1's current before it measures the gain.
+     - Row receiver_trim at every corner. Planted fault fault_circuit_trim fails row trim_error.
+   * - 13
+     - A signed error or code difference meets a lone maximum when it is negative, so a current 20% low would pass.
+     - Medium
+     - error_pct, untrimmed_error_pct and lna_error_pct are magnitudes, and the signed error is printed apart for the mismatch statistics. The model's code_diff is a magnitude taken before any worst is picked.
+     - Rows trim_error, trim_error_mismatch, trim_error_skewed and receiver_trim. The model's row trim_code_model, once built.
+   * - 14
+     - In mission mode the comparator's static preamplifier drew 36 µA and the power bench left the tester's 0.29 mA sinking through R_C, so the power figure read 1.25 mW.
+     - Medium
+     - replica_on switches the preamplifier's tail and loads off, and the iref pin is open in every mission-mode bench.
+     - Row power at tt. The comparator bench raises replica_on 160 ns before the first strobe and must resolve 0.5% of I_REF both ways at every corner.
+   * - 15
+     - The ICR design script printed L1 = 1.275 nH against the netlist's 1.18 nH, because it counted the collector's wiring twice, left out the trim cmim and the damping rppd, and had no figure for the quad.
+     - Medium
+     - The script takes the collector and the held-on quad's capacitance from benches and counts every capacitance of the netlist, at a band centre of 26 GHz.
+     - ``tests/test_icr.py`` compares the script's L1, L2, C1 and C2 with spice/icr.spice within 2%.
+   * - 16
+     - The stretch row sfdr had no bench and was not listed as open.
+     - Low
+     - It stands in signoff/pending until the model prints it.
+     - signoff/pending, printed by CI.
+
+Review of the built trim change
+-------------------------------
+
+The generator, the follower and the R_E units were read by a reviewer who had no part in them before the change was completed. Two of its three findings changed the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Ten units in Q_rep's share, in place of eight, moved the trim by about -1.8% at every corner, so the mean + 3σ at ff_cold with the reference at 0.85 came to about 8.9%.
+     - High
+     - The share was set from the mean of a 100-sample run at tt rather than from one corner's 20 samples.
+     - ``make trim-mismatch``.
+   * - 18
+     - With a base of 15 units the nominal code at ff_cold with the reference at 0.85 was near 1.1, and the fast, hot, low-supply crossing could take it below 1.
+     - Medium
+     - The base is 14.5 units.
+     - Row trim_range. ``make crossings``.
+   * - 19
+     - The choke's 21 Ω has no corner or temperature coefficient in the coil model, while the rppd share that stands for it has both, so the Q1 : Q_rep ratio moves by about ±1% between the rppd corners.
+     - Low
+     - None in the circuit. The term is entered in the trim budget, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
+     - ``make trim-mismatch`` at ss_hot and ff_cold.

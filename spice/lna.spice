@@ -10,7 +10,8 @@ xq1_7 collector base emitter vss npn13G2 Nx=1
 xq1_8 collector base emitter vss npn13G2 Nx=1
 
 * emitter degeneration
-xre choke_end vss vss rppd w=4u l=2.06u $ 151 ohm, with the choke's 21 ohm gives 0.10 V at 0.58 mA
+xre_0 choke_end vss vss rppd w=4u l=4.63u $ two R_E units in parallel, 159 ohm, with the choke's 21 ohm 0.10 V at 0.58 mA
+xre_1 choke_end vss vss rppd w=4u l=4.63u
 xce choke_end vss cap_cmim w=36u l=36u $ 2 pF, 3 ohm at 24 GHz across R_E
 
 * base decoupling

@@ -1,4 +1,10 @@
 .subckt mirror_dac pbias code3 code2 code1 code0 half_on replica_on base replica vdd vss
+xcore pbias code3 code2 code1 code0 half_on replica_on base replica reference reference vdd vss mirror_dac_core
+.ends mirror_dac
+
+* The core keeps the DAC node apart from the follower's gate so that the loop
+* bench can open the loop there. The mirror above joins them.
+.subckt mirror_dac_core pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate vdd vss
 * gate drive
 xinv_code3 code3_b code3 vdd vss inverter_dac
 xinv_code2 code2_b code2 vdd vss inverter_dac
@@ -13,27 +19,42 @@ xswitch_code1 pbias gate_code1 code1 code1_b vdd vss gate_switch
 xswitch_code0 pbias gate_code0 code0 code0_b vdd vss gate_switch
 xswitch_half_on pbias gate_half_on half_on half_on_b vdd vss gate_switch
 
-* Each group is one device of unit fingers (w=2u l=1u, I_B/5 each). A wide device
-* draws the mismatch of its whole area, as the sum of separate units would.
+* Each group is one device of unit fingers (w=1.55u l=1u, 3.1 uA each at the
+* pbias density). A wide device draws the mismatch of its whole area, as the
+* sum of separate units would.
 * base units
-xmbase reference pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 10 units, the base of the range (10.5 with the half unit)
+xmbase reference pbias vdd vdd sg13_lv_pmos w=21.7u l=1u ng=14 as=4.1p ad=3.8p ps=36.7u pd=33u $ 14 units
+xmbase_half reference pbias vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
 
 * half unit, off during a comparison
-xmhalf reference gate_half_on vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half a unit, w=1u
+xmhalf reference gate_half_on vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ half a unit
 
 * binary units
-xmbit0 reference gate_code0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit
-xmbit1 reference gate_code1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
-xmbit2 reference gate_code2 vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u $ 4 units
-xmbit3 reference gate_code3 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u $ 8 units, range 10.5 to 25.5 units for a span of 2.4
+xmbit0 reference gate_code0 vdd vdd sg13_lv_pmos w=1.55u l=1u ng=1 as=0.53p ad=0.53p ps=3.78u pd=3.78u $ 1 unit
+xmbit1 reference gate_code1 vdd vdd sg13_lv_pmos w=3.1u l=1u ng=2 as=0.9p ad=0.59p ps=6.96u pd=3.86u $ 2 units
+xmbit2 reference gate_code2 vdd vdd sg13_lv_pmos w=6.2u l=1u ng=4 as=1.61p ad=1.18p ps=11.3u pd=7.72u $ 4 units
+xmbit3 reference gate_code3 vdd vdd sg13_lv_pmos w=12.4u l=1u ng=8 as=2.79p ad=2.36p ps=18.2u pd=15.5u $ 8 units
 cwire_reference reference vss 20f
 
 * reference device
-xqref reference reference emitter_ref vss npn13G2 Nx=1 $ one unit at 72.5 uA, the density of each Q1 unit
-xreref emitter_ref vss vss rppd w=1u l=5.0u $ 1.37 kohm, 8 times Q1's 172 ohm
+* Q_ref's collector is the DAC node and a PMOS follower from it drives the
+* base line, so the DAC's drains sit one V_SG below the base line and stay in
+* saturation down to 1.08 V.
+xqref reference reference_base emitter_ref vss npn13G2 Nx=1 $ one unit at 72.5 uA, the density of each Q1 unit
+xreref_0 emitter_ref reference_string_1 vss rppd w=4u l=4.63u $ R_E unit, 318 ohm at 4 um width for a 0.5% sigma, 4.5 units for eight times Q1's share
+xreref_1 reference_string_1 reference_string_2 vss rppd w=4u l=4.63u
+xreref_2 reference_string_2 reference_string_3 vss rppd w=4u l=4.63u
+xreref_3 reference_string_3 reference_string_4 vss rppd w=4u l=4.63u
+xreref_4 reference_string_4 vss vss rppd w=4u l=4.63u
+xreref_5 reference_string_4 vss vss rppd w=4u l=4.63u
+
+* follower
+xmfollower vss follower_gate reference_base reference_base sg13_lv_pmos w=20u l=0.5u ng=4 as=4.5p ad=4.5p ps=29.8u pd=29.8u $ own well, near threshold at 20 uA
+xmpullup reference_base pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA, charges the 22 pF of the base line 50 mV within 60 ns of a code step
+cwire_reference_base reference_base vss 10f
 
 * base filter
-xrbase reference base vss rppd w=1u l=1.66u $ 500 ohm, so Q_rep's base current moves Q1 little between test and mission mode
+xrbase reference_base base vss rppd w=1u l=1.66u $ 500 ohm, so Q_rep's base current moves Q1 little between test and mission mode
 xcbase base vss cap_cmim w=115u l=115u $ 20 pF, 10 ns against the 160 ns settling of a trim step
 
 * replica in test mode
@@ -41,11 +62,28 @@ xqrep_0 replica base emitter_rep vss npn13G2 Nx=1 $ 4 units, M = 2 against I_REF
 xqrep_1 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_2 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_3 replica base emitter_rep vss npn13G2 Nx=1
-xrerep emitter_rep replica_source vss rppd w=2u l=2.30u $ 333 ohm, with the switch twice Q1's 172 ohm
-* The emitter switch's on-resistance is part of the replica's degeneration.
-xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u $ 60u for about 10 ohm on, so its corner drift stays small
+
+* Q_rep's degeneration is one R_E unit and a share of nine units in
+* parallel. Eight would stand for twice the choke's DC resistance in Q1's
+* branch, and the ninth centres the mean trimmed error at tt.
+xrerep emitter_rep replica_share vss rppd w=4u l=4.63u $ R_E unit
+xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ nine in parallel, 35 ohm
+xrerep_share_1 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_2 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_3 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_4 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_5 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_6 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_7 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_8 replica_share replica_source vss rppd w=4u l=4.63u
+xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=240u l=0.13u ng=24 as=45.6p ad=43.2p ps=302.4u pd=288u $ about 2.5 ohm on, so its drift over the corners stays under 0.5% of the branch
 cwire_base base vss 20f
-.ends mirror_dac
+
+* starting point
+* The follower loop has high gain, and an operating point started from zero
+* wanders into the HBTs' self-heating stall at some corners.
+.nodeset v(reference_base)=0.9 v(reference)=0.5 v(base)=0.9
+.ends mirror_dac_core
 
 .subckt inverter_dac out in vdd vss
 xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -69,6 +69,24 @@ The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 
 
 **Contract copy short of I_B.** A w=10u l=1u PMOS copy of pbias carries only 79 to 85% of I_B with its drain 0.12 V below the supply, because the device is in strong inversion at 20 µA. The DAC range absorbs this at typical. It is checked again when the corners are closed.
 
+## Trim range and accuracy
+
+**Untrimmed spread too wide for the DAC.** The first V_BE/R generator drifted about -0.2%/K and moved with the rppd corner, so at code 8 the LNA current was -17.8% at ss_hot and +28.9% at ff_cold. With the reference skewed by 15% both slow corners ran out of range at code 15 with the reference at 1.15, and ff_cold at 0.85 landed on code 1. The generator now sums a delta-V_BE/R share from an 8:1 pair into each branch, and the two R_1 and R_0 values (117 kΩ and 14.8 kΩ) set the shares for near-zero drift with the rppd's +170 ppm/K. The contract copy carries 19.4 µA at tt, 17.3 µA at ss_cold, 17.7 µA at ss_hot and 21.3 µA at ff_cold, a spread of 1.23 (`signoff sim signoff/ondrx24.toml startup` at each corner).
+
+**Generator at rest below V_BE.** With both R_1 carrying all the current the amplifier sees no difference, and after a 5 µs supply ramp the first generator rested with both nodes at 0.25 V and 4.7 µA in the copy. Its start-up sensed the tail current, which was flowing, and an NMOS sensing the V_BE node pulled the start node low at 0.25 V and also let the generator settle on a wrong point at some codes. An npn13G2 of Q_a's size now senses the V_BE node, so the kick stays on until Q_a conducts.
+
+**Overshoot at start-up.** The first kick (0.5/1) drove the branches to 1.8 times their final current after a 10 ns ramp, and at ss_cold the HBT self-heating model of the startup bench's load stopped the run with 'timestep too small'. The kick is 0.3/2, and the overshoot is 1.2 times at tt.
+
+**Operating point lost at ff_cold.** From a start at zero, Newton's method failed or found the rest point below V_BE at half the codes at ff_cold. Nodesets in the generator (its branch nodes, pbias and the amplifier) and in the mirror (the DAC node, the follower's output and the base line) give an operating point at every code and corner. A nodeset of 0.67 V on the node of the eight Q_b units then failed one mismatch sample at ss_hot, where that node sits at 0.57 V and the eight units draw 25 times their current at the start, so the Q_b node has none.
+
+**DAC in triode.** The DAC's PMOS drains sat on Q_ref's collector and base at about 0.955 V, so at ss_cold they had 0.12 V across them and lost 15 to 21% of their current. Q_ref's collector is now the DAC node, and a PMOS follower in its own well drives the base line from it, so the DAC node sits at 0.39 to 0.61 V and every DAC device has at least 0.5 V across it (operating points at codes 0 and 15 at each corner). The follower loop has a phase margin of 92° at tt and 100° at ss_cold (bench follower_loop).
+
+**Slow base line.** A 10 µA pull-up on the follower's output charged the 22 pF of the base line slowly, so the LNA current took 2.1 µs at tt and 2.75 µs at ss_cold to settle after a 10 ns supply ramp (bench follower_startup), and a code step of 50 mV took about 110 ns of the 160 ns that the FSM waits. The pull-up carries 20 µA, and the settling is 1.15 µs at tt and 1.48 µs at ss_cold.
+
+**Mismatched R_E shapes.** Each branch had its own rppd width and length, so the heads' -950 ppm/K against the body's +170 ppm/K moved the branch ratios over temperature. Every R_E is now built from one rppd unit (w = 2 µm, l = 2.18 µm, 318 Ω): two in parallel for Q1, one with eight in parallel for Q_rep (the eight stand for twice the choke's 21 Ω), and four in series with two in parallel for Q_ref. The replica's emitter switch is 240 µm wide, so its 2.5 Ω moves the branch by under 0.5% over the corners. The choke's resistance has no corner or temperature coefficient in the coil model, so the ratio still moves by about ±1% between the rppd corners, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
+
+**Threshold centring.** Ten units in Q_rep's share, in place of eight, moved the mean trimmed error over 20 samples from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold. The corner-dependent part comes from the choke, so a fixed resistor cannot centre every corner, and the eight units are kept. The base of the DAC is 14.5 units (14 unit fingers and an always-on half unit), which centres the nominal codes of every corner and skew in the range.
+
 ## Trim logic and comparator
 
 **Reset never seen.** A reset held low from time zero gave Icarus no falling edge, so the FSM never reset. The reset test starts rst_n unknown and drives it low at 1 ns.
