@@ -5,20 +5,19 @@ collector_cap q1 collector capacitance at 24 ghz, which the icr design takes as 
 vsupply vdd 0 {vdd}
 ireference vdd reference 72.5u
 xqreference reference reference reference_emitter 0 npn13G2 Nx=1
-rreference reference_emitter 0 1376
+rreference reference_emitter 0 1431
 rbase reference base 1k
-xlna collector rf_in choke_end base 0 lna
-xchoke rf_in choke_end coil l=1.4n
+xlna collector rf_in emitter choke_end base 0 lna
+xchoke emitter choke_end coil l=1.4n
 
-* the source's 50 ohm on the emitter, and an ac probe in the collector feed
-crf rf_in rf_termination 20p
-rrf rf_termination 0 50
+* the source's 50 ohm on rf_in, and an ac probe in the collector feed
+rrf rf_in 0 50
 vprobe vdd collector dc 0 ac 1
 
 .control
 set num_threads=1
 op
-let current = -1000*i(vprobe)
+let current = 1000*i(vprobe)
 echo "collector_current_ma = $&current"
 ac lin 3 23g 25g
 let admittance = -i(vprobe)

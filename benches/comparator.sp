@@ -1,55 +1,102 @@
-comparator resolves half a percent of I_REF either way
+comparator wakes from mission mode and resolves half a percent of I_REF either way
 
 .param i_ref = {0.29m*iref_skew}
 .param near = 0.005
 .param far = 0.25
+.param first = 1
 
 vdd vdd 0 {vdd}
 
-* replica current at the four strobes
-* It is 25% high, 0.5% low, 25% low and 0.5% high, each set 160 ns before its
-* strobe as the FSM does, so that each near case follows the opposite decision.
-ireplica replica 0 pwl(0 {i_ref*(1+far)} 205n {i_ref*(1+far)} 206n {i_ref*(1-near)}
-+ 405n {i_ref*(1-near)} 406n {i_ref*(1-far)} 605n {i_ref*(1-far)} 606n {i_ref*(1+near)})
-iref iref 0 {i_ref}
-
-vstrobe strobe_drive 0 pulse(0 {vdd} 180n 30p 30p 20n 200n)
+* wake from mission mode
+* replica_on rises at 1 ns and the first strobe comes 160 ns later, the FSM's
+* first settling window. Later strobes follow every 200 ns, as in the search.
+vreplica_on replica_on_drive 0 pwl(0 0 1n 0 1.03n {vdd})
+rreplica_on replica_on_drive replica_on 200
+vstrobe strobe_drive 0 pulse(0 {vdd} 161n 30p 30p 20n 200n)
 rstrobe strobe_drive strobe 200
 
-xcomparator replica iref strobe decision vdd 0 comparator
+* replica current at the four strobes
+* The replica starts with replica_on, while the tester's reference is already
+* on, so the wake is a full differential step. Each later case is set at the
+* FSM's decide edge, 160 ns before its strobe. The cases are near, near, far and
+* near, alternating in sign from the sign of first.
+ireplica replica 0 pwl(0 0 1n 0 2n {i_ref*(1+first*near)} 201n {i_ref*(1+first*near)}
++ 202n {i_ref*(1-first*near)} 401n {i_ref*(1-first*near)} 402n {i_ref*(1+first*far)}
++ 601n {i_ref*(1+first*far)} 602n {i_ref*(1-first*near)})
+iref iref 0 {i_ref}
+
+xcomparator replica iref strobe replica_on decision vdd 0 comparator
 
 * load
 xload_p load decision vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* The latch starts opposite to the first case, so every case has to flip it.
+.ic v(xcomparator.held)={(1-first)/2*vdd} v(xcomparator.held_n)={(1+first)/2*vdd}
+
 .control
 set num_threads=1
-save decision strobe vdd
-tran 0.5n 800n
-meas tran supply find v(vdd) at=1n
-let middle = supply/2
-meas tran near_low find v(decision) at=570n
-meas tran near_high find v(decision) at=799n
-let resolves_high = near_high gt 0.9*supply
-let resolves_low = near_low lt 0.1*supply
-echo "resolves_high = $&resolves_high"
-echo "resolves_low = $&resolves_low"
+set high_ok = 1
+set low_ok = 1
+set delay = 0
 
-* decision delay
-* It is measured only when both near cases resolved, within the strobe that
-* made each decision, so that a failing comparator prints no delay at all.
-if resolves_high and resolves_low
-  meas tran strobe_low when v(strobe)=middle rise=2
-  meas tran decided_low when v(decision)=middle fall=1 from=380n to=400n
-  meas tran strobe_high when v(strobe)=middle rise=4
-  meas tran decided_high when v(decision)=middle rise=1 from=780n to=800n
-  let delay = 1e9*(decided_low - strobe_low)
-  if 1e9*(decided_high - strobe_high) gt delay
-    let delay = 1e9*(decided_high - strobe_high)
+* one run for each sign of the first case
+foreach first 1 -1
+  alterparam first = $first
+  reset
+  save decision strobe vdd
+  tran 0.5n 810n
+  meas tran supply find v(vdd) at=1n
+  let middle = supply/2
+  let high_ok = $high_ok
+  let low_ok = $low_ok
+  let delay = $delay
+
+  * The decision is read 39 ns after each strobe, just before the FSM samples it.
+  foreach case 1 2 3 4
+    let strobe_start = 161n + 200n*($case - 1)
+    let sample = strobe_start + 39n
+    meas tran level find v(decision) at=$&sample
+    let even = floor($case/2)*2 eq $case
+    let expected_high = $first*(1 - 2*even) gt 0
+    if expected_high
+      let resolved = level gt 0.9*supply
+      if not resolved
+        let high_ok = 0
+      end
+    else
+      let resolved = level lt 0.1*supply
+      if not resolved
+        let low_ok = 0
+      end
+    end
+
+    * decision delay of a resolved near case
+    if resolved and ($case ne 3)
+      meas tran strobe_middle when v(strobe)=middle rise=$case
+      meas tran decided when v(decision)=middle cross=1 from=$&strobe_start to=$&sample
+      let case_delay = 1e9*(decided - strobe_middle)
+      if case_delay gt delay
+        let delay = case_delay
+      end
+    end
   end
-  echo "decision_delay_ns = $&delay"
+  set high_ok = "$&high_ok"
+  set low_ok = "$&low_ok"
+  set delay = "$&delay"
+  destroy all
+end
+
+echo "resolves_high = $high_ok"
+echo "resolves_low = $low_ok"
+let wake_resolves = $high_ok and $low_ok
+echo "wake_resolves = $&wake_resolves"
+
+* A failing comparator prints no delay at all.
+if wake_resolves
+  echo "decision_delay_ns = $delay"
 else
-  echo "no decision delay, the comparator did not resolve both ways"
+  echo "no decision delay, the comparator did not resolve every case"
 end
 .endc
 

@@ -19,10 +19,9 @@ vprobe follower_gate reference dc 0 ac 0
 iprobe 0 follower_gate dc 0 ac 0
 
 * loads: q1 with its emitter network and source, the comparator's load on the replica
-xlna collector rf_in choke_end base 0 lna
-xchoke rf_in choke_end coil l=1.4n
-rsource rf_in rf_coupled 50
-csource rf_coupled 0 20p
+xlna collector rf_in emitter choke_end base 0 lna
+xchoke emitter choke_end coil l=1.4n
+rsource rf_in 0 50
 vcollector collector 0 {vdd}
 rreplica vdd replica 1k
 

@@ -16,10 +16,9 @@ vreplica replica_on 0 0
 xmirror pbias code3 code2 code1 code0 half_on replica_on base replica vdd 0 mirror_dac
 
 * q1 with its emitter network, source and collector feed
-xlna collector rf_in choke_end base 0 lna
-xchoke rf_in choke_end coil l=1.4n
-rsource rf_in rf_coupled 50
-csource rf_coupled 0 20p
+xlna collector rf_in emitter choke_end base 0 lna
+xchoke emitter choke_end coil l=1.4n
+rsource rf_in 0 50
 rcollector vdd collector 50
 rreplica vdd replica 1k
 

@@ -8,8 +8,8 @@ op
 let vcb = v(xdut.collector) - v(xdut.xcore.base)
 echo "vcb_min_v = $&vcb"
 destroy
-save v(xdut.collector) v(rf_in)
+save v(xdut.collector) v(xdut.emitter)
 tran 1p 6n 0 1p
-let vce = v(xdut.collector) - v(rf_in)
+let vce = v(xdut.collector) - v(xdut.emitter)
 meas tran vce_max_v max vce from=3n to=6n
 .endc

@@ -11,6 +11,12 @@ set wr_vecnames
 save v(if_p) v(if_n)
 tran 1p 20n 0 1p
 wrdata if.txt v(if_p) v(if_n)
+
+* The source is held at T0 (290 K), against which the noise figure is defined.
+* ngspice 45 takes a resistor's instance temp as that value plus TNOM in its
+* noise, so the source gets a dtemp from the corner temperature instead.
+let source_dtemp = 16.85 - @rrf[temp]
+alterparam source_dtemp = $&source_dtemp
 destroy all
 
 * ngspice has no periodic noise analysis, so the quad is held at each lo extreme with the lo at rest

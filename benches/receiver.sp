@@ -60,8 +60,7 @@ rfuse0 fuse0_source fuse0 200
 
 * rf from 50 ohm and lo from 50 ohm per side, both from rf_start
 vrf rf_source 0 sin(0 {2*sqrt(0.1*10**(rf_dbm/10))} 24g {rf_start})
-rrf rf_source rf_coupled 50
-crf rf_coupled rf_in 20p
+rrf rf_source rf_in 50
 vlo_p lo_p_source 0 sin(0 0.4 23.9g {rf_start})
 vlo_n lo_n_source 0 sin(0 -0.4 23.9g {rf_start})
 rlo_p lo_p_source lo_p 50

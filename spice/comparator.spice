@@ -1,8 +1,9 @@
-.subckt comparator replica iref strobe decision vdd vss
+.subckt comparator replica iref strobe replica_on decision vdd vss
 
 * load resistors R_C
-xrc_replica vdd replica vss rppd w=20u l=76.5u $ 1 kohm at 20u width, R_C mismatch 0.06% of I_REF
-xrc_iref vdd iref vss rppd w=20u l=76.5u $ matched to xrc_replica
+xrc_iref vdd iref vss rppd w=20u l=76.5u $ 1 kohm at 20u width, R_C mismatch 0.06% of I_REF
+xrc_replica_0 vdd replica vss rppd w=20u l=76.5u $ two units in parallel, since Q_rep carries twice I_REF
+xrc_replica_1 vdd replica vss rppd w=20u l=76.5u
 
 * preamplifier
 * A static stage keeps the latch's kickback off the inputs. The replica
@@ -10,7 +11,9 @@ xrc_iref vdd iref vss rppd w=20u l=76.5u $ matched to xrc_replica
 * to both inputs would become a differential error.
 xm_pre_replica preamp_replica replica preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u $ 96/4 for 0.11% sigma, the largest share of the offset
 xm_pre_iref preamp_iref iref preamp_tail vss sg13_lv_nmos w=96u l=4u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u $ matched to xm_pre_replica
-xr_pre_tail preamp_tail vss vss rppd w=1u l=85u $ 22 kohm
+xr_pre_tail preamp_tail preamp_switch vss rppd w=1u l=85u $ 22 kohm
+* The tail opens in mission mode, so the preamplifier and its loads draw nothing.
+xm_pre_switch preamp_switch replica_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 0.3 kohm on, 1% of the tail resistor
 xr_load_replica vdd preamp_replica vss rppd w=1u l=85u $ 22 kohm for a gain of 5.4 with the pair in saturation
 xr_load_iref vdd preamp_iref vss rppd w=1u l=85u $ matched to xr_load_replica
 

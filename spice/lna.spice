@@ -1,4 +1,9 @@
-.subckt lna collector emitter choke_end base vss
+.subckt lna collector rf_in emitter choke_end base vss
+* input coupling
+* The bottom plate faces the pad, so the emitter keeps the capacitance that the choke tunes out.
+xcin emitter rf_in cap_cmim w=32u l=32u $ 1.5 pF, 4.3 ohm at 24 GHz, and still above 1 pF at the cmim's low corner
+cbottom_in rf_in vss 15f $ bottom plate to substrate, 13 fF for this size in the kit's rfcmim model, and its feed
+
 * input device
 xq1_1 collector base emitter vss npn13G2 Nx=1 $ eight units at 72.5 uA each for 1/gm + re near 50 ohm at 0.58 mA
 xq1_2 collector base emitter vss npn13G2 Nx=1 $ separate units, so each draws its own area mismatch

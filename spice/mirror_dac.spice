@@ -54,20 +54,27 @@ xmpullup reference_base pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.
 cwire_reference_base reference_base vss 10f
 
 * base filter
-xrbase reference_base base vss rppd w=1u l=1.66u $ 500 ohm, so Q_rep's base current moves Q1 little between test and mission mode
-xcbase base vss cap_cmim w=115u l=115u $ 20 pF, 10 ns against the 160 ns settling of a trim step
+xrbase reference_base base vss rppd w=2u l=1.66u $ 250 ohm, so Q_rep's base current moves Q1 little between test and mission mode
+xcbase base vss cap_cmim w=115u l=115u $ 20 pF, 5 ns against the 160 ns settling of a trim step
 
 * replica in test mode
-xqrep_0 replica base emitter_rep vss npn13G2 Nx=1 $ 4 units, M = 2 against I_REF, separate for mismatch
+xqrep_0 replica base emitter_rep vss npn13G2 Nx=1 $ 8 units, M = 1 against I_REF, for a 5% area ratio sigma against Q1's eight
 xqrep_1 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_2 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_3 replica base emitter_rep vss npn13G2 Nx=1
+xqrep_4 replica base emitter_rep vss npn13G2 Nx=1
+xqrep_5 replica base emitter_rep vss npn13G2 Nx=1
+xqrep_6 replica base emitter_rep vss npn13G2 Nx=1
+xqrep_7 replica base emitter_rep vss npn13G2 Nx=1
 
-* Q_rep's degeneration is one R_E unit and a share of nine units in
-* parallel. Eight would stand for twice the choke's DC resistance in Q1's
-* branch, and the ninth centres the mean trimmed error at tt.
-xrerep emitter_rep replica_share vss rppd w=4u l=4.63u $ R_E unit
-xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ nine in parallel, 35 ohm
+* Q_rep's degeneration is Q1's two R_E units and a share of eighteen units
+* in parallel. Fifteen would stand for the choke's DC resistance in Q1's
+* branch, and the three more take up Q_rep's lower V_CE. The mean trimmed
+* error then sits near +0.6% at tt, between the rppd corners' shifts of about
+* +1.2% at ss_hot and -1.5% at ff_cold.
+xrerep_0 emitter_rep replica_share vss rppd w=4u l=4.63u $ two R_E units in parallel, as Q1's
+xrerep_1 emitter_rep replica_share vss rppd w=4u l=4.63u
+xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ eighteen in parallel, 18 ohm
 xrerep_share_1 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_2 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_3 replica_share replica_source vss rppd w=4u l=4.63u
@@ -76,7 +83,16 @@ xrerep_share_5 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_6 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_7 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_8 replica_share replica_source vss rppd w=4u l=4.63u
-xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=240u l=0.13u ng=24 as=45.6p ad=43.2p ps=302.4u pd=288u $ about 2.5 ohm on, so its drift over the corners stays under 0.5% of the branch
+xrerep_share_9 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_10 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_11 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_12 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_13 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_14 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_15 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_16 replica_share replica_source vss rppd w=4u l=4.63u
+xrerep_share_17 replica_share replica_source vss rppd w=4u l=4.63u
+xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48 as=91.2p ad=86.4p ps=604.8u pd=576u $ about 1.3 ohm on, so its drift over the corners stays under 0.5% of the branch
 cwire_base base vss 20f
 
 * starting point

@@ -3,10 +3,10 @@
 .include icr.spice
 
 .subckt ondrx24_analog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd vss
-xcore collector rf_in choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias code3 code2 code1 code0 half_on replica_on replica vdd vss ondrx24_core
+xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias code3 code2 code1 code0 half_on replica_on replica vdd vss ondrx24_core
 
 * coils outside the core
-xchoke rf_in choke_end coil l=1.4n
+xchoke emitter choke_end coil l=1.4n $ tunes out the emitter's capacitance at 24 GHz, and its 21 ohm is part of Q1's degeneration
 xicr vdd collector rf_p vss rf_n vss icr
 
 * bias
@@ -14,7 +14,7 @@ xvbe pbias vdd vss vbe_bias
 xquad_bias pbias quad_hold1 quad_hold0 bias_p bias_n vdd vss quad_bias
 
 * trim comparison
-xcomparator replica iref strobe decision vdd vss comparator
+xcomparator replica iref strobe replica_on decision vdd vss comparator
 .ends ondrx24_analog
 
 .subckt ondrx24 rf_in lo_p lo_n if_p if_n iref clk rst_n test_mode fuse_code3 fuse_code2 fuse_code1 fuse_code0 quad_hold1 quad_hold0 trim_code3 trim_code2 trim_code1 trim_code0 trim_done vdd vss

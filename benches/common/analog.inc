@@ -2,12 +2,14 @@
 
 * defaults, which a deck overrides after this file
 .param code3=0 code2=0 code1=0 code0=0 previous3=0 previous2=0 previous1=0 previous0=0
-.param half=0 replica=1 hold1=0 hold0=0 strobe_at=1
+.param half=0 replica=1 reference=1 hold1=0 hold0=0 strobe_at=1
 .param rf_ac=0 rf_on=1 rf_dbm=-40 rf_delay=0 lo_amp=0.4 lo_delay=0
+.param source_dtemp=0
 
 * supply and reference
+* The tester's reference sinks in test mode and the pin is open in mission mode.
 vsupply vdd 0 {vdd}
-iref iref 0 {0.29m*iref_skew}
+iref iref 0 {0.29m*iref_skew*reference}
 
 * device under test
 xdut rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd 0 ondrx24_analog
@@ -36,10 +38,9 @@ rhold1 hold1_source hold1 200
 rhold0 hold0_source hold0 200
 rstrobe strobe_source strobe 200
 
-* rf from 50 ohm behind a coupling capacitor
+* rf from 50 ohm
 vrf rf_source 0 dc 0 ac {rf_ac} sin(0 {rf_on*2*sqrt(0.1*10**(rf_dbm/10))} 24g {rf_delay})
-rrf rf_source rf_coupled 50
-crf rf_coupled rf_in 20p
+rrf rf_source rf_in 50 dtemp={source_dtemp}
 
 * lo, 0.4 v peak per side open circuit behind 50 ohm
 vlo_p lo_p_source 0 sin(0 {lo_amp} 23.9g {lo_delay})

@@ -6,7 +6,7 @@ Each entry is a failure met while building the first transistor-level circuit, w
 
 **Inductive input impedance.** The first emitter choke of 0.45 nH resonated with the input capacitance near 43 GHz, and the input looked inductive across the band. The choke was raised to 1.4 nH, which tunes out the emitter capacitance at 24 GHz. The input impedance is now 48 to 52 Ω over the band.
 
-**Emitter current three times too high.** A bench source of 50 Ω wired straight to rf_in shorted the emitter degeneration at DC, and Q1 drew 1.9 mA. Every bench now feeds RF through a 20 pF coupling capacitor, since rf_in carries the emitter's DC.
+**DC on the RF input.** Q1's emitters sat on rf_in with 0.10 V of DC, so a DC-grounded 50 Ω source shunted R_E and Q1 drew 1.79 mA in place of 0.58 mA at tt. The benches had hidden this behind a 20 pF coupling capacitor of their own. A cap_cmim C_in of 1.5 pF (4.3 Ω at 24 GHz) now joins rf_in to the emitter node inside the LNA, and every bench drives rf_in DC-coupled from 50 Ω. With a DC-grounded source Q1 draws 0.58 mA at tt, as it did behind the capacitor (an operating-point deck after the fused-code search, outside the benches). The choke was swept from 0.8 to 2.0 nH with C_in from 1 to 3 pF. A larger choke loses less and adds about 0.01 dB of conversion gain for each 0.1 nH, but its DC resistance is part of the trim's branch ratio, so it stays at 1.4 nH. C_in's bottom plate, about 15 fF to the substrate, faces the pad, because on the emitter side it detuned the emitter node and cost 0.007 dB of gain at ss_hot. The highest S11 from 21 to 27 GHz is now -16.4 dB (ff_cold), and the conversion gain is within 0.004 dB of the capacitor-coupled source at tt and ss_hot.
 
 **ICR band centred low.** With the planned coils the lower mode peaked at 21 GHz and the droop was 2.66 dB. The collector brings 26.3 fF (bench collector_cap) and the first trim capacitor added 6 fF, so C1 was well above the planned 33 fF. The trim capacitor was cut to the smallest cmim, L1 to 1.18 nH and L2 to 0.70 nH, which gives a droop of 1.97 dB.
 
@@ -33,6 +33,8 @@ These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on 
 
 The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 dB (bench cg).
 
+**Noise source at the corner temperature.** The noise bench's 50 Ω source sat at the corner's temperature, while the noise figure is defined against a source at T0, so the noise factor read T/T0 - 1 off. The source is now held at 290 K at every corner. The DSB noise figure went from 8.70 to 8.56 dB at ss_hot and from 5.36 to 5.60 dB at ss_cold before C_in was added, and it is 8.66 dB at ss_hot and 5.69 dB at ss_cold in the present circuit with C_in.
+
 **Trim error over mismatch at ss_hot.** One of the 20 mismatch samples at ss_hot missed the trim limit with 8.16%. At 85 C the replica's emitter switch grew to about 50 Ω, so the replica read 2.9% low against Q1, and Q_rep's base current through the 1 kΩ base filter moved Q1 by 1.75% between test and mission mode. The switch was widened to 60 µm (about 10 Ω) with the replica's resistor trimmed to match, and the base filter became 500 Ω with 20 pF. The worst sample at ss_hot is now 7.35% (`signoff sim signoff/ondrx24.toml trim --corner ss_hot`).
 
 **Operating point stalled at one code.** At ss_hot one mismatch sample's operating point at mid-scale stopped with 'timestep too small' in Q1's self-heating model. The trim bench now reaches each mission-mode code by a 200 ns transient from the code before it, which starts from a converged point.
@@ -54,6 +56,8 @@ The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 
 **Noise plots.** After `noise`, ngspice leaves the integrated-noise plot current and numbers later plots from the lowest free name. The noise bench clears every plot before each analysis and then selects `noise1`.
 
 **Loop name in a file name.** `wrdata if_level$level.txt` made ngspice look for a variable named `level.txt`. The compression bench writes files without an extension.
+
+**Resistor temperature in noise.** ngspice 45 takes a resistor's instance temp for its thermal noise as that value plus TNOM, so temp=16.85 gave the source 317 K in place of 290 K at every corner. The noise bench reads the circuit temperature from the source after its first transient and gives the source a dtemp that brings it to 290 K.
 
 ## Bias
 
@@ -100,3 +104,5 @@ The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 
 **Unequal source impedances.** With the tester's capacitance on iref and none on the replica node, a disturbance common to both inputs became a differential error, and +0.5% of I_REF was misread. A static preamplifier with 0.6 pF on each output keeps the latch's kickback off the inputs. Its 22 kΩ loads give a gain of 5.4.
 
 **Latch at its metastable point.** The operating point left the SR latch balanced, drawing 53 µA. A `.nodeset` inside the subcircuit starts it cleared.
+
+**Comparator on in mission mode.** The static preamplifier drew 36 µA with test_mode low, and the power bench left the tester's 0.29 mA sinking through R_C, so it read 1.25 mW. The preamplifier's tail now opens with replica_on, and every bench opens the iref pin in mission mode. Supply power at tt is 0.856 mW (bench power). The comparator bench raises replica_on at the start of each run and strobes 160 ns later, the FSM's first settling window, and the comparator resolves 0.5% of I_REF both ways from that strobe on at every corner.
