@@ -1,11 +1,12 @@
 CONFIG := signoff/ondrx24.toml
 PYTHON ?= python3
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings layout layout-picture clean
 all: rtl
 
 include rtl/rtl.mk
 include design/design.mk
+include layout/layout.mk
 
 rtl: $(RTL_BUILD)/trim_fsm_cosim.vvp
 

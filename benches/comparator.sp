@@ -1,6 +1,7 @@
 comparator wakes from mission mode and resolves half a percent of I_REF either way
 
 .param i_ref = {0.29m*iref_skew}
+.param i_replica = {2*i_ref}
 .param near = 0.005
 .param far = 0.25
 .param first = 1
@@ -19,10 +20,11 @@ rstrobe strobe_drive strobe 200
 * The replica starts with replica_on, while the tester's reference is already
 * on, so the wake is a full differential step. Each later case is set at the
 * FSM's decide edge, 160 ns before its strobe. The cases are near, near, far and
-* near, alternating in sign from the sign of first.
-ireplica replica 0 pwl(0 0 1n 0 2n {i_ref*(1+first*near)} 201n {i_ref*(1+first*near)}
-+ 202n {i_ref*(1-first*near)} 401n {i_ref*(1-first*near)} 402n {i_ref*(1+first*far)}
-+ 601n {i_ref*(1+first*far)} 602n {i_ref*(1-first*near)})
+* near, alternating in sign from the sign of first. Q_rep carries twice I_REF
+* into the replica's halved R_C.
+ireplica replica 0 pwl(0 0 1n 0 2n {i_replica*(1+first*near)} 201n {i_replica*(1+first*near)}
++ 202n {i_replica*(1-first*near)} 401n {i_replica*(1-first*near)} 402n {i_replica*(1+first*far)}
++ 601n {i_replica*(1+first*far)} 602n {i_replica*(1-first*near)})
 iref iref 0 {i_ref}
 
 xcomparator replica iref strobe replica_on decision vdd 0 comparator

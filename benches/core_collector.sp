@@ -1,0 +1,31 @@
+core_collector q1 collector current and capacitance of the drawn core, mission mode at code 8
+.include ../spice/vbe_bias.spice
+
+* the core with its own generator at code 8, half unit on, replica off, LO and quad gates at rest
+vsupply vdd 0 {vdd}
+xbias pbias vdd 0 vbe_bias
+xcore collector rf_in emitter choke_end rf_p rf_n 0 0 0 0 if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
+xchoke emitter choke_end coil l=1.4n
+cload_p if_p 0 0.3p
+cload_n if_n 0 0.3p
+rreplica vdd replica 1k
+
+* the quad inputs at the secondary's 0 V centre tap
+rcentre_p rf_p 0 100k
+rcentre_n rf_n 0 100k
+
+* the source's 50 ohm on the input, and an ac probe in the collector feed
+crf rf_in rf_termination 20p
+rrf rf_termination 0 50
+vprobe vdd collector dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let current = 1000*i(vprobe)
+echo "collector_current_ma = $&current"
+ac lin 3 23g 25g
+let admittance = -i(vprobe)
+let capacitance = imag(admittance)/(2*pi*frequency)
+meas ac collector_cap_f find capacitance at=24g
+.endc

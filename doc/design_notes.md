@@ -33,6 +33,8 @@ These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on 
 
 The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 dB (bench cg).
 
+With the source at T0, C_in in the input and the ICR centred at 26 GHz the figure at ss_hot read 8.66 dB, over the 8.5 dB that the corners are closed to. R_D of 6 kΩ gives 8.41 dB, and conversion gain at ss_hot rose from 11.29 dB to 11.79 dB (`signoff sim signoff/ondrx24.toml noise --corner ss_hot` and `cg --corner ss_hot`).
+
 **Noise source at the corner temperature.** The noise bench's 50 Ω source sat at the corner's temperature, while the noise figure is defined against a source at T0, so the noise factor read T/T0 - 1 off. The source is now held at 290 K at every corner. The DSB noise figure went from 8.70 to 8.56 dB at ss_hot and from 5.36 to 5.60 dB at ss_cold before C_in was added, and it is 8.66 dB at ss_hot and 5.69 dB at ss_cold in the present circuit with C_in.
 
 **Trim error over mismatch at ss_hot.** One of the 20 mismatch samples at ss_hot missed the trim limit with 8.16%. At 85 C the replica's emitter switch grew to about 50 Ω, so the replica read 2.9% low against Q1, and Q_rep's base current through the 1 kΩ base filter moved Q1 by 1.75% between test and mission mode. The switch was widened to 60 µm (about 10 Ω) with the replica's resistor trimmed to match, and the base filter became 500 Ω with 20 pF. The worst sample at ss_hot is now 7.35% (`signoff sim signoff/ondrx24.toml trim --corner ss_hot`).
@@ -87,9 +89,17 @@ The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 
 
 **Slow base line.** A 10 µA pull-up on the follower's output charged the 22 pF of the base line slowly, so the LNA current took 2.1 µs at tt and 2.75 µs at ss_cold to settle after a 10 ns supply ramp (bench follower_startup), and a code step of 50 mV took about 110 ns of the 160 ns that the FSM waits. The pull-up carries 20 µA, and the settling is 1.15 µs at tt and 1.48 µs at ss_cold.
 
-**Mismatched R_E shapes.** Each branch had its own rppd width and length, so the heads' -950 ppm/K against the body's +170 ppm/K moved the branch ratios over temperature. Every R_E is now built from one rppd unit (w = 2 µm, l = 2.18 µm, 318 Ω): two in parallel for Q1, one with eight in parallel for Q_rep (the eight stand for twice the choke's 21 Ω), and four in series with two in parallel for Q_ref. The replica's emitter switch is 240 µm wide, so its 2.5 Ω moves the branch by under 0.5% over the corners. The choke's resistance has no corner or temperature coefficient in the coil model, so the ratio still moves by about ±1% between the rppd corners, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
+**Mismatched R_E shapes.** Each branch had its own rppd width and length, so the heads' -950 ppm/K against the body's +170 ppm/K moved the branch ratios over temperature. Every R_E is now built from one rppd unit of 318 Ω, and Q1's branch and Q_rep's follow unit counts. The choke's resistance has no corner or temperature coefficient in the coil model, so the ratio still moves by about ±1% between the rppd corners, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
 
-**Threshold centring.** Ten units in Q_rep's share, in place of eight, moved the mean trimmed error over 20 samples from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold. The corner-dependent part comes from the choke, so a fixed resistor cannot centre every corner, and the eight units are kept. The base of the DAC is 14.5 units (14 unit fingers and an always-on half unit), which centres the nominal codes of every corner and skew in the range.
+**Trim error over mismatch at the range ends.** The mean + 3σ of the signed trimmed error from 100 samples (`make trim-mismatch`, doc/trim_mismatch.md) missed 8% in two of the first runs. Each attempt below changed the circuit and reran the cases it could move.
+
+| attempt | change | tt | ss_hot at 1.15 | ff_cold at 0.85 |
+|---|---|---|---|---|
+| 1 | R_E unit w = 2 µm, l = 2.18 µm, Q_rep of 4 units with a share of eight units in parallel | 8.01% | | |
+| 2 | R_E unit w = 4 µm, l = 4.63 µm for half the unit's sigma, a share of nine units | 6.25% | 6.97% | 8.03% |
+| 3 | Q_rep of 8 units (M = 1) with two R_E units and a share of eighteen, R_C of the replica halved, base filter 250 Ω | 5.71% | 6.44% | 7.41% |
+
+The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mismatch first and the rppd second, so attempt 2 enlarged the R_E unit and attempt 3 doubled Q_rep, which cuts the Q1 : Q_rep area ratio's sigma from 6.1% to 5%. Ten units in the share, tried before attempt 2 on 20 samples, moved the mean from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold, because the corner-dependent part comes from the choke. The share is therefore set from the tt mean and the split between the two range ends, and the DAC's base of 14.5 units (14 unit fingers and an always-on half unit) centres the nominal codes of every corner and skew in the range.
 
 ## Trim logic and comparator
 

@@ -1,0 +1,42 @@
+# Trim over mismatch
+
+The trimmed LNA current is judged at 3σ from 100 fixed-seed mismatch samples in three cases: typical (tt, reference nominal), the top of the DAC's range (ss_hot with the reference at 1.15) and its bottom (ff_cold with the reference at 0.85). The target is a mean + 3σ of the signed error within 8%, where the error is Q1's collector current in mission mode against 2 × I_REF. CI runs only 20 samples at each corner (row trim_error_mismatch), which is the floor and not the proof.
+
+    make trim-mismatch
+
+runs the three cases one after the other with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100` and prints the statistics of each from `tools/trim_statistics.py`. The samples draw the kit's mismatch of every device. The mean + 3σ column is |mean| + 3σ.
+
+## Results
+
+The kept circuit (attempt 3 of the design notes) gave:
+
+| case | mean | sigma | worst | mean + 3σ |
+|---|---|---|---|---|
+| tt, reference 1.0 | +0.42% | 1.76% | +4.59% | 5.71% |
+| ss_hot, reference 1.15 | +1.55% | 1.63% | +5.47% | 6.44% |
+| ff_cold, reference 0.85 | -1.27% | 2.05% | -6.44% | 7.41% |
+
+The earlier circuits, run the same way, missed the target in two cases:
+
+| attempt | tt | ss_hot at 1.15 | ff_cold at 0.85 |
+|---|---|---|---|
+| 1, Q_rep of 4 units, R_E unit w = 2 µm | +1.39%, 2.20%, 8.01% | | |
+| 2, R_E unit w = 4 µm | +0.42%, 1.94%, 6.25% | +1.61%, 1.79%, 6.97% | -1.06%, 2.33%, 8.03% |
+
+Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin.
+
+## Contributors by kind
+
+    make trim-contributors
+
+reruns the nominal trim deck of the tt case with the mismatch of one kind of device at a time (`tools/trim_contributors.py`, 24 samples each). Each figure holds the quantisation of the 4-bit code that the kind's own spread brings, so the kinds do not add in quadrature to the whole.
+
+The run was made on the circuit of attempt 1, whose whole sigma at tt was 2.20%.
+
+| kind with mismatch | mean | sigma |
+|---|---|---|
+| npn13G2 (area) | +1.29% | 2.11% |
+| rppd (sheet, width, length) | +1.62% | 1.93% |
+| MOS | +1.94% | 1.44% |
+
+The HBTs and the rppd led, which set the changes of attempts 2 and 3. With a code step of about 4.5% at tt, quantisation alone contributes about 1.3%, so the MOS part (the comparator and the DAC) adds little beyond it. The run was not repeated on the kept circuit.
