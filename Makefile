@@ -1,4 +1,5 @@
 CONFIG := signoff/ondrx24.toml
+CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 
 .PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings layout layout-picture clean
@@ -17,8 +18,9 @@ unit-tests:
 	$(PYTHON) -m pytest -q tests
 
 # signoff run leaves one report for each configuration
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	signoff run $(CONFIG); status=$$?; \
+	signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/ondrx24
