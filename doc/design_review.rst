@@ -125,7 +125,7 @@ The generator, the follower and the R_E units were read by a reviewer who had no
    * - 17
      - Ten units in Q_rep's share, in place of eight, moved the trim by about -1.8% at every corner, so the mean + 3σ at ff_cold with the reference at 0.85 came to about 8.9%.
      - High
-     - The share was set from the mean of a 100-sample run at tt rather than from one corner's 20 samples.
+     - The share returned to the count that centres tt, and the share is now set from the tt mean and its split between the two range ends, each setting judged by 100-sample runs.
      - ``make trim-mismatch``.
    * - 18
      - With a base of 15 units the nominal code at ff_cold with the reference at 0.85 was near 1.1, and the fast, hot, low-supply crossing could take it below 1.

@@ -23,4 +23,8 @@ xce choke_end vss cap_cmim w=36u l=36u $ 2 pF, 3 ohm at 24 GHz across R_E
 xcb base vss cap_cmim w=36u l=36u $ 2 pF holds the base at RF ground for the common base
 cwire_base base vss 5f
 cwire_collector collector vss 3f
+
+* starting point
+* At ff_cold a start from zero stalls in the HBTs' self-heating model.
+.nodeset v(emitter)=0.1 v(choke_end)=0.1
 .ends lna

@@ -101,6 +101,8 @@ With the source at T0, C_in in the input and the ICR centred at 26 GHz the figur
 
 The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mismatch first and the rppd second, so attempt 2 enlarged the R_E unit and attempt 3 doubled Q_rep, which cuts the Q1 : Q_rep area ratio's sigma from 6.1% to 5%. Ten units in the share, tried before attempt 2 on 20 samples, moved the mean from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold, because the corner-dependent part comes from the choke. The share is therefore set from the tt mean and the split between the two range ends, and the DAC's base of 14.5 units (14 unit fingers and an always-on half unit) centres the nominal codes of every corner and skew in the range.
 
+**Operating point of the follower start-up bench at ff_cold.** The first whole sign-off run after the trim change lost the operating point of bench follower_startup at ff_cold, with 'temperature limiting function received NaN' in the HBTs' self-heating model. Nodesets of 0.1 V on Q1's emitter and the choke's end, inside the LNA cell, give the operating point at every corner.
+
 ## Extracted core
 
 **Trim too slow for the FSM on the extracted core.** With the extracted core in place of the schematic (C only, coils reattached), the trim bench at tt ended at code 8 with an error of +5.1%, against code 7 and +0.5% on the schematic, and a strobe 360 ns after each code step gave code 7 and +0.6%. A code step switches a DAC group's gates from vdd to pbias, and their charge lifts pbias, which the generator's loop (about 2 MHz of unity gain) restores with a time constant near 60 ns at tt and 150 ns at ss_hot. The extracted gate lines carry 47 to 87 fF of wiring beside the gates, which doubles the step on pbias, so at the strobe 160 ns after a step the replica still read 3.7% low and the search kept bits it should have cleared. A smaller base capacitor (5 pF) did not change it, and a four times stronger amplifier tail in the generator lost its operating point (the base line rose to 1.16 V). The whole macro therefore still simulates the schematic core. The planned fix is a DAC whose unit gates stay on pbias, steering each group's current to the DAC node or to ground, so that a code step no longer moves pbias.
