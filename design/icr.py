@@ -25,9 +25,9 @@ DAMPING_CAP = 0.48e-15
 DEFAULT_WIRING_CAP = 0.0
 BAND = (21e9, 27e9)
 # omega_min / 2 pi. On the transistors a centre of 25 GHz cost 1 dB of
-# conversion gain at 24 GHz, and 26.2 GHz raised the droop at ff_cold to
-# 2.72 dB (doc/design_notes.md, RF chain).
-DEFAULT_CENTRE = 26.0e9
+# conversion gain at 24 GHz, and 26.0 GHz left 2.55 dB of droop at ff_cold
+# (doc/design_notes.md, RF chain).
+DEFAULT_CENTRE = 25.8e9
 GAIN_FREQUENCY = 24e9
 SPREAD = (0.9, 1.0, 1.1)
 

@@ -10,16 +10,16 @@ Each entry is a failure met while building the first transistor-level circuit, w
 
 **ICR band centred low.** With the planned coils the lower mode peaked at 21 GHz and the droop was 2.66 dB. The collector brings 26.3 fF (bench collector_cap) and the first trim capacitor added 6 fF, so C1 was well above the planned 33 fF. The trim capacitor was cut to the smallest cmim, L1 to 1.18 nH and L2 to 0.70 nH, which gives a droop of 1.97 dB.
 
-**ICR script apart from the netlist.** `make icr` printed L1 = 1.275 nH and C2 = 60.6 fF against the netlist's 1.18 nH and 56.7 fF. The script added 3 fF of collector wiring that the collector_cap figure already holds (the bench measures the whole LNA cell: 26.3 fF with cwire_collector, 23.3 fF without), and it left out the trim cmim (2.35 fF) and the damping rppd (0.48 fF). It had no figure for the quad, and its band centre of 25 GHz sat below the one that the netlist had been tuned to by hand. With the bookkeeping fixed, the netlist retuned to the script at 25 GHz lost 1 dB of conversion gain, so the script's centre moved up. At 26.2 GHz the droop at ff_cold rose to 2.72 dB, so the centre is 26.0 GHz. The script now counts everything on the collector node, takes the held-on quad's input capacitance from the new bench quad_input_cap (14.4 fF and 832 Ω differential at tt) and sizes the secondary cmim. The netlist holds its values, and tests/test_icr.py checks them within 2%.
+**ICR script apart from the netlist.** `make icr` printed L1 = 1.275 nH and C2 = 60.6 fF against the netlist's 1.18 nH and 56.7 fF. The script added 3 fF of collector wiring that the collector_cap figure already holds (the bench measures the whole LNA cell: 26.3 fF with cwire_collector, 23.3 fF without), and it left out the trim cmim (2.35 fF) and the damping rppd (0.48 fF). It had no figure for the quad, and its band centre of 25 GHz sat below the one that the netlist had been tuned to by hand. With the bookkeeping fixed, the netlist retuned to the script at 25 GHz lost 1 dB of conversion gain, so the script's centre moved up. At 26.2 GHz the droop at ff_cold rose to 2.72 dB, so the centre moved to 26.0 GHz. The script now counts everything on the collector node, takes the held-on quad's input capacitance from the new bench quad_input_cap (14.4 fF and 832 Ω differential at tt) and sizes the secondary cmim. The netlist holds its values, and tests/test_icr.py checks them within 2%.
 
 | netlist | L1, L2, secondary cmim, damping rppd | cg at tt | droop at tt | droop at ss_hot | droop at ff_cold |
 |---|---|---|---|---|---|
 | by hand, before | 1.18 nH, 0.70 nH, 5.1 µm, l = 5.9 µm | 13.68 dB | 1.98 dB | 2.33 dB | 2.59 dB |
 | script at 25 GHz | 1.28 nH, 0.722 nH, 5.34 µm, l = 6.0 µm | 12.71 dB | 2.10 dB | 2.44 dB | |
-| script at 26 GHz, kept | 1.18 nH, 0.69 nH, 5.2 µm, l = 6.0 µm | 13.59 dB | 2.03 dB | 2.38 dB | 2.48 dB |
+| script at 26 GHz | 1.18 nH, 0.69 nH, 5.2 µm, l = 6.0 µm | 13.59 dB | 2.03 dB | 2.38 dB | 2.48 dB |
 | script at 26.2 GHz | 1.165 nH, 0.689 nH, 5.17 µm, l = 6.0 µm | 13.76 dB | 2.03 dB | 2.37 dB | 2.72 dB |
 
-These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on the circuit before the input capacitor and the trim changes. The script's own worst droop over C and R within 10% reads 3.9 dB. It moves every capacitance by 10% at once, the coil terminals included, a wider spread than the corners give.
+These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on the circuit before the input capacitor and the trim changes. With C_in and the new trim in place, the whole sign-off run read 2.55 dB of droop at ff_cold against the 2.5 dB that the corners are closed to. The script's centre moved to 25.8 GHz (L1 = 1.202 nH, L2 = 0.700 nH, cmim 5.23 µm), which gave a worst droop of 2.44 dB at ss_hot and 11.48 dB of conversion gain at ss_hot (`signoff sim signoff/ondrx24.toml rfgain cg --corner ff_cold,ss_hot,ss_cold,tt`). The script's own worst droop over C and R within 10% reads 3.9 dB. It moves every capacitance by 10% at once, the coil terminals included, a wider spread than the corners give.
 
 **Replica reading 5% high.** The trim compared a replica that carried 5% more than half of Q1's current. Q1's emitter resistor had been drawn at 167 Ω rather than 151 Ω, and the replica's emitter switch measured 31 Ω, not the 10 Ω first assumed. Both resistors were resized, and the ratio is now 1.002. The base current of Q_rep still lowers Q1's current by 0.75% in test mode through the 1 kΩ base filter.
 
@@ -33,7 +33,15 @@ These runs were made with `signoff sim signoff/ondrx24.toml rfgain` and `cg` on 
 
 The third attempt is kept. Conversion gain at typical rose from 11.6 dB to 13.7 dB (bench cg).
 
-With the source at T0, C_in in the input and the ICR centred at 26 GHz the figure at ss_hot read 8.66 dB, over the 8.5 dB that the corners are closed to. R_D of 6 kΩ gives 8.41 dB, and conversion gain at ss_hot rose from 11.29 dB to 11.79 dB (`signoff sim signoff/ondrx24.toml noise --corner ss_hot` and `cg --corner ss_hot`).
+With the source at T0, C_in in the input and the ICR centred at 26 GHz the figure at ss_hot read 8.66 dB, over the 8.5 dB that the corners are closed to. Each run below is `signoff sim signoff/ondrx24.toml noise --corner ss_hot`.
+
+| attempt | change | nf_dsb_db at ss_hot |
+|---|---|---|
+| 1 | R_D 6 kΩ | 8.41, and 8.54 in the next whole sign-off run, where the trim change moved the fused code |
+| 2 | R_D 8 kΩ | 8.46 |
+| 3 | R_D 12 kΩ with the ICR centred at 25.8 GHz | 8.46 |
+
+The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, so the RF side now leads. R_D sits in parallel with the quad's source resistance of under 1 kΩ, so by hand the IF pole stays near 600 MHz. That pole was not simulated on its own.
 
 **Noise source at the corner temperature.** The noise bench's 50 Ω source sat at the corner's temperature, while the noise figure is defined against a source at T0, so the noise factor read T/T0 - 1 off. The source is now held at 290 K at every corner. The DSB noise figure went from 8.70 to 8.56 dB at ss_hot and from 5.36 to 5.60 dB at ss_cold before C_in was added, and it is 8.66 dB at ss_hot and 5.69 dB at ss_cold in the present circuit with C_in.
 
