@@ -1,15 +1,16 @@
 # ondrx24
 
-ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A Vbe-over-R generator and a 4-bit current DAC set the LNA current through a degenerated HBT mirror. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
+ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
 
-Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas and estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal), and nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas and estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal). The core (LNA device, mirror and DAC, quad and IF load) is drawn by layout/core.py, and the whole macro is still simulated with the schematic core (see Layout below).
 
 ```
- rf_in --+-- Q1 (CB, 8 units) -- L1 =k= L2 (centre tap 0 V) -- quad -- R_X -- R_D, C_IF -- if_p/if_n
-         Le                      | base                                 | gates
-         R_E || C_E              Q_ref -- mirror/DAC -- Vbe/R generator lo_p/lo_n via C_c, V_G and holds from quad_bias
-                                 Q_rep (4 units, test mode) -- R_C --+
-                                           iref -- R_C --------------+-- StrongARM -- trim FSM -- DAC code[3:0]
+ rf_in -- C_in --+-- Q1 (CB, 8 units) -- L1 =k= L2 (centre tap 0 V) -- quad -- R_X -- R_D, C_IF -- if_p/if_n
+                 Le                      | base line                            | gates
+                 R_E || C_E              PMOS follower -- DAC node = Q_ref       lo_p/lo_n via C_c, V_G and holds from quad_bias
+                                         DAC -- V_BE/R + delta-V_BE/R generator
+                                         Q_rep (8 units, test mode) -- R_C/2 --+
+                                                      iref -- R_C ------------+-- StrongARM -- trim FSM -- DAC code[3:0]
 ```
 
 ## Files
@@ -18,17 +19,19 @@ Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, r
 |---|---|
 | spice/ | one block a file: lna, icr, quad, if_load, vbe_bias, quad_bias, mirror_dac, comparator, trim_logic (the FSM through d_cosim), the coil model coils.spice, ondrx24_core and the top ondrx24 |
 | rtl/trim_fsm.sv | the trim FSM, with a co-simulation wrapper for ngspice |
-| design/icr.py | the ICR design flow with lossy coils (`make icr`) |
-| benches/ | plain ngspice decks, one for each figure of the specification that the transistors give |
-| measure/ | the measurements that the benches' post scripts run (sine fit, S11, droop, noise figure, phase margin, settling, compression) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items (signoff/pending) |
-| doc/ | the design review table and the design notes |
+| design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the collector and quad benches (`make icr`) |
+| layout/ | the core's drawing script, its picture script and a short reference |
+| benches/ | plain ngspice decks, one for each figure that the transistors give |
+| measure/, tools/ | the measurements that the benches' post scripts run, the bench times and the statistics of the trim over mismatch |
+| signoff/ | the configurations of the macro (models) and the drawn core (analog), the locked limits and the open items (signoff/pending) |
+| crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
+| doc/ | the design review table, the design notes, the records of runs outside CI and the picture of the core |
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| rf_in | in | RF input, 50 Ω, DC to ground through Le and R_E |
+| rf_in | in | RF input, 50 Ω, AC-coupled on chip through C_in (1.5 pF) |
 | lo_p, lo_n | in | LO, AC-coupled on chip |
 | if_p, if_n | out | IF, 0 V common mode |
 | iref | in | reference current I_REF (0.29 mA) sunk by the tester, open in mission mode |
@@ -40,37 +43,52 @@ Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, r
 
 ## Results
 
-All figures below are from the schematic (every block as transistors, coils as the lumped model). They were made by `signoff run signoff/ondrx24.toml` inside `make test`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. The model rows, the FSM's flow and the layout are not built yet, and they stand in signoff/pending.
+All figures below are from the schematic (every block as transistors, coils as the lumped model). They were made by `signoff run signoff/ondrx24.toml` inside `make test`, in a fresh clone run by `.ci/run`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. The margin is the distance of the worst corner from the limit. The rows of the real-number model and of the FSM's flow are not built yet and stand in signoff/pending.
 
-| figure | limit | typical | worst (corner) | source |
+| figure (bench) | limit | typical | worst (corner) | margin |
 |---|---|---|---|---|
-| whole circuit, trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 13.65 dB, code 8 | 11.49 dB (ss_hot) | schematic |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 13.68 dB | 11.57 dB (ss_hot) | schematic |
-| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 1.98 dB | 2.59 dB (ff_cold) | schematic |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -19.3 dB | -14.8 dB (ff_cold) | schematic |
-| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.36 dB | 8.70 dB (ss_hot) | schematic |
-| LNA current error after trim (trim) | at most 8% | 2.99% | 4.97% (ff_cold) | schematic |
-| the same over 20 mismatch samples | at most 8% | | 7.74% (tt, sample 11) | schematic |
-| the same with the reference at 0.85 and 1.15 | at most 8% | | 4.39% (ff_cold, 0.85) | schematic |
-| LNA current error before trim, code 8 (printed) | none | 2.91% | 28.9% (ff_cold) | schematic |
-| supply power in mission mode (power) | at most 1.7 mW | 1.25 mW | | schematic |
-| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.108 V (ss_cold) | schematic |
-| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.28 V | 1.49 V (ff_cold) | schematic |
-| phase margin of the Vbe/R loop (bias_loop) | at least 45 deg | 81.4 deg | 75.7 deg (ff_cold) | schematic |
-| bias settling after a supply ramp (startup) | at most 5 us | 0.083 us | 0.221 us (ss_hot) | schematic |
-| input 1 dB compression, stretch (p1db) | at least -22 dBm | -18.9 dBm | | schematic |
-| unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | Icarus |
+| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.13 dB, code 7 | 11.95 dB (ss_hot) | 3.95 dB |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.49% | 3.35% (ff_cold) | 4.65% |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.14 dB | 11.96 dB (ss_hot) | 3.96 dB |
+| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.10 dB | 2.44 dB (ss_hot) | 0.56 dB |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -22.1 dB | -16.4 dB (ff_cold) | 8.4 dB |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.27 dB | 8.46 dB (ss_hot) | 0.54 dB |
+| LNA current error after trim (trim) | at most 8% | 0.51% | 3.35% (ff_cold) | 4.65% |
+| the same over 20 mismatch samples | at most 8% | | 6.21% (ss_hot, sample 17) | 1.79% |
+| the same with the reference at 0.85 and 1.15 | at most 8% | | 4.00% (ff_cold, 0.85) | 4.00% |
+| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 1 (ff_cold, 0.85) and 13 (ss_cold, 1.15) | 0 and 1 codes |
+| LNA current error before trim, code 8 (printed) | none | 4.31% | 16.5% (ff_cold) | |
+| supply power in mission mode, iref open (power) | at most 1.7 mW | 0.856 mW | | 0.84 mW |
+| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.304 V | 0.104 V (ss_cold) | 0.104 V |
+| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.47 V (ff_cold) | 0.13 V |
+| phase margin of the generator loop (bias_loop) | at least 45 deg | 89.5 deg | 87.3 deg (ff_cold) | 42.3 deg |
+| bias settling after a supply ramp (startup) | at most 5 us | 0.26 us | 0.46 us (ss_hot) | 4.5 us |
+| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 74.6 deg | 73.6 deg (ss_hot) | 28.6 deg |
+| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 us | 1.15 us | 1.47 us (ss_cold) | 3.5 us |
+| comparator resolves 0.5% of I_REF from the first strobe after waking (comparator, project row) | 1 | 1 | 1 (every corner) | |
+| input 1 dB compression, stretch (p1db) | at least -22 dBm | -18.75 dBm | | 3.25 dB |
+| unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | |
 
-Two such runs on 8 cores took 61 and 68 CPU-minutes over 127 simulations, 10 and 12 minutes of wall time, and their longest single simulation took 223 s (receiver) and 260 s (p1db). `make test` prints these times after the open items.
+The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. The run took 102.7 CPU-minutes over 143 simulations and about 20 minutes of wall time on 8 cores, and its longest simulation took 378 s (p1db). `make test` prints these times after the open items.
+
+### Records outside CI
+
+The trim over 100 mismatch samples (`make trim-mismatch`) gives a mean + 3σ of the signed error of 5.71% at tt, 6.44% at ss_hot with the reference at 1.15 and 7.41% at ff_cold with the reference at 0.85, against 8%. doc/trim_mismatch.md holds the statistics, the earlier attempts and the contributors by kind of device. Every row was also met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md).
+
+### Layout
+
+The core is 600 by 134 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and netgen matches the drawing to the schematic. Its lvs check stays open because the schematic files still hold the estimated wire loads that the macro's schematic run uses, and so does the planted layout fault fault_layout (one quad device's gates swapped between the LO phases), which fails lvs in a copy without those estimates. On the extracted core the trim misses the FSM's eight-cycle settling window, so the macro has not moved to it yet (doc/design_notes.md, Extracted core).
 
 ## Commands
 
-The main job runs the whole circuit at the typical corner: the FSM trims the LNA current with the RF off, then the receiver takes the 24.0 GHz tone at -40 dBm with the LO running, and the line `receiver tt:` prints the trimmed code (trim_code) and the conversion gain (conv_gain_db).
+The main job runs the whole circuit at the typical corner: the FSM trims the LNA current with the RF off, the tester's code is fused and the LNA current checked in mission mode, then the receiver takes the 24.0 GHz tone at -40 dBm with the LO running, and the line `receiver tt:` prints the trimmed code (trim_code), the LNA current error (lna_error_pct) and the conversion gain (conv_gain_db).
 
     make receiver
 
-The tests build the FSM, run the unit tests of the measurements and the ICR script, run the FSM's Icarus benches, run `signoff run` on the configuration in signoff/, and print the open items and the time of each bench.
+The tests build the FSM and the core's drawing, run the unit tests of the measurements and the design scripts, run the FSM's Icarus benches, run `signoff run` on both configurations in signoff/, and print the open items and the time of each bench.
 
     make test
 
-Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the last line is at best SIGNOFF OPEN.
+The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make icr`, `make layout` and `make layout-picture`.
+
+Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic and Netgen, Python 3 with numpy and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While signoff/pending holds a row, the last line is at best SIGNOFF OPEN.

@@ -13,7 +13,7 @@ The crossings are corners of crossings/ondrx24_crossings.toml, which includes th
 
     make crossings
 
-runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The comparator was run again alone after its bench was corrected for the replica's halved R_C (`signoff sim crossings/ondrx24_crossings.toml comparator --corner ss_cold,ff_hot_low,ss_bcs_passives,ff_wcs_passives`).
+runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The comparator was run again alone after its bench was corrected for the replica's halved R_C, and s11, rfgain, cg and noise again after the ICR moved to 25.8 GHz and R_D to 12 kΩ (`signoff sim crossings/ondrx24_crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs_passives,ff_wcs_passives`). The table gives the latest run of each bench.
 
 ## Results
 
@@ -21,10 +21,10 @@ Every row was met at every crossing. All figures are from the schematic.
 
 | row | ss_cold | ff_hot_low | ss_bcs_passives | ff_wcs_passives | limit |
 |---|---|---|---|---|---|
-| conv_gain (dB) | 13.59 | 13.58 | 11.60 | 15.44 | at least 8 |
-| rf_flatness (dB) | 2.37 | 2.40 | 1.97 | 2.34 | at most 3 |
-| s11 (dB) | -17.5 | -18.2 | -17.6 | -15.5 | at most -8 |
-| nf_dsb (dB) | 5.61 | 7.15 | 8.29 | 4.60 | at most 9 |
+| conv_gain (dB) | 13.90 | 14.00 | 11.99 | 15.68 | at least 8 |
+| rf_flatness (dB) | 2.38 | 2.05 | 1.98 | 2.36 | at most 3 |
+| s11 (dB) | -17.9 | -18.2 | -17.6 | -15.6 | at most -8 |
+| nf_dsb (dB) | 5.56 | 7.05 | 8.20 | 4.57 | at most 9 |
 | trim_error (%) | 0.25 | 1.48 | 0.50 | 1.29 | at most 8 |
 | trim_error_skewed, worst of 0.85 and 1.15 (%) | 1.46 | 1.76 | 0.74 | 1.06 | at most 8 |
 | trim_range, codes at 0.85, 1.0 and 1.15 | 5, 9, 13 | 2, 5, 8 | 2, 5, 8 | 5, 9, 12 | 1 to 14 |
@@ -36,4 +36,4 @@ Every row was met at every crossing. All figures are from the schematic.
 | follower_startup (µs) | 1.47 | 0.94 | 1.04 | 1.36 | at most 5 |
 | comparator_wake | 1 | 1 | 1 | 1 | at least 1 |
 
-The untrimmed error at code 8 reads 3.9%, 15.4%, 14.0% and 2.9%. The lowest noise margin is at ss_bcs_passives (8.29 dB), where the slow HBTs run hot and the low-resistance passives lower the IF gain. The follower's phase margin is lowest with the fast passives at 85 C.
+The untrimmed error at code 8 reads 3.9%, 15.4%, 14.0% and 2.9%. The lowest noise margin among the crossings is at ss_bcs_passives (8.20 dB), which is slow and hot. The follower's phase margin is lowest there too (69.4°).
