@@ -77,7 +77,7 @@ The trim over 100 mismatch samples (`make trim-mismatch`) gives a mean + 3σ of 
 
 ### Layout
 
-The core is 600 by 134 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and netgen matches the drawing to the schematic. Its lvs check stays open because the schematic files still hold the estimated wire loads that the macro's schematic run uses, and so does the planted layout fault fault_layout (one quad device's gates swapped between the LO phases), which fails lvs in a copy without those estimates. On the extracted core the trim misses the FSM's eight-cycle settling window, so the macro has not moved to it yet (doc/design_notes.md, Extracted core).
+The core is 600 by 134 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and netgen matches the drawing to the schematic. Its lvs check stays open because the schematic files still hold the estimated wire loads that the macro's schematic run uses, and so does the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases), which fails lvs in a copy without those estimates. On the extracted core the trim misses the FSM's eight-cycle settling window, so the macro has not moved to it yet (doc/design_notes.md, Extracted core).
 
 ## Commands
 

@@ -93,7 +93,7 @@ The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, 
 
 **Operating point lost at ff_cold.** From a start at zero, Newton's method failed or found the rest point below V_BE at half the codes at ff_cold. Nodesets in the generator (its branch nodes, pbias and the amplifier) and in the mirror (the DAC node, the follower's output and the base line) give an operating point at every code and corner. A nodeset of 0.67 V on the node of the eight Q_b units then failed one mismatch sample at ss_hot, where that node sits at 0.57 V and the eight units draw 25 times their current at the start, so the Q_b node has none.
 
-**DAC in triode.** The DAC's PMOS drains sat on Q_ref's collector and base at about 0.955 V, so at ss_cold they had 0.12 V across them and lost 15 to 21% of their current. Q_ref's collector is now the DAC node, and a PMOS follower in its own well drives the base line from it, so the DAC node sits at 0.39 to 0.61 V and every DAC device has at least 0.5 V across it (operating points at codes 0 and 15 at each corner). The follower loop has a phase margin of 92° at tt and 100° at ss_cold (bench follower_loop).
+**DAC in triode.** The DAC's PMOS drains sat on Q_ref's collector and base at about 0.955 V, so at ss_cold they had 0.12 V across them and lost 15 to 21% of their current. Q_ref's collector is now the DAC node, and a PMOS follower in its own well drives the base line from it, so the DAC node sits at 0.39 to 0.61 V and every DAC device has at least 0.5 V across it (operating points at codes 0 and 15 at each corner). The follower loop keeps a phase margin of 73.6° or more at every corner in test and mission mode (bench follower_loop in the sign-off run).
 
 **Slow base line.** A 10 µA pull-up on the follower's output charged the 22 pF of the base line slowly, so the LNA current took 2.1 µs at tt and 2.75 µs at ss_cold to settle after a 10 ns supply ramp (bench follower_startup), and a code step of 50 mV took about 110 ns of the 160 ns that the FSM waits. The pull-up carries 20 µA, and the settling is 1.15 µs at tt and 1.48 µs at ss_cold.
 
