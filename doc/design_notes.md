@@ -113,7 +113,7 @@ The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mism
 
 ## Extracted core
 
-**Trim too slow for the FSM on the extracted core.** With the extracted core in place of the schematic (C only, coils reattached), the trim bench at tt ended at code 8 with an error of +5.1%, against code 7 and +0.5% on the schematic, and a strobe 360 ns after each code step gave code 7 and +0.6%. A code step switches a DAC group's gates from vdd to pbias, and their charge lifts pbias, which the generator's loop (about 2 MHz of unity gain) restores with a time constant near 60 ns at tt and 150 ns at ss_hot. The extracted gate lines carry 47 to 87 fF of wiring beside the gates, which doubles the step on pbias, so at the strobe 160 ns after a step the replica still read 3.7% low and the search kept bits it should have cleared. A smaller base capacitor (5 pF) did not change it, and a four times stronger amplifier tail in the generator lost its operating point (the base line rose to 1.16 V). The whole macro therefore still simulates the schematic core. The planned fix is a DAC whose unit gates stay on pbias, steering each group's current to the DAC node or to ground, so that a code step no longer moves pbias.
+**Trim too slow for the FSM on the extracted core.** With the extracted core in place of the schematic (C only, coils reattached), the trim bench at tt ended at code 8 with an error of +5.1%, against code 7 and +0.5% on the schematic, and a strobe 360 ns after each code step gave code 7 and +0.6%. A code step switches a DAC group's gates from vdd to pbias, and their charge lifts pbias, which the generator's loop (about 2 MHz of unity gain) restores with a time constant near 60 ns at tt and 150 ns at ss_hot. The extracted gate lines carry 47 to 87 fF of wiring beside the gates, which doubles the step on pbias, so at the strobe 160 ns after a step the replica still read 3.7% low and the search kept bits it should have cleared. A smaller base capacitor (5 pF) did not change it, and a four times stronger amplifier tail in the generator lost its operating point (the base line rose to 1.16 V). The whole macro therefore still simulates the schematic core. The planned fix is a DAC whose unit gates stay on pbias, steering each group's current to the DAC node or to ground, so that a code step no longer moves pbias. A first cut of it in a scratch copy, run on the schematic only with a bench that steps the code from 0 to 8 in test mode, left the replica 1.1 mV from its final value 160 ns after the step at tt and 1.6 mV at ss_hot, against 2.8 mV and 5.5 mV with the gates switched. A slower part of a few hundred nanoseconds remains in both. Neither the layout nor the trim over mismatch has been run with it.
 
 **Estimated wire loads against LVS.** The drawn core matches its schematic in netgen, but signoff's lvs check refuses the ideal capacitors that stand for the wiring in the schematic files, which the whole macro's schematic run still needs. They leave the schematic when the macro moves to the extracted core.
 
