@@ -69,7 +69,7 @@ All figures below are from the schematic (every block as transistors, coils as t
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -18.75 dBm | | 3.25 dB |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | |
 
-The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. The run took 102.7 CPU-minutes over 143 simulations and about 20 minutes of wall time on 8 cores, and its longest simulation took 378 s (p1db). `make test` prints these times after the open items.
+The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. Two such runs in fresh clones gave the same figures. They took 102.7 and 97.2 CPU-minutes over 143 simulations, about 20 minutes of wall time each on 8 cores, and their longest simulation took 378 s and 347 s (p1db). `make test` prints these times after the open items.
 
 ### Records outside CI
 
