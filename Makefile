@@ -11,7 +11,7 @@ include layout/layout.mk
 
 rtl: $(RTL_BUILD)/trim_fsm_cosim.vvp
 
-receiver: rtl
+receiver: rtl layout
 	signoff sim $(CONFIG) receiver --corner tt
 
 unit-tests:
@@ -29,7 +29,7 @@ bench-times:
 # outside CI, one case after the other on every core
 TRIM_SAMPLES ?= 100
 TRIM_CASES ?= tt:1.0 ss_hot:1.15 ff_cold:0.85
-trim-mismatch: rtl
+trim-mismatch: rtl layout
 	@mkdir -p build/trim_mismatch; for case in $(TRIM_CASES); do \
 		corner=$${case%%:*}; skew=$${case#*:}; out=build/trim_mismatch/$$corner-$$skew; \
 		signoff sim $(CONFIG) trim --corner $$corner --at iref_skew=$$skew --samples $(TRIM_SAMPLES) --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
@@ -53,7 +53,7 @@ trim-contributors:
 CROSSING_CONFIG ?= crossings/ondrx24_crossings.toml
 CROSSING_CORNERS ?= ss_cold,ff_hot_low,ss_bcs_passives,ff_wcs_passives
 CROSSING_BENCHES ?= s11 rfgain cg noise headroom trim bias_loop startup follower_loop follower_startup comparator
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 

@@ -9,8 +9,9 @@ comparator wakes from mission mode and resolves half a percent of I_REF either w
 vdd vdd 0 {vdd}
 
 * wake from mission mode
-* replica_on rises at 1 ns and the first strobe comes 160 ns later, the FSM's
-* first settling window. Later strobes follow every 200 ns, as in the search.
+* replica_on rises at 1 ns and the first strobe comes 160 ns later, one
+* settling window, though the FSM first waits 16 cycles more. Later strobes
+* follow every 200 ns, as in the search.
 vreplica_on replica_on_drive 0 pwl(0 0 1n 0 1.03n {vdd})
 rreplica_on replica_on_drive replica_on 200
 vstrobe strobe_drive 0 pulse(0 {vdd} 161n 30p 30p 20n 200n)

@@ -15,8 +15,7 @@ rcentre_p rf_p 0 100k
 rcentre_n rf_n 0 100k
 
 * the source's 50 ohm on the input, and an ac probe in the collector feed
-crf rf_in rf_termination 20p
-rrf rf_termination 0 50
+rrf rf_in 0 50
 vprobe vdd collector dc 0 ac 1
 
 .control

@@ -1,5 +1,6 @@
 follower_startup: lna current after fast and slow supply ramps, through the generator, dac and follower
 .include ../spice/mirror_dac.spice
+.include ../spice/lna.spice
 .param ramp=10n start_level=0
 
 vramp supply 0 pwl(0 {start_level*vdd} {ramp} {vdd})
@@ -13,7 +14,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vhalf half_on vdd 0
 vreplica replica_on 0 0
-xmirror pbias code3 code2 code1 code0 half_on replica_on base replica vdd 0 mirror_dac
+xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base vdd 0 mirror_dac
 
 * q1 with its emitter network, source and collector feed
 xlna collector rf_in emitter choke_end base 0 lna

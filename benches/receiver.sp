@@ -3,9 +3,10 @@ receiver whole circuit trimmed by its fsm with rf off, fused in mission mode, th
 .param rf_dbm=-40 reference={0.29m*iref_skew}
 
 * tester timing
-* The search ends near 0.93 us. Mission mode then settles for 200 ns, Q1's
-* current is averaged over two clock periods, and the tone runs for 20 ns.
-.param release_at=0.98u current_from={release_at+200n} rf_start={current_from+40n} stop_at={rf_start+20n}
+* The search ends near 1.23 us. Mission mode then settles for 400 ns, since
+* the DAC's sink opens with test mode and moves pbias. Q1's current is averaged
+* over two clock periods, and the tone runs for 20 ns.
+.param release_at=1.28u current_from={release_at+400n} rf_start={current_from+40n} stop_at={rf_start+20n}
 .csparam reference_current={reference}
 .csparam release_at={release_at}
 .csparam current_from={current_from}
@@ -71,10 +72,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_done) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
-save @q.xdut.xanalog.xcore.xlna.xq1_1.qnpn13g2[ic] @q.xdut.xanalog.xcore.xlna.xq1_2.qnpn13g2[ic]
-save @q.xdut.xanalog.xcore.xlna.xq1_3.qnpn13g2[ic] @q.xdut.xanalog.xcore.xlna.xq1_4.qnpn13g2[ic]
-save @q.xdut.xanalog.xcore.xlna.xq1_5.qnpn13g2[ic] @q.xdut.xanalog.xcore.xlna.xq1_6.qnpn13g2[ic]
-save @q.xdut.xanalog.xcore.xlna.xq1_7.qnpn13g2[ic] @q.xdut.xanalog.xcore.xlna.xq1_8.qnpn13g2[ic]
+save i(v.xdut.xanalog.vcollector_sense)
 tran 1n $&stop_at
 
 * A failed meas leaves its vector as it was, so each one starts from -1
@@ -120,7 +118,7 @@ echo "trim_done = $&done"
 echo "fuse_code = $&fuse"
 
 * q1 collector current in mission mode against twice the reference
-let collector_current = @q.xdut.xanalog.xcore.xlna.xq1_1.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_2.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_3.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_4.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_5.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_6.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_7.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xlna.xq1_8.qnpn13g2[ic]
+let collector_current = i(v.xdut.xanalog.vcollector_sense)
 let lna_current = -1
 meas tran lna_current avg collector_current from=$&current_from to=$&rf_start
 if lna_current le 0

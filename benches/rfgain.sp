@@ -1,5 +1,7 @@
 rfgain rf gain at the quad input with the quad held on
 .include common/analog.inc
+.include ../spice/quad.spice
+.include ../spice/if_load.spice
 .param rf_ac=2 lo_amp=0
 
 * held-on quad alone, driven by a differential test current

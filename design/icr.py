@@ -19,15 +19,15 @@ TRIM_CMIM = (1.2e-6, 1.2e-6)
 # The damping rppd's own body capacitance at its collector end, 0.48 fF for
 # w=1u l=6u in the kit's r3_cmc model (ngspice AC at 24 GHz).
 DAMPING_CAP = 0.48e-15
-# The collector_cap bench holds the LNA cell with its wiring on the collector
-# (cwire_collector), so only wiring beyond the LNA cell is added, and the ICR
-# netlist carries none.
+# The core_collector bench holds the extracted core with its wiring on the
+# collector, so only wiring beyond the core is added, and the ICR netlist
+# carries none.
 DEFAULT_WIRING_CAP = 0.0
 BAND = (21e9, 27e9)
-# omega_min / 2 pi. On the transistors a centre of 25 GHz cost 1 dB of
-# conversion gain at 24 GHz, and 26.0 GHz left 2.55 dB of droop at ff_cold
-# (doc/design_notes.md, RF chain).
-DEFAULT_CENTRE = 25.8e9
+# omega_min / 2 pi. On the extracted core a centre of 25.8 GHz gave a noise
+# figure of 8.75 dB at ss_hot and 26.2 GHz a droop of 2.82 dB at ff_cold
+# (doc/design_notes.md, Extracted core).
+DEFAULT_CENTRE = 26.0e9
 GAIN_FREQUENCY = 24e9
 SPREAD = (0.9, 1.0, 1.1)
 
@@ -217,9 +217,9 @@ def design_icr(
     trim_cap=cmim_capacitance(*TRIM_CMIM),
     quad_input_cap=None,
 ):
-    """Size the ICR. collector_cap is the collector_cap bench's figure (Q1
-    with the LNA's wiring) and quad_input_cap the quad_input_cap bench's
-    (the held-on quad with its wiring and IF load). Without quad_input_cap
+    """Size the ICR. collector_cap is the core_collector bench's figure (Q1
+    with the drawn core's wiring) and quad_input_cap the core_quad_input
+    bench's (the held-on quad with its drawn wiring and IF load). Without quad_input_cap
     the design gives C2 but not the cmim across the secondary."""
     for name, value in (
         ("collector capacitance", collector_cap),
@@ -387,14 +387,14 @@ def main(argv=None):
         "and print the lossy network's gain and droop."
     )
     parser.add_argument("--collector-cap", type=_number, required=True,
-                        help="collector capacitance of Q1 with the LNA's wiring in F "
-                        "(bench collector_cap)")
+                        help="collector capacitance of Q1 with the drawn core's wiring in F "
+                        "(bench core_collector)")
     parser.add_argument("--quad-input-cap", type=_number,
                         help="differential input capacitance of the held-on quad in F "
-                        "(bench quad_input_cap); with it the script sizes the cmim across "
+                        "(bench core_quad_input); with it the script sizes the cmim across "
                         "the secondary")
     parser.add_argument("--wiring-cap", type=_number, default=DEFAULT_WIRING_CAP,
-                        help="wiring on the collector beyond the LNA cell in F (default 0)")
+                        help="wiring on the collector beyond the core in F (default 0)")
     parser.add_argument("--trim-cmim", type=_number, nargs=2, metavar=("W", "L"),
                         default=TRIM_CMIM,
                         help="width and length in m of the trim cmim on the collector "

@@ -137,3 +137,45 @@ The generator, the follower and the R_E units were read by a reviewer who had no
      - Low
      - None in the circuit. The term is entered in the trim budget, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
      - ``make trim-mismatch`` at ss_hot and ff_cold.
+
+Review of the current-steering DAC
+----------------------------------
+
+On the extracted core the gate-switched DAC moved pbias at each code step, and the trim missed the FSM's settling window. The change to current steering was read, before it was built, by a reviewer who had no part in it, with runs of its own on the schematic. The rows below give its findings and what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - NMOS steering switches whose source sits at the DAC node have too little gate drive at ss_cold. The DAC lost 14% at code 8 and 21% at code 15, and code 8 gave less current than code 7.
+     - High
+     - PMOS steering pairs with the bulk on vdd and 0.5 µm of width per unit, which hold each group's drain near one voltage.
+     - Rows trim_range and trim_error at ss_cold. Bench follower_loop at every corner.
+   * - 21
+     - The sink switch closes with replica_on and moves pbias by about 8 mV one clock before the MSB trial, a replica error of 0.72% at tt and 1.48% at ss_hot at the first strobe.
+     - High
+     - The FSM waits 16 cycles after replica_on rises before the MSB trial.
+     - ``tests/fsm/trim_fsm_tb.sv`` checks the wait. Row receiver_trim.
+   * - 22
+     - Leaving test mode opens the sink and moves Q1's current by -0.18% at tt and -0.43% at ss_hot 200 ns later.
+     - Medium
+     - The receiver bench lets mission mode settle for 400 ns before it averages Q1's current.
+     - Row receiver_trim.
+   * - 23
+     - Wiring from the groups' drain lines to pbias would bring back part of the kick that the change removes.
+     - Medium
+     - None in the drawing. The extracted core puts 2.9 fF (bit 0) to 22.9 fF (bit 3) between pbias and the drain nets, most of it within the unit devices, and the PMOS switches keep each drain's step small. The trim on the extracted core gives the schematic's codes and errors at tt and ss_hot.
+     - Bench trim on the extracted core, ``make trim-mismatch``.
+   * - 24
+     - The plan still describes gate switching with a base of 10.5 units.
+     - Low
+     - The design notes and this table describe the change. The plan is outside the project's files and stands in signoff/pending.
+     - signoff/pending, printed by CI.
+
+The reviewer also found that a sink held near the DAC node's voltage does not help NMOS switches, that the PMOS switches add no mismatch of note, and that mission-mode power is unchanged with the sink open.

@@ -471,11 +471,14 @@ def gate_returns(core):
 
 
 def if_load(core):
-    """R_D, R_X, R_X, R_D side by side so each pair shares its centre, then the two C_IF."""
-    core.place("upper", core.resistor("if_rd_p", "if_p", "vss", w=1, l=22.9))
+    """R_D, R_X, R_X, R_D side by side so each pair shares its centre, then the two C_IF. Each R_D is drawn as two
+    halves in series, since its 61 um would not fit the row's height."""
+    core.place("upper", core.resistor("if_rd_p_lower", "if_rd_p_middle", "vss", w=1, l=30.5))
+    core.place("upper", core.resistor("if_rd_p_upper", "if_p", "if_rd_p_middle", w=1, l=30.5))
     core.place("upper", core.resistor("if_rx_p", "mixer_p", "if_p", w=1, l=1.4, top_side="far"))
     core.place("upper", core.resistor("if_rx_n", "mixer_n", "if_n", w=1, l=1.4, top_side="far"))
-    core.place("upper", core.resistor("if_rd_n", "if_n", "vss", w=1, l=22.9))
+    core.place("upper", core.resistor("if_rd_n_upper", "if_n", "if_rd_n_middle", w=1, l=30.5))
+    core.place("upper", core.resistor("if_rd_n_lower", "if_rd_n_middle", "vss", w=1, l=30.5))
     core.place("upper", core.capacitor("if_cif_p", "if_p", "vss", 6))
     core.place("upper", core.capacitor("if_cif_n", "if_n", "vss", 6))
     core.place("upper", core.tap("if_tap", "vss"))
@@ -567,19 +570,20 @@ def base_capacitor(core):
 
 
 def dac(core):
-    """unit PMOS of the DAC in one well, each group mirror-symmetric about bit 0, and the pull-up beside them."""
+    """unit PMOS of the DAC in one well, each group mirror-symmetric about bit 0, and the pull-up beside them.
+    Every unit's gate is on pbias, and each switched group has a drain net of its own for its steering pair."""
     left = "B3B2B3hB13B2B3B"
     pattern = "D" + left + "0" + left[::-1].replace("h", "b") + "D"
-    gates = {"B": "pbias", "b": "pbias", "h": "gate_half_on", "0": "gate_code0", "1": "gate_code1",
-             "2": "gate_code2", "3": "gate_code3", "D": "vdd"}
+    drains = {"B": "reference", "b": "reference", "h": "drain_half_on", "0": "drain_code0", "1": "drain_code1",
+              "2": "drain_code2", "3": "drain_code3", "D": "vdd"}
     devices = [core.place("upper", core.tap("dac_tap", "vdd", "ntap1", 2.0))]
     for index, unit in enumerate(pattern):
         # well ties every eight units keep each unit within the 20 um of LU.a
         if index and index % 8 == 0:
             devices.append(core.place("upper", core.tap(f"dac_tap_{index}", "vdd", "ntap1", 2.0)))
         width = 0.775 if unit in "hb" else 1.55
-        drain = "vdd" if unit == "D" else "reference"
-        devices.append(core.place("upper", core.mos(f"dac_{index}", "pmos", drain, gates[unit], "vdd", w=width, l=1), gap=MOS_GAP))
+        gate = "vdd" if unit == "D" else "pbias"
+        devices.append(core.place("upper", core.mos(f"dac_{index}", "pmos", drains[unit], gate, "vdd", w=width, l=1), gap=MOS_GAP))
     devices.append(core.place("upper", core.mos("pullup", "pmos", "reference_base", "pbias", "vdd", w=10, l=1, ng=2)))
     devices.append(core.place("upper", core.tap("pullup_tap", "vdd", "ntap1", 2.0)))
     core.well("upper", devices)
@@ -593,24 +597,25 @@ def follower(core):
     core.skip("upper", 2.0)
 
 
-def gate_drive(core):
-    """per code bit an inverter and a switch that ties the unit gates to pbias or to vdd."""
-    bits = ["code3", "code2", "code1", "code0", "half_on"]
-    pmos = [core.place("upper", core.tap("drive_tap_n", "vdd", "ntap1", 2.0))]
-    for bit in bits:
-        gate = f"gate_{bit}"
+def steering(core):
+    """per code bit an inverter and the PMOS pair that steers the group to the DAC node or to the sink, all in one
+    well on vdd, then the inverters' NMOS and the sink switch."""
+    bits = [("code3", 4), ("code2", 2), ("code1", 1), ("code0", 0.5), ("half_on", 0.5)]
+    pmos = [core.place("upper", core.tap("steer_tap_n", "vdd", "ntap1", 2.0))]
+    for bit, width in bits:
+        drain = f"drain_{bit}"
         if bit == "code1":
-            pmos.append(core.place("upper", core.tap("drive_tap_n_middle", "vdd", "ntap1", 2.0)))
+            pmos.append(core.place("upper", core.tap("steer_tap_n_middle", "vdd", "ntap1", 2.0)))
         pmos.append(core.place("upper", core.mos(f"{bit}_inverter_p", "pmos", f"{bit}_b", bit, "vdd", w=1, l=0.13), gap=MOS_GAP))
-        pmos.append(core.place("upper", core.mos(f"{bit}_switch_p", "pmos", "pbias", f"{bit}_b", gate, w=1, l=0.13), gap=MOS_GAP))
-        pmos.append(core.place("upper", core.mos(f"{bit}_off", "pmos", gate, bit, "vdd", w=1, l=0.13), gap=MOS_GAP))
-    pmos.append(core.place("upper", core.tap("drive_tap_n_end", "vdd", "ntap1", 2.0)))
+        pmos.append(core.place("upper", core.mos(f"{bit}_on", "pmos", "reference", f"{bit}_b", drain, w=width, l=0.13), gap=MOS_GAP))
+        pmos.append(core.place("upper", core.mos(f"{bit}_off", "pmos", "sink", bit, drain, w=width, l=0.13), gap=MOS_GAP))
+    pmos.append(core.place("upper", core.tap("steer_tap_n_end", "vdd", "ntap1", 2.0)))
     core.well("upper", pmos)
     core.skip("upper", 1.5)
-    core.place("upper", core.tap("drive_tap_p", "vss"))
-    for bit in bits:
+    core.place("upper", core.tap("steer_tap_p", "vss"))
+    for bit, _ in bits:
         core.place("upper", core.mos(f"{bit}_inverter_n", "nmos", f"{bit}_b", bit, "vss", w=0.5, l=0.13), gap=MOS_GAP)
-        core.place("upper", core.mos(f"{bit}_switch_n", "nmos", "pbias", bit, f"gate_{bit}", w=1, l=0.13), gap=MOS_GAP)
+    core.place("upper", core.mos("sink", "nmos", "sink", "replica_on", "vss", w=2, l=0.13), gap=MOS_GAP)
 
 
 def replica_switch(core):
@@ -627,7 +632,7 @@ def main():
     bipolar_array(core)
     dac(core)
     follower(core)
-    gate_drive(core)
+    steering(core)
     lna_capacitors(core)
     input_capacitor(core)
     emitter_resistors(core)

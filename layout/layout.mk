@@ -4,11 +4,19 @@ KLAYOUT ?= klayout
 # the kit's PCells load only with its technology folder on the path
 LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-layout: $(LAYOUT_BUILD)/ondrx24_core.gds
+layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice
 
 # the script reads the core's ports and unit counts from these netlists
 $(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
 	$(LAYOUT_KLAYOUT) layout/core.py
+
+# The macro simulates Magic's extraction with its parallel MOS fingers merged,
+# which runs the trim bench about 1.7 times as fast and keeps every capacitor.
+# The quad's fingers stay apart, since merged they moved the droop at ff_cold
+# from 2.49 to 3.01 dB.
+$(LAYOUT_BUILD)/ondrx24_core.merged.spice: $(LAYOUT_BUILD)/ondrx24_core.gds tools/merge_fingers.py
+	signoff extract signoff/ondrx24_core.toml ondrx24_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/ondrx24_core.spice --cell ondrx24_core --keep rf_p rf_n --out $@
 
 layout-picture: doc/layout.png
 

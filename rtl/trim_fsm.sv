@@ -15,6 +15,9 @@ module trim_fsm (
 );
 
   localparam int SettleCycles = 8;
+  // The DAC's sink closes with replica_on and moves pbias, so the MSB trial
+  // waits until the bias generator has recovered.
+  localparam int WakeCycles = 16;
 
   typedef enum logic [2:0] {
     Idle,
@@ -30,6 +33,7 @@ module trim_fsm (
   logic       test_sync;
   state_t     state;
   logic [2:0] settle_count;
+  logic [3:0] wake_count;
   logic [1:0] trial_bit;
   logic [3:0] code;
   logic       searching;
@@ -51,6 +55,7 @@ module trim_fsm (
     if (!reset_n) begin
       state        <= Idle;
       settle_count <= '0;
+      wake_count   <= '0;
       trial_bit    <= '0;
       code         <= '0;
       searching    <= 1'b0;
@@ -61,6 +66,7 @@ module trim_fsm (
     end else if (!test_sync) begin
       state        <= Idle;
       settle_count <= '0;
+      wake_count   <= '0;
       trial_bit    <= '0;
       code         <= '0;
       searching    <= 1'b0;
@@ -71,12 +77,15 @@ module trim_fsm (
     end else begin
       case (state)
         Idle: begin
-          state        <= Settle;
-          settle_count <= '0;
-          trial_bit    <= 2'd3;
-          code         <= 4'b1000;
-          searching    <= 1'b1;
-          half_on      <= 1'b0;
+          wake_count <= wake_count + 4'd1;
+          if (wake_count == 4'(WakeCycles - 1)) begin
+            state        <= Settle;
+            settle_count <= '0;
+            trial_bit    <= 2'd3;
+            code         <= 4'b1000;
+            searching    <= 1'b1;
+            half_on      <= 1'b0;
+          end
         end
         Settle: begin
           settle_count <= settle_count + 3'd1;

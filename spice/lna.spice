@@ -2,7 +2,6 @@
 * input coupling
 * The bottom plate faces the pad, so the emitter keeps the capacitance that the choke tunes out.
 xcin emitter rf_in cap_cmim w=32u l=32u $ 1.5 pF, 4.3 ohm at 24 GHz, and still above 1 pF at the cmim's low corner
-cbottom_in rf_in vss 15f $ bottom plate to substrate, 13 fF for this size in the kit's rfcmim model, and its feed
 
 * input device
 xq1_1 collector base emitter vss npn13G2 Nx=1 $ eight units at 72.5 uA each for 1/gm + re near 50 ohm at 0.58 mA
@@ -21,8 +20,6 @@ xce choke_end vss cap_cmim w=36u l=36u $ 2 pF, 3 ohm at 24 GHz across R_E
 
 * base decoupling
 xcb base vss cap_cmim w=36u l=36u $ 2 pF holds the base at RF ground for the common base
-cwire_base base vss 5f
-cwire_collector collector vss 3f
 
 * starting point
 * At ff_cold a start from zero stalls in the HBTs' self-heating model.

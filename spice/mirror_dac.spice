@@ -1,24 +1,22 @@
-.subckt mirror_dac pbias code3 code2 code1 code0 half_on replica_on base replica vdd vss
-xcore pbias code3 code2 code1 code0 half_on replica_on base replica reference reference vdd vss mirror_dac_core
+.subckt mirror_dac pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base vdd vss
+xcore pbias code3 code2 code1 code0 half_on replica_on base replica reference reference reference_base vdd vss mirror_dac_core
 .ends mirror_dac
 
 * The core keeps the DAC node apart from the follower's gate so that the loop
-* bench can open the loop there. The mirror above joins them.
-.subckt mirror_dac_core pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate vdd vss
-* gate drive
+* bench can open the loop there. The mirror above joins them and brings the
+* DAC node and the follower's output out, so that the level above can give
+* them nodesets that hold for the extracted core too.
+.subckt mirror_dac_core pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate reference_base vdd vss
+* code inverses
 xinv_code3 code3_b code3 vdd vss inverter_dac
 xinv_code2 code2_b code2 vdd vss inverter_dac
 xinv_code1 code1_b code1 vdd vss inverter_dac
 xinv_code0 code0_b code0 vdd vss inverter_dac
 xinv_half_on half_on_b half_on vdd vss inverter_dac
 
-* gate switches
-xswitch_code3 pbias gate_code3 code3 code3_b vdd vss gate_switch
-xswitch_code2 pbias gate_code2 code2 code2_b vdd vss gate_switch
-xswitch_code1 pbias gate_code1 code1 code1_b vdd vss gate_switch
-xswitch_code0 pbias gate_code0 code0 code0_b vdd vss gate_switch
-xswitch_half_on pbias gate_half_on half_on half_on_b vdd vss gate_switch
-
+* Every unit's gate stays on pbias, and a code bit steers its group's current
+* to the DAC node or to the sink. A code step then moves only the groups'
+* drains, which the PMOS switches hold near one voltage, and no gate on pbias.
 * Each group is one device of unit fingers (w=1.55u l=1u, 3.1 uA each at the
 * pbias density). A wide device draws the mismatch of its whole area, as the
 * sum of separate units would.
@@ -27,14 +25,32 @@ xmbase reference pbias vdd vdd sg13_lv_pmos w=21.7u l=1u ng=14 as=4.1p ad=3.8p p
 xmbase_half reference pbias vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
 
 * half unit, off during a comparison
-xmhalf reference gate_half_on vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ half a unit
+xmhalf drain_half_on pbias vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ half a unit
 
 * binary units
-xmbit0 reference gate_code0 vdd vdd sg13_lv_pmos w=1.55u l=1u ng=1 as=0.53p ad=0.53p ps=3.78u pd=3.78u $ 1 unit
-xmbit1 reference gate_code1 vdd vdd sg13_lv_pmos w=3.1u l=1u ng=2 as=0.9p ad=0.59p ps=6.96u pd=3.86u $ 2 units
-xmbit2 reference gate_code2 vdd vdd sg13_lv_pmos w=6.2u l=1u ng=4 as=1.61p ad=1.18p ps=11.3u pd=7.72u $ 4 units
-xmbit3 reference gate_code3 vdd vdd sg13_lv_pmos w=12.4u l=1u ng=8 as=2.79p ad=2.36p ps=18.2u pd=15.5u $ 8 units
-cwire_reference reference vss 20f
+xmbit0 drain_code0 pbias vdd vdd sg13_lv_pmos w=1.55u l=1u ng=1 as=0.53p ad=0.53p ps=3.78u pd=3.78u $ 1 unit
+xmbit1 drain_code1 pbias vdd vdd sg13_lv_pmos w=3.1u l=1u ng=2 as=0.9p ad=0.59p ps=6.96u pd=3.86u $ 2 units
+xmbit2 drain_code2 pbias vdd vdd sg13_lv_pmos w=6.2u l=1u ng=4 as=1.61p ad=1.18p ps=11.3u pd=7.72u $ 4 units
+xmbit3 drain_code3 pbias vdd vdd sg13_lv_pmos w=12.4u l=1u ng=8 as=2.79p ad=2.36p ps=18.2u pd=15.5u $ 8 units
+
+* steering switches
+* Both switches of a pair are PMOS with 0.5 um per unit, so every group's
+* drain sits about one V_SG above ground whichever way it steers.
+xon_half_on reference half_on_b drain_half_on vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the smallest switch, for half a unit
+xoff_half_on sink half_on drain_half_on vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon_code0 reference code0_b drain_code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 unit
+xoff_code0 sink code0 drain_code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon_code1 reference code1_b drain_code1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 units
+xoff_code1 sink code1 drain_code1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xon_code2 reference code2_b drain_code2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 units
+xoff_code2 sink code2 drain_code2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xon_code3 reference code3_b drain_code3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units
+xoff_code3 sink code3 drain_code3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sink, open in mission mode
+* The groups steered off draw no current in mission mode, since their drains
+* rise to vdd with the sink open.
+xmsink sink replica_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 15.5 units at most, with under 30 mV across it
 
 * reference device
 * Q_ref's collector is the DAC node and a PMOS follower from it drives the
@@ -51,7 +67,6 @@ xreref_5 reference_string_4 vss vss rppd w=4u l=4.63u
 * follower
 xmfollower vss follower_gate reference_base reference_base sg13_lv_pmos w=20u l=0.5u ng=4 as=4.5p ad=4.5p ps=29.8u pd=29.8u $ own well, near threshold at 20 uA
 xmpullup reference_base pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA, charges the 22 pF of the base line 50 mV within 60 ns of a code step
-cwire_reference_base reference_base vss 10f
 
 * base filter
 xrbase reference_base base vss rppd w=2u l=1.66u $ 250 ohm, so Q_rep's base current moves Q1 little between test and mission mode
@@ -93,7 +108,6 @@ xrerep_share_15 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_16 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_17 replica_share replica_source vss rppd w=4u l=4.63u
 xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48 as=91.2p ad=86.4p ps=604.8u pd=576u $ about 1.3 ohm on, so its drift over the corners stays under 0.5% of the branch
-cwire_base base vss 20f
 
 * starting point
 * The follower loop has high gain, and an operating point started from zero
@@ -105,10 +119,3 @@ cwire_base base vss 20f
 xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends inverter_dac
-
-* on connects the unit gates to pbias, off pulls them to vdd
-.subckt gate_switch pbias gate on on_b vdd vss
-xmn pbias on gate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp pbias on_b gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends gate_switch

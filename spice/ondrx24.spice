@@ -1,4 +1,5 @@
-.include ondrx24_core.spice
+* The core (ondrx24_core) is a drawn cell, which the simulation gets from its
+* layout or its schematic.
 .include trim_logic.spice
 .include icr.spice
 
@@ -7,7 +8,12 @@ xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p i
 
 * coils outside the core
 xchoke emitter choke_end coil l=1.4n $ tunes out the emitter's capacitance at 24 GHz, and its 21 ohm is part of Q1's degeneration
-xicr vdd collector rf_p vss rf_n vss icr
+xicr icr_supply collector rf_p vss rf_n vss icr
+
+* collector current sense
+* A zero-volt source in the ICR's feed gives Q1's collector current to the
+* benches, since the extracted core keeps no device names.
+vcollector_sense vdd icr_supply 0
 
 * bias
 xvbe pbias vdd vss vbe_bias
@@ -15,6 +21,11 @@ xquad_bias pbias quad_hold1 quad_hold0 bias_p bias_n vdd vss quad_bias
 
 * trim comparison
 xcomparator replica iref strobe replica_on decision vdd vss comparator
+
+* starting point
+* The extracted core carries none of its blocks' nodesets. Without these some
+* operating points over mismatch and at ff_cold failed to converge.
+.nodeset v(emitter)=0.1 v(choke_end)=0.1 v(xcore.base)=0.9 v(xcore.reference_base)=0.9 v(xcore.reference)=0.5
 .ends ondrx24_analog
 
 .subckt ondrx24 rf_in lo_p lo_n if_p if_n iref clk rst_n test_mode fuse_code3 fuse_code2 fuse_code1 fuse_code0 quad_hold1 quad_hold0 trim_code3 trim_code2 trim_code1 trim_code0 trim_done vdd vss

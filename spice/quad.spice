@@ -12,8 +12,4 @@ xm1 out_p gate_p rf_p vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.
 xm2 out_n gate_n rf_p vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ matched to xm1
 xm3 out_p gate_n rf_n vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ matched to xm1
 xm4 out_n gate_p rf_n vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ matched to xm1
-cwire_gate_p gate_p vss 4f
-cwire_gate_n gate_n vss 4f
-cwire_out_p out_p vss 3f
-cwire_out_n out_n vss 3f
 .ends quad

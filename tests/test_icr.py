@@ -153,10 +153,10 @@ def test_design_refuses_single_peak():
 
 
 # The netlist's parasitics, each from the source the netlist takes it from:
-# bench collector_cap and bench quad_input_cap at tt.
+# benches core_collector and core_quad_input of the extracted core at tt.
 NETLIST = ROOT / "spice" / "icr.spice"
-COLLECTOR_CAP_TT = 26.343e-15
-QUAD_INPUT_CAP_TT = 14.385e-15
+COLLECTOR_CAP_TT = 29.776e-15
+QUAD_INPUT_CAP_TT = 16.643e-15
 
 SPICE_NUMBER = re.compile(
     r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE
@@ -316,11 +316,15 @@ def test_parasitics_come_from_the_netlist_sources():
     coils = (ROOT / "spice" / "coils.spice").read_text()
     cterm = re.search(r"^\.subckt coupled_coils .*\bcterm=(\S+)", coils, re.MULTILINE)
     assert spice_number(cterm.group(1)) * 1e15 == pytest.approx(icr.COIL_TERMINAL_CAP * 1e15)
-    # the collector_cap bench measures the LNA cell, its collector wiring included
-    bench = (ROOT / "benches" / "collector_cap.sp").read_text()
-    assert re.search(r"^\.include \.\./spice/lna\.spice$", bench, re.MULTILINE)
-    assert re.search(r"^cwire_collector collector vss ", (ROOT / "spice" / "lna.spice").read_text(),
-                     re.MULTILINE)
+    # both benches hold the drawn core, whose extraction brings the wiring, so
+    # the block netlists carry no wiring estimates of their own
+    for bench in ("core_collector.sp", "core_quad_input.sp"):
+        text = (ROOT / "benches" / bench).read_text()
+        assert re.search(r"^xcore .* ondrx24_core$", text, re.MULTILINE)
+    for block in ("lna.spice", "quad.spice", "ondrx24_core.spice"):
+        assert not re.search(r"^cwire", (ROOT / "spice" / block).read_text(), re.MULTILINE)
+    core = (ROOT / "signoff" / "ondrx24_core.toml").read_text()
+    assert 'layout = "build/layout/{cell}.gds"' in core
     assert icr.DEFAULT_WIRING_CAP == 0
 
 

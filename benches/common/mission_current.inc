@@ -9,4 +9,4 @@ alterparam replica=0
 alterparam reference=0
 reset
 tran 1n 200n
-let collector_current = @q.xdut.xcore.xlna.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_4.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_5.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_6.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_7.qnpn13g2[ic] + @q.xdut.xcore.xlna.xq1_8.qnpn13g2[ic]
+let collector_current = i(v.xdut.vcollector_sense)[length(time)-1]

@@ -4,8 +4,9 @@ module trim_fsm_tb;
 
   localparam real ClockPeriod = 20.0;
   localparam int SettleCycles = 8;
-  localparam int SearchCyclesMin = 38;
-  localparam int SearchCyclesMax = 46;
+  localparam int WakeCycles = 16;
+  localparam int SearchCyclesMin = 53;
+  localparam int SearchCyclesMax = 61;
   localparam real ResolveTime = 3.0;
 
   logic       clk = 1'b0;
@@ -20,7 +21,7 @@ module trim_fsm_tb;
   logic [3:0] trim_code;
   logic       trim_done;
 
-  int fall_cycles[] = '{1, 3, 6, 12, 19, 25, 33, 38};
+  int fall_cycles[] = '{1, 3, 6, 12, 17, 19, 25, 33, 38, 45, 52};
   int passed = 0;
   int failed = 0;
 
@@ -108,6 +109,18 @@ module trim_fsm_tb;
     check(replica_on === 1'b0, $sformatf("replica on one cycle after test_mode, %.3f units", units));
     @(negedge clk);
     check(replica_on === 1'b1, $sformatf("replica off two cycles after test_mode, %.3f units", units));
+    // the fused code holds while the bias recovers from the sink's closing
+    repeat (WakeCycles - 1) begin
+      @(negedge clk);
+      if (dac_code !== fuse_code || half_on !== 1'b1 || strobe !== 1'b0) begin
+        check(1'b0, $sformatf("search for %.3f units left the fused code %b at cycle %0d", units, fuse_code,
+                              cycle - start));
+        break;
+      end
+    end
+    @(negedge clk);
+    check(dac_code === 4'b1000 && half_on === 1'b0,
+          $sformatf("search for %.3f units began with dac_code %b half_on %b", units, dac_code, half_on));
     while (trim_done !== 1'b1 && cycle - start < 2 * SearchCyclesMax) @(negedge clk);
     check(trim_done === 1'b1, $sformatf("search for %.3f units did not finish", units));
     check(cycle - start >= SearchCyclesMin && cycle - start <= SearchCyclesMax,

@@ -1,20 +1,24 @@
-quad_input_cap held-on quad input capacitance at 24 ghz, which the icr design takes as part of c2
+core_quad_input held-on quad input capacitance of the drawn core at 24 ghz, which the icr design takes as part of c2
 .include ../spice/vbe_bias.spice
 .include ../spice/quad_bias.spice
-.include ../spice/quad.spice
-.include ../spice/if_load.spice
 
-* the quad held through quad_hold 01 (lo_p gates on) with its bias and IF
-* load, as the rfgain bench's probe, driven by a differential test current
+* the core with the quad held through quad_hold 01 (lo_p gates on), LNA at code 8 in mission mode
 vsupply vdd 0 {vdd}
 xvbe pbias vdd 0 vbe_bias
 xbias pbias hold1 hold0 bias_p bias_n vdd 0 quad_bias
-xquad rf_p rf_n 0 0 bias_p bias_n mixer_p mixer_n 0 quad
-xif mixer_p mixer_n if_p if_n 0 if_load
+xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
+xchoke emitter choke_end coil l=1.4n
+rrf rf_in 0 50
+vcollector vdd collector 0
+rreplica vdd replica 1k
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 vhold1 hold1 0 0
 vhold0 hold0 0 {vdd}
+
+* differential test current into the quad inputs at the secondary's 0 V centre tap
 iprobe rf_n rf_p dc 0 ac 1
 rcentre_p rf_p 0 100k
 rcentre_n rf_n 0 100k

@@ -1,14 +1,14 @@
 # ondrx24
 
-ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
+ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
 
-Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas and estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal). The core (LNA device, mirror and DAC, quad and IF load) is drawn by layout/core.py, and the whole macro is still simulated with the schematic core (see Layout below).
+Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas. The core (LNA device, mirror and DAC, quad and IF load) is drawn by layout/core.py, and the whole macro simulates its extraction (Magic, capacitance only, parallel MOS fingers merged) with the coils reattached around it. The blocks outside the core (the bias generator, the quad bias and the comparator) are not drawn and carry estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal).
 
 ```
  rf_in -- C_in --+-- Q1 (CB, 8 units) -- L1 =k= L2 (centre tap 0 V) -- quad -- R_X -- R_D, C_IF -- if_p/if_n
                  Le                      | base line                            | gates
                  R_E || C_E              PMOS follower -- DAC node = Q_ref       lo_p/lo_n via C_c, V_G and holds from quad_bias
-                                         DAC -- V_BE/R + delta-V_BE/R generator
+                                         steered DAC -- V_BE/R + delta-V_BE/R generator
                                          Q_rep (8 units, test mode) -- R_C/2 --+
                                                       iref -- R_C ------------+-- StrongARM -- trim FSM -- DAC code[3:0]
 ```
@@ -19,10 +19,10 @@ Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, r
 |---|---|
 | spice/ | one block a file: lna, icr, quad, if_load, vbe_bias, quad_bias, mirror_dac, comparator, trim_logic (the FSM through d_cosim), the coil model coils.spice, ondrx24_core and the top ondrx24 |
 | rtl/trim_fsm.sv | the trim FSM, with a co-simulation wrapper for ngspice |
-| design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the collector and quad benches (`make icr`) |
+| design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the extracted core's collector and quad benches (`make icr`) |
 | layout/ | the core's drawing script, its picture script and a short reference |
 | benches/ | plain ngspice decks, one for each figure that the transistors give |
-| measure/, tools/ | the measurements that the benches' post scripts run, the bench times and the statistics of the trim over mismatch |
+| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch and the merging of the extracted core's MOS fingers |
 | signoff/ | the configurations of the macro (models) and the drawn core (analog), the locked limits and the open items (signoff/pending) |
 | crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
 | doc/ | the design review table, the design notes, the records of runs outside CI and the picture of the core |

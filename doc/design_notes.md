@@ -57,6 +57,8 @@ The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, 
 
 **Transient cost.** A 20 ns conversion-gain transient took 58 s, most of it in 41 DAC transistors that never switch during the run. Each DAC group is now one device of unit fingers, which draws the same mismatch as separate units. The run takes 17 s at a 2 ps step.
 
+**Extracted core slow.** Magic extracts each MOS finger as a device of its own, so the core's netlist held 128 transistors against 35 in the schematic, and the trim bench at tt took 66 s against about 25 s. `make layout` now merges the fingers that share every net and the length into one device of their summed width and areas (tools/merge_fingers.py), which keeps every extracted capacitor, and the macro simulates that netlist. The same trim deck then took 39 s and gave code 7 and +0.14% against +0.11% unmerged (both from the saved deck of a run at tt, run side by side).
+
 **Integration method.** Gear integration at a 2 ps step read the conversion gain 0.4 dB low against a 0.5 ps reference. The trapezoidal method at a 1 ps step is within 0.05 dB, so the project runs with reltol 1e-4 and the default method.
 
 **Ten-minute trim bench.** The trim bench left the 24 GHz tone on, which held every step near 1.6 ps through 200 ns transients. The tone is off in that bench.
@@ -113,9 +115,29 @@ The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mism
 
 ## Extracted core
 
-**Trim too slow for the FSM on the extracted core.** With the extracted core in place of the schematic (C only, coils reattached), the trim bench at tt ended at code 8 with an error of +5.1%, against code 7 and +0.5% on the schematic, and a strobe 360 ns after each code step gave code 7 and +0.6%. A code step switches a DAC group's gates from vdd to pbias, and their charge lifts pbias, which the generator's loop (about 2 MHz of unity gain) restores with a time constant near 60 ns at tt and 150 ns at ss_hot. The extracted gate lines carry 47 to 87 fF of wiring beside the gates, which doubles the step on pbias, so at the strobe 160 ns after a step the replica still read 3.7% low and the search kept bits it should have cleared. A smaller base capacitor (5 pF) did not change it, and a four times stronger amplifier tail in the generator lost its operating point (the base line rose to 1.16 V). The whole macro therefore still simulates the schematic core. The planned fix is a DAC whose unit gates stay on pbias, steering each group's current to the DAC node or to ground, so that a code step no longer moves pbias. A first cut of it in a scratch copy, run on the schematic only with a bench that steps the code from 0 to 8 in test mode, left the replica 1.1 mV from its final value 160 ns after the step at tt and 1.6 mV at ss_hot, against 2.8 mV and 5.5 mV with the gates switched. A slower part of a few hundred nanoseconds remains in both. Neither the layout nor the trim over mismatch has been run with it.
+**Trim too slow for the FSM on the extracted core.** With the extracted core in place of the schematic (C only, coils reattached), the trim bench at tt ended at code 8 with an error of +5.1%, against code 7 and +0.5% on the schematic, and a strobe 360 ns after each code step gave code 7 and +0.6%. A code step switched a DAC group's gates from vdd to pbias, and their charge lifted pbias, which the generator's loop (about 2 MHz of unity gain) restores with a time constant near 60 ns at tt and 150 ns at ss_hot. The extracted gate lines carried 47 to 87 fF of wiring beside the gates, which doubled the step on pbias, so at the strobe 160 ns after a step the replica still read 3.7% low and the search kept bits it should have cleared. A smaller base capacitor (5 pF) did not change it, and a four times stronger amplifier tail in the generator lost its operating point (the base line rose to 1.16 V). The DAC now steers current. Every unit's gate stays on pbias, and each switched group has its own drain, which a pair of PMOS switches (0.5 µm of width per unit, bulk on vdd) steers to the DAC node or to a sink. On the extracted core the trim bench then gives code 7 and +0.11% at tt and code 9 and -0.93% at ss_hot, as the schematic does (`signoff sim signoff/ondrx24.toml trim --corner tt` and `--corner ss_hot`).
 
-**Estimated wire loads against LVS.** The drawn core matches its schematic in netgen, but signoff's lvs check refuses the ideal capacitors that stand for the wiring in the schematic files, which the whole macro's schematic run still needs. They leave the schematic when the macro moves to the extracted core.
+**Steering switches starved at ss_cold.** The steering pairs were first planned as NMOS. A reviewer who had no part in the change read it before it was built and found, on a bench of its own, that at ss_cold an NMOS switch whose source sits at the DAC node (0.40 to 0.51 V) has too little gate drive. The DAC lost 14% at code 8 and 21% at code 15, and code 8 gave less current than code 7. PMOS switches hold each group's drain one V_SG above ground whichever way it steers, and lose at most 1.2% against gate switching at ss_cold, the same for every group, so the trim absorbs it. The mean trimmed error at tt moved from +0.5% to +0.1%.
+
+**Sink closing before the first trial.** The groups steered off draw current only while the sink switch is closed, so mission mode keeps its supply power. The sink closes with replica_on, though, and the drains of every group steered off fall from vdd at that moment and move pbias by about 8 mV, one clock before the MSB trial. The same reviewer measured a replica error at the first strobe of 0.72% at tt and 1.48% at ss_hot from that step. The FSM now waits 16 cycles after replica_on rises before it applies the MSB trial (WakeCycles in rtl/trim_fsm.sv, checked by tests/fsm/trim_fsm_tb.sv), so a search takes about 55 cycles. Leaving test mode opens the sink and moves pbias the other way, so the receiver bench lets mission mode settle for 400 ns before it averages Q1's current.
+
+**Operating point lost on the extracted core.** The extracted core carries none of the nodesets of its blocks. One mismatch sample at tt of the trim bench then lost the operating point of a trial, and in a 100-sample run 8 samples lost the mission-mode operating point, each time at an HBT of Q_rep, whose emitter floats while the replica switch is open. Nodesets on Q1's emitter, the choke's end and the base line, given in ondrx24_analog, restore the first case. A shunt of 1 TΩ on every node (ngspice's rshunt, in the configuration's options) restored the second, but the next 100-sample run at ss_hot with the reference at 1.15 lost the operating point of sample 68 in its first trial, at the generator's Q_b and then at Q_rep. A shunt of 10 GΩ, which draws 0.1 nA at 1 V, gives that sample its operating point (code 15, +1.68%), where 500 DC iterations, or with them 50 gmin and source steps, did not. Each was run on the saved deck of the failing sample.
+
+**Layout behind the netlist.** R_D had been raised to 12 kΩ (l = 46 µm) in the netlist after the core was drawn, and the drawing still held 22.9 µm. The lvs match found it once the estimated wire loads had left the schematic files. R_D is now drawn as two halves in series, since one would not fit the row's height.
+
+**Estimated wire loads against LVS.** signoff's lvs check refused the ideal capacitors that stood for the wiring in the schematic files. They left the schematic files when the macro moved to the extracted core, and lvs passes.
+
+**Noise figure at ss_hot on the extracted core.** With the ICR retuned by `make icr` from the extracted collector (29.8 fF) and quad input (16.6 fF) at the script's centre of 25.8 GHz, the DSB noise figure at ss_hot was 8.75 dB against the 8.5 dB that the corners are closed to. A higher centre raises the gain at 24 GHz at ss_hot but tilts the band at ff_cold. Each attempt was run with `signoff sim signoff/ondrx24.toml noise rfgain --corner ss_hot` and `rfgain --corner ff_cold` on the extracted core.
+
+| attempt | change | nf_dsb_db at ss_hot | droop at ss_hot | droop at ff_cold |
+|---|---|---|---|---|
+| 1 | centre 25.8 GHz (L1 1.092 nH, L2 0.700 nH, cmim 5.08 µm) | 8.75 | 2.48 | 2.16 |
+| 2 | centre 26.2 GHz | 8.43 | 2.46 | 2.82 |
+| 3 | centre 26.6 GHz | 8.24 | 2.44 | 3.48 |
+| 4 | centre 26.0 GHz | 8.52 | 2.47 | |
+| 5 | centre 26.0 GHz and R_D 16 kΩ | 8.47 | 2.47 | 2.49 |
+
+The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt was added. A choke of 1.2 nH at 25.8 GHz gave 8.56 dB, but the choke's resistance is part of the trim's branch ratio, so it was not taken. The kept circuit is attempt 5 (L1 1.075 nH, L2 0.694 nH, cmim 5.05 µm, R_D 16 kΩ), whose margins to the corner targets are thin.
 
 **Emitter wiring.** The first drawing put about 31 fF of wiring on Q1's emitter node, which the choke would have to tune out. C_in beside the array and a strap inside the array's row bring it to 24.1 fF. The collector carries 7.1 fF and each quad input 4.1 fF.
 

@@ -10,15 +10,15 @@ The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, 
 |---|---|---|
 | quad | upper | m1 m2 m3 m4 in a row, so that the lo_p gates (m1, m4) and the lo_n gates (m2, m3) share one centre, drains to the far-side straps |
 | LO coupling caps | lower | across the channel from the quad |
-| IF load | upper | R_D, R_X, R_X, R_D around one centre, then the two C_IF |
+| IF load | upper | R_D, R_X, R_X, R_D around one centre, each R_D as two halves of 30.5 µm in series, then the two C_IF |
 | gate returns | upper | the two 20 µm rppd laid along the row |
 | transistor array | upper | D R R R R A A A A F A A A A R R R R D: Q1's eight units (A) beside Q_ref (F) in the middle, Q_rep's eight (R) outside them, a dummy (D) at each end |
 | C_in | lower | across the channel from the middle of the array, its bottom plate on rf_in |
 | emitter resistors | lower | 28 R_E units of w = 4 µm, l = 4.63 µm (Q1's two, Q_ref's six, Q_rep's two and its share of 18), the branches interdigitated and mirror-symmetric with Q_rep's two beside Q1's two, a dummy at each end, then the 250 Ω base resistor |
 | C_E, C_B | lower | beside the LO coupling caps, below the gate returns |
-| DAC | upper | 31 unit PMOS (half units included) mirror-symmetric about bit 0, a dummy at each end, well ties every eight units, the pull-up beside them |
+| DAC | upper | 31 unit PMOS (half units included) mirror-symmetric about bit 0, every gate on pbias and each switched group on a drain net of its own, a dummy at each end, well ties every eight units, the pull-up beside them |
 | follower | upper | its own well tied to its source |
-| gate drive | upper | the 15 PMOS in one well, then the 10 NMOS |
+| steering | upper | per code bit the inverter's PMOS and the steering pair in one well on vdd, then the five inverter NMOS and the sink switch |
 | replica switch | lower | 480 µm in 48 fingers, beside the emitter resistors that it closes |
 | base capacitor | lower | 20 pF as four cmim of 57.5 µm, since one MIM may not exceed 5625 µm² (MIM.g) |
 
@@ -33,22 +33,21 @@ Tracks of the emitter branches are 1.5 µm wide and the supplies 2 µm, and the 
 
 ## Results
 
-The configuration signoff/ondrx24_core.toml checks the drawn core alone. DRC (the kit's KLayout deck, one thread) finds no error. Magic's extraction matches the schematic uniquely in netgen (`signoff extract`), but the lvs check fails because the block netlists still hold their estimated wire loads (the cwire capacitors and the input capacitor's bottom-plate estimate), which are ideal elements. A copy of the configuration whose schematic files lack those lines passes every check (drc, lvs, pex and spec). The first row of the table below comes from the extracted netlist with capacitance only, and the second from the same bench with `--schematic`.
+The configuration signoff/ondrx24_core.toml checks the drawn core alone. DRC (the kit's KLayout deck, one thread) finds no error, and Magic's extraction matches the schematic in netgen (lvs). The table gives the core's own row from the extracted netlist with capacitance only, from `signoff run signoff/ondrx24_core.toml`.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|
 | Q1 collector capacitance at 24 GHz, extracted (fF) | 29.8 | 32.0 | 32.9 | 26.8 | at most 35 |
-| the same on the schematic with its 3 fF estimate (fF) | 26.6 | 28.9 | 29.6 | 23.8 | |
 
-The extracted netlist gives the RF nets the wiring capacitance below. Of the emitter's 24.1 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
+The extracted netlist gives the RF nets the wiring capacitance below. Of the emitter's 24.3 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
 
 | net | wiring capacitance (fF) |
 |---|---|
-| emitter | 24.1 |
+| emitter | 24.3 |
 | collector | 7.1 |
 | rf_p, rf_n | 4.1, 4.1 |
-| quad outputs (mixer_p, mixer_n) | 6.8, 6.2 |
+| quad outputs (mixer_p, mixer_n) | 7.0, 6.4 |
 
 The planted fault fault_layout (tests/faults/layout_quad_gates_swapped.patch) wires the gates of m3 and m4 to the opposite LO phases. Its drawing stays DRC-clean and the lvs check fails on it.
 
-The core measures 600 µm by 134 µm (80,555 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
+The core measures 605 µm by 144 µm (87,068 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
