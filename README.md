@@ -43,33 +43,33 @@ Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, r
 
 ## Results
 
-All figures below are from the schematic (every block as transistors, coils as the lumped model). They were made by `signoff run signoff/ondrx24.toml` inside `make test`, in a fresh clone run by `.ci/run`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. The margin is the distance of the worst corner from the limit. The rows of the real-number model and of the FSM's flow are not built yet and stand in signoff/pending.
+All figures below simulate the extracted core (layout/core.py, Magic, capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. They were made by `signoff run signoff/ondrx24.toml` inside `make test`, in a fresh clone of commit d28394f run by `.ci/run`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. signoff's own table calls them "met on the schematic", because the blocks outside the core have no layout. The margin is the distance of the worst corner from the limit. The rows of the real-number model and of the FSM's flow are not built yet and stand in signoff/pending.
 
 | figure (bench) | limit | typical | worst (corner) | margin |
 |---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.13 dB, code 7 | 11.95 dB (ss_hot) | 3.95 dB |
-| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.49% | 3.35% (ff_cold) | 4.65% |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.14 dB | 11.96 dB (ss_hot) | 3.96 dB |
-| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.10 dB | 2.44 dB (ss_hot) | 0.56 dB |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -22.1 dB | -16.4 dB (ff_cold) | 8.4 dB |
-| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.27 dB | 8.46 dB (ss_hot) | 0.54 dB |
-| LNA current error after trim (trim) | at most 8% | 0.51% | 3.35% (ff_cold) | 4.65% |
-| the same over 20 mismatch samples | at most 8% | | 6.21% (ss_hot, sample 17) | 1.79% |
-| the same with the reference at 0.85 and 1.15 | at most 8% | | 4.00% (ff_cold, 0.85) | 4.00% |
-| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 1 (ff_cold, 0.85) and 13 (ss_cold, 1.15) | 0 and 1 codes |
-| LNA current error before trim, code 8 (printed) | none | 4.31% | 16.5% (ff_cold) | |
-| supply power in mission mode, iref open (power) | at most 1.7 mW | 0.856 mW | | 0.84 mW |
-| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.304 V | 0.104 V (ss_cold) | 0.104 V |
-| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.47 V (ff_cold) | 0.13 V |
+| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.43 dB, code 7 | 12.15 dB (ss_hot) | 4.15 dB |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.13% | 3.47% (ff_cold) | 4.53% |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.16 dB (ss_hot) | 4.16 dB |
+| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.09 dB | 2.49 dB (ff_cold) | 0.51 dB |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.5 dB (ss_hot) | 6.5 dB |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.28 dB | 8.47 dB (ss_hot) | 0.53 dB |
+| LNA current error after trim (trim) | at most 8% | 0.17% | 3.48% (ff_cold) | 4.52% |
+| the same over 20 mismatch samples | at most 8% | | 4.71% (ff_cold, sample 3) | 3.29% |
+| the same with the reference at 0.85 and 1.15 | at most 8% | | 4.01% (ff_cold, 0.85) | 3.99% |
+| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 1 (ff_cold, 0.85) and 13 (ss_cold and ss_hot, 1.15) | 0 and 1 codes |
+| LNA current error before trim, code 8 (printed) | none | 4.72% | 16.5% (ff_cold) | |
+| supply power in mission mode, iref open (power) | at most 1.7 mW | 0.854 mW | | 0.85 mW |
+| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.106 V (ss_cold) | 0.106 V |
+| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.46 V (ff_cold) | 0.14 V |
 | phase margin of the generator loop (bias_loop) | at least 45 deg | 89.5 deg | 87.3 deg (ff_cold) | 42.3 deg |
 | bias settling after a supply ramp (startup) | at most 5 us | 0.26 us | 0.46 us (ss_hot) | 4.5 us |
-| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 74.6 deg | 73.6 deg (ss_hot) | 28.6 deg |
-| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 us | 1.15 us | 1.47 us (ss_cold) | 3.5 us |
-| comparator resolves 0.5% of I_REF from the first strobe after waking (comparator, project row) | 1 | 1 | 1 (every corner) | |
-| input 1 dB compression, stretch (p1db) | at least -22 dBm | -18.75 dBm | | 3.25 dB |
+| phase margin of the follower loop, test and mission mode (follower_loop, project row, schematic of the mirror and LNA) | at least 45 deg | 77.2 deg | 76.2 deg (ss_hot) | 31.2 deg |
+| LNA current settling after a supply ramp (follower_startup, project row, schematic of the mirror and LNA) | at most 5 us | 1.14 us | 1.45 us (ss_cold) | 3.5 us |
+| comparator resolves 0.5% of I_REF 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | |
+| input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | | 2.6 dB |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | |
 
-The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. Two such runs in fresh clones gave the same figures. They took 102.7 and 97.2 CPU-minutes over 143 simulations, about 20 minutes of wall time each on 8 cores, and their longest simulation took 378 s and 347 s (p1db). `make test` prints these times after the open items.
+The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. The run took 96.0 CPU-minutes over 143 simulations and 18.6 minutes of wall time for the whole of `.ci/run` on 8 cores, and its longest simulation took 402 s (p1db). `make test` prints these times after the open items.
 
 ### Records outside CI
 
@@ -77,7 +77,7 @@ The trim over 100 mismatch samples (`make trim-mismatch`) gives a mean + 3σ of 
 
 ### Layout
 
-The core is 600 by 134 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and netgen matches the drawing to the schematic. Its lvs check stays open because the schematic files still hold the estimated wire loads that the macro's schematic run uses, and so does the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases), which fails lvs in a copy without those estimates. On the extracted core the trim misses the FSM's eight-cycle settling window, so the macro has not moved to it yet (doc/design_notes.md, Extracted core).
+The core is 605 by 144 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
 
 ## Commands
 

@@ -57,7 +57,7 @@ The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, 
 
 **Transient cost.** A 20 ns conversion-gain transient took 58 s, most of it in 41 DAC transistors that never switch during the run. Each DAC group is now one device of unit fingers, which draws the same mismatch as separate units. The run takes 17 s at a 2 ps step.
 
-**Extracted core slow.** Magic extracts each MOS finger as a device of its own, so the core's netlist held 128 transistors against 35 in the schematic, and the trim bench at tt took 66 s against about 25 s. `make layout` now merges the fingers that share every net and the length into one device of their summed width and areas (tools/merge_fingers.py), which keeps every extracted capacitor, and the macro simulates that netlist. The same trim deck then took 39 s and gave code 7 and +0.14% against +0.11% unmerged (both from the saved deck of a run at tt, run side by side).
+**Extracted core slow.** Magic extracts each MOS finger as a device of its own, so the core's netlist held 128 transistors against 35 in the schematic, and the trim bench at tt took 66 s against about 25 s. `make layout` now merges the fingers that share every net and the length into one device of their summed width and areas (tools/merge_fingers.py), which keeps every extracted capacitor, and the macro simulates that netlist. The same trim deck then took 39 s and gave code 7 and +0.14% against +0.11% unmerged (both from the saved deck of a run at tt, run side by side). Merged into five-finger devices, though, the quad moved the droop at ff_cold from 2.49 dB to 3.01 dB (`signoff sim signoff/ondrx24.toml rfgain --corner ff_cold` with each netlist, and with only the quad's fingers put back). The cause was not found, and the quad's fingers stay as Magic extracts them.
 
 **Integration method.** Gear integration at a 2 ps step read the conversion gain 0.4 dB low against a 0.5 ps reference. The trapezoidal method at a 1 ps step is within 0.05 dB, so the project runs with reltol 1e-4 and the default method.
 

@@ -26,10 +26,12 @@ Tracks of the emitter branches are 1.5 µm wide and the supplies 2 µm, and the 
 
 ## Commands
 
-    make layout              # build/layout/ondrx24_core.gds
+    make layout              # build/layout/ondrx24_core.gds and ondrx24_core.merged.spice
     make layout-picture      # doc/layout.png
     signoff extract signoff/ondrx24_core.toml ondrx24_core
     signoff run signoff/ondrx24_core.toml
+
+The macro's configuration simulates build/layout/ondrx24_core.merged.spice, Magic's extraction as `signoff extract` writes it, with the MOS fingers that share every net and the length merged into one device by tools/merge_fingers.py. Every capacitor stays. The quad's fingers are not merged, because the merged quad moved the droop at ff_cold from 2.49 to 3.01 dB against Magic's separate fingers, for a reason not found.
 
 ## Results
 
