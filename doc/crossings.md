@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with a low supply and worst-case passives, and fast devices with a high supply, best-case passives and cold. The crossings below are the other ends that the specification's ranges allow, and each block's shortest bench was run once at each of them on the schematic, outside CI.
+The locked corners pair slow devices with a low supply and worst-case passives, and fast devices with a high supply, best-case passives and cold. The crossings below are the other ends that the specification's ranges allow, and each block's shortest bench was run once at each of them, outside CI.
 
 | crossing | MOS | HBT | rppd and cmim | supply | temperature |
 |---|---|---|---|---|---|
@@ -13,27 +13,29 @@ The crossings are corners of crossings/ondrx24_crossings.toml, which includes th
 
     make crossings
 
-runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The comparator was run again alone after its bench was corrected for the replica's halved R_C, and s11, rfgain, cg and noise again after the ICR moved to 25.8 GHz and R_D to 12 kΩ (`signoff sim crossings/ondrx24_crossings.toml BENCH --corner ss_cold,ff_hot_low,ss_bcs_passives,ff_wcs_passives`). The table gives the latest run of each bench.
+runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit 200a817, with the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
 
 ## Results
 
-Every row was met at every crossing. All figures are from the schematic.
+Every row was met at every crossing except follower_startup at ff_wcs_passives, whose operating point at the full supply was not found ('temperature limiting function received NaN' at the generator's Q_a, then 'timestep too small'). Its saved deck found the operating point with a shunt of 1 TΩ (settling 1.31 µs on the fast ramp) and of 100 GΩ, and without one. The case is listed in signoff/pending.
 
 | row | ss_cold | ff_hot_low | ss_bcs_passives | ff_wcs_passives | limit |
 |---|---|---|---|---|---|
-| conv_gain (dB) | 13.90 | 14.00 | 11.99 | 15.68 | at least 8 |
-| rf_flatness (dB) | 2.38 | 2.05 | 1.98 | 2.36 | at most 3 |
-| s11 (dB) | -17.9 | -18.2 | -17.6 | -15.6 | at most -8 |
-| nf_dsb (dB) | 5.56 | 7.05 | 8.20 | 4.57 | at most 9 |
-| trim_error (%) | 0.25 | 1.48 | 0.50 | 1.29 | at most 8 |
-| trim_error_skewed, worst of 0.85 and 1.15 (%) | 1.46 | 1.76 | 0.74 | 1.06 | at most 8 |
-| trim_range, codes at 0.85, 1.0 and 1.15 | 5, 9, 13 | 2, 5, 8 | 2, 5, 8 | 5, 9, 12 | 1 to 14 |
-| lna_vcb (V) | 0.104 | 0.266 | 0.242 | 0.355 | at least 0 |
-| lna_vce (V) | 1.106 | 1.180 | 1.137 | 1.377 | at most 1.6 |
-| bias_stability (deg) | 97.3 | 91.1 | 95.1 | 87.4 | at least 45 |
-| bias_startup (µs) | 0.36 | 0.27 | 0.41 | 0.23 | at most 5 |
-| follower_stability (deg) | 83.5 | 71.4 | 69.4 | 80.1 | at least 45 |
-| follower_startup (µs) | 1.47 | 0.94 | 1.04 | 1.36 | at most 5 |
+| conv_gain (dB) | 14.25 | 14.10 | 12.19 | 16.17 | at least 8 |
+| rf_flatness (dB) | 2.35 | 2.32 | 2.06 | 2.25 | at most 3 |
+| s11 (dB) | -17.2 | -14.2 | -13.5 | -14.4 | at most -8 |
+| nf_dsb (dB) | 5.52 | 7.17 | 8.24 | 4.52 | at most 9 |
+| trim_error (%) | 0.62 | 3.45 | 0.01 | 1.10 | at most 8 |
+| trim_error_skewed, worst of 0.85 and 1.15 (%) | 2.08 | 3.89 | 4.59 | 1.30 | at most 8 |
+| trim_range, codes at 0.85, 1.0 and 1.15 | 5, 9, 13 | 1, 4, 7 | 2, 5, 7 | 5, 9, 12 | 1 to 14 |
+| lna_vcb (V) | 0.106 | 0.267 | 0.244 | 0.356 | at least 0 |
+| lna_vce (V) | 1.104 | 1.169 | 1.129 | 1.375 | at most 1.6 |
+| bias_stability (deg) | 97.3 | 91.1 | 95.2 | 87.4 | at least 45 |
+| bias_startup (µs) | 0.36 | 0.28 | 0.41 | 0.23 | at most 5 |
+| follower_stability (deg) | 82.4 | 74.1 | 72.0 | 82.3 | at least 45 |
+| follower_startup (µs) | 1.45 | 0.94 | 1.03 | no operating point | at most 5 |
 | comparator_wake | 1 | 1 | 1 | 1 | at least 1 |
 
-The untrimmed error at code 8 reads 3.9%, 15.4%, 14.0% and 2.9%. The lowest noise margin among the crossings is at ss_bcs_passives (8.20 dB), which is slow and hot. The follower's phase margin is lowest there too (69.4°).
+The untrimmed error at code 8 reads 4.7%, 17.0%, 14.9% and 3.1%. The lowest noise margin among the crossings is at ss_bcs_passives (8.24 dB), which is slow and hot, and so is the follower's lowest phase margin (72.0°). ff_hot_low with the reference at 0.85 lands on code 1, the bottom of the range, as ff_cold does.
+
+An earlier run on the schematic, before the current-steering DAC and the drawn core, met every row at every crossing.

@@ -101,15 +101,19 @@ The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, 
 
 **Mismatched R_E shapes.** Each branch had its own rppd width and length, so the heads' -950 ppm/K against the body's +170 ppm/K moved the branch ratios over temperature. Every R_E is now built from one rppd unit of 318 Ω, and Q1's branch and Q_rep's follow unit counts. The choke's resistance has no corner or temperature coefficient in the coil model, so the ratio still moves by about ±1% between the rppd corners, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
 
-**Trim error over mismatch at the range ends.** The mean + 3σ of the signed trimmed error from 100 samples (`make trim-mismatch`, doc/trim_mismatch.md) missed 8% in two of the first runs. Each attempt below changed the circuit and reran the cases it could move.
+**Trim error over mismatch at the range ends.** The mean + 3σ of the signed trimmed error from 100 samples (`make trim-mismatch`, doc/trim_mismatch.md) missed 8% in two of the first runs on the schematic and in one on the extracted core. Each attempt below changed the circuit and reran the cases it could move. Attempts 1 to 3 ran on the schematic and 4 and 5 on the extracted core.
 
 | attempt | change | tt | ss_hot at 1.15 | ff_cold at 0.85 |
 |---|---|---|---|---|
 | 1 | R_E unit w = 2 µm, l = 2.18 µm, Q_rep of 4 units with a share of eight units in parallel | 8.01% | | |
 | 2 | R_E unit w = 4 µm, l = 4.63 µm for half the unit's sigma, a share of nine units | 6.25% | 6.97% | 8.03% |
 | 3 | Q_rep of 8 units (M = 1) with two R_E units and a share of eighteen, R_C of the replica halved, base filter 250 Ω | 5.71% | 6.44% | 7.41% |
+| 4 | current-steering DAC, FSM wait of 16 cycles, the extracted core | 6.52% | 5.28% | 8.21% |
+| 5 | a share of fifteen units and a shunt of 100 GΩ | not completed | | |
 
 The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mismatch first and the rppd second, so attempt 2 enlarged the R_E unit and attempt 3 doubled Q_rep, which cuts the Q1 : Q_rep area ratio's sigma from 6.1% to 5%. Ten units in the share, tried before attempt 2 on 20 samples, moved the mean from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold, because the corner-dependent part comes from the choke. The share is therefore set from the tt mean and the split between the two range ends, and the DAC's base of 14.5 units (14 unit fingers and an always-on half unit) centres the nominal codes of every corner and skew in the range.
+
+Attempt 5 was not completed. With an odd share the layout script draws Metal2 closer than the 0.21 µm of rule M2.b at the middle unit of the emitter resistors (the core's DRC in the sign-off run), and 2 of the first 100 samples at tt stopped with 'timestep too small' at an HBT of the core 166 ns into a trial. The circuit returned to eighteen units, and the bottom of the range at ff_cold with the reference at 0.85 stays at 8.21% against 8% (signoff/pending).
 
 **Operating point of the follower start-up bench at ff_cold.** The first whole sign-off run after the trim change lost the operating point of bench follower_startup at ff_cold, with 'temperature limiting function received NaN' in the HBTs' self-heating model. Nodesets of 0.1 V on Q1's emitter and the choke's end, inside the LNA cell, give the operating point at every corner.
 
@@ -121,7 +125,7 @@ The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mism
 
 **Sink closing before the first trial.** The groups steered off draw current only while the sink switch is closed, so mission mode keeps its supply power. The sink closes with replica_on, though, and the drains of every group steered off fall from vdd at that moment and move pbias by about 8 mV, one clock before the MSB trial. The same reviewer measured a replica error at the first strobe of 0.72% at tt and 1.48% at ss_hot from that step. The FSM now waits 16 cycles after replica_on rises before it applies the MSB trial (WakeCycles in rtl/trim_fsm.sv, checked by tests/fsm/trim_fsm_tb.sv), so a search takes about 55 cycles. Leaving test mode opens the sink and moves pbias the other way, so the receiver bench lets mission mode settle for 400 ns before it averages Q1's current.
 
-**Operating point lost on the extracted core.** The extracted core carries none of the nodesets of its blocks. One mismatch sample at tt of the trim bench then lost the operating point of a trial, and in a 100-sample run 8 samples lost the mission-mode operating point, each time at an HBT of Q_rep, whose emitter floats while the replica switch is open. Nodesets on Q1's emitter, the choke's end and the base line, given in ondrx24_analog, restore the first case. A shunt of 1 TΩ on every node (ngspice's rshunt, in the configuration's options) restored the second, but the next 100-sample run at ss_hot with the reference at 1.15 lost the operating point of sample 68 in its first trial, at the generator's Q_b and then at Q_rep. A shunt of 10 GΩ gave that sample its operating point (code 15, +1.68%), where 500 DC iterations, or with them 50 gmin and source steps, did not, but it took the operating point of bench follower_startup at the crossing ff_wcs_passives, which 1 TΩ and no shunt both gave. A shunt of 100 GΩ, which draws 10 pA at 1 V, gives both. Each was run on the saved deck of the failing case.
+**Operating point lost on the extracted core.** The extracted core carries none of the nodesets of its blocks. One mismatch sample at tt of the trim bench then lost the operating point of a trial, and in a 100-sample run 8 samples lost the mission-mode operating point, each time at an HBT of Q_rep, whose emitter floats while the replica switch is open. Nodesets on Q1's emitter, the choke's end and the base line, given in ondrx24_analog, restore the first case. A shunt of 1 TΩ on every node (ngspice's rshunt, in the configuration's options) restored the second, but the next 100-sample run at ss_hot with the reference at 1.15 lost the operating point of sample 68 in its first trial, at the generator's Q_b and then at Q_rep. A shunt of 10 GΩ, which draws 0.1 nA at 1 V, gives that sample its operating point (code 15, +1.68%), where 500 DC iterations, or with them 50 gmin and source steps, did not, and the configuration holds it. It took the operating point of bench follower_startup at the crossing ff_wcs_passives, though, which 1 TΩ and no shunt both gave (doc/crossings.md). A shunt of 100 GΩ gave both on their saved decks, but it has not been through a sign-off run or the 100-sample runs. Each was run on the saved deck of the failing case.
 
 **Layout behind the netlist.** R_D had been raised to 12 kΩ (l = 46 µm) in the netlist after the core was drawn, and the drawing still held 22.9 µm. The lvs match found it once the estimated wire loads had left the schematic files. R_D is now drawn as two halves in series, since one would not fit the row's height.
 

@@ -4,26 +4,27 @@ The trimmed LNA current is judged at 3σ from 100 fixed-seed mismatch samples in
 
     make trim-mismatch
 
-runs the three cases one after the other with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100` and prints the statistics of each from `tools/trim_statistics.py`. The samples draw the kit's mismatch of every device. The mean + 3σ column is |mean| + 3σ.
+runs the three cases one after the other with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100` and prints the statistics of each from `tools/trim_statistics.py`. The samples draw the kit's mismatch of every device, with the core simulated from its extraction as in the sign-off run. The mean + 3σ column is |mean| + 3σ.
 
 ## Results
 
-The kept circuit (attempt 3 of the design notes) gave:
+The kept circuit (attempt 4 of the design notes, the current-steering DAC on the extracted core with a share of eighteen R_E units) gave the figures below with `make trim-mismatch` on the circuit of commit 200a817, and misses the target at the bottom of the range.
 
 | case | mean | sigma | worst | mean + 3σ |
 |---|---|---|---|---|
-| tt, reference 1.0 | +0.42% | 1.76% | +4.59% | 5.71% |
-| ss_hot, reference 1.15 | +1.55% | 1.63% | +5.47% | 6.44% |
-| ff_cold, reference 0.85 | -1.27% | 2.05% | -6.44% | 7.41% |
+| tt, reference 1.0 | -1.07% | 1.82% | -5.69% | 6.52% |
+| ss_hot, reference 1.15 | +0.58% | 1.57% | -3.89% | 5.28% |
+| ff_cold, reference 0.85 | -1.61% | 2.20% | -6.46% | 8.21% |
 
-The earlier circuits, run the same way, missed the target in two cases:
+The earlier circuits, run the same way, gave:
 
 | attempt | tt | ss_hot at 1.15 | ff_cold at 0.85 |
 |---|---|---|---|
-| 1, Q_rep of 4 units, R_E unit w = 2 µm | +1.39%, 2.20%, 8.01% | | |
-| 2, R_E unit w = 4 µm | +0.42%, 1.94%, 6.25% | +1.61%, 1.79%, 6.97% | -1.06%, 2.33%, 8.03% |
+| 1, Q_rep of 4 units, R_E unit w = 2 µm, schematic | +1.39%, 2.20%, 8.01% | | |
+| 2, R_E unit w = 4 µm, schematic | +0.42%, 1.94%, 6.25% | +1.61%, 1.79%, 6.97% | -1.06%, 2.33%, 8.03% |
+| 3, Q_rep of 8 units, share of eighteen, schematic | +0.42%, 1.76%, 5.71% | +1.55%, 1.63%, 6.44% | -1.27%, 2.05%, 7.41% |
 
-Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin.
+Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin. Attempt 3 met the target on the schematic. On the extracted core with the steered DAC the mean moved down by 0.3 to 1.5% (attempt 4). A share of fifteen units, which lowers Q_rep's current for a given base voltage, was to centre it again, but that attempt was not completed (design notes, attempt 5), so the bottom of the range stays 0.21% over the target and is listed in signoff/pending.
 
 ## Contributors by kind
 
@@ -31,7 +32,7 @@ Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the wide
 
 reruns the nominal trim deck of the tt case with the mismatch of one kind of device at a time (`tools/trim_contributors.py`, 24 samples each). Each figure holds the quantisation of the 4-bit code that the kind's own spread brings, so the kinds do not add in quadrature to the whole.
 
-The run was made on the circuit of attempt 1, whose whole sigma at tt was 2.20%.
+The run was made on the circuit of attempt 1, on the schematic, whose whole sigma at tt was 2.20%.
 
 | kind with mismatch | mean | sigma |
 |---|---|---|
