@@ -43,7 +43,7 @@ Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, r
 
 ## Results
 
-All figures below simulate the extracted core (layout/core.py, Magic, capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. They were made by `signoff run signoff/ondrx24.toml` inside `make test`, in a fresh clone of commit 200a817 run by `.ci/run`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. signoff's own table calls them "met on the schematic", because the blocks outside the core have no layout. The margin is the distance of the worst corner from the limit. The rows of the real-number model and of the FSM's flow are not built yet and stand in signoff/pending.
+All figures below simulate the extracted core (layout/core.py, Magic, capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. They were made by `signoff run signoff/ondrx24.toml` inside `make test`, in a fresh clone of commit 5c8445b run by `.ci/run`, over the four corners of the specification (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 85 C, ff_cold at 1.32 V and -40 C), with 20 mismatch samples at each corner for the trim. signoff's own table calls them "met on the schematic", because the blocks outside the core have no layout. The margin is the distance of the worst corner from the limit. The rows of the real-number model and of the FSM's flow are not built yet and stand in signoff/pending.
 
 | figure (bench) | limit | typical | worst (corner) | margin |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ All figures below simulate the extracted core (layout/core.py, Magic, capacitanc
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | | 2.6 dB |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | |
 
-The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. The run took 112.0 CPU-minutes over 143 simulations and 21.5 minutes of wall time for the whole of `.ci/run` on 8 cores, with a 100-sample trim run at low priority beside it, and its longest simulation took 449 s (p1db). The run before it, on commit d28394f with the same circuit, gave the same figures. `make test` prints these times after the open items.
+The planted circuit fault fault_circuit_trim (the comparator's output inverted) fails row trim_error in that run. The run took 112.0 CPU-minutes over 143 simulations and 21.3 minutes of wall time for the whole of `.ci/run` on 8 cores, and its longest simulation took 422 s (p1db). Two runs before it, on commits d28394f and 200a817 with the same circuit, gave the same figures. `make test` prints these times after the open items.
 
 ### Records outside CI
 

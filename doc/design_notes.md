@@ -125,7 +125,7 @@ Attempt 5 was not completed. With an odd share the layout script draws Metal2 cl
 
 **Sink closing before the first trial.** The groups steered off draw current only while the sink switch is closed, so mission mode keeps its supply power. The sink closes with replica_on, though, and the drains of every group steered off fall from vdd at that moment and move pbias by about 8 mV, one clock before the MSB trial. The same reviewer measured a replica error at the first strobe of 0.72% at tt and 1.48% at ss_hot from that step. The FSM now waits 16 cycles after replica_on rises before it applies the MSB trial (WakeCycles in rtl/trim_fsm.sv, checked by tests/fsm/trim_fsm_tb.sv), so a search takes about 55 cycles. Leaving test mode opens the sink and moves pbias the other way, so the receiver bench lets mission mode settle for 400 ns before it averages Q1's current.
 
-**Operating point lost on the extracted core.** The extracted core carries none of the nodesets of its blocks. One mismatch sample at tt of the trim bench then lost the operating point of a trial, and in a 100-sample run 8 samples lost the mission-mode operating point, each time at an HBT of Q_rep, whose emitter floats while the replica switch is open. Nodesets on Q1's emitter, the choke's end and the base line, given in ondrx24_analog, restore the first case. A shunt of 1 TΩ on every node (ngspice's rshunt, in the configuration's options) restored the second, but the next 100-sample run at ss_hot with the reference at 1.15 lost the operating point of sample 68 in its first trial, at the generator's Q_b and then at Q_rep. A shunt of 10 GΩ, which draws 0.1 nA at 1 V, gives that sample its operating point (code 15, +1.68%), where 500 DC iterations, or with them 50 gmin and source steps, did not, and the configuration holds it. It took the operating point of bench follower_startup at the crossing ff_wcs_passives, though, which 1 TΩ and no shunt both gave (doc/crossings.md). A shunt of 100 GΩ gave both on their saved decks, but it has not been through a sign-off run or the 100-sample runs. Each was run on the saved deck of the failing case.
+**Operating point lost on the extracted core.** The extracted core carries none of the nodesets of its blocks. One mismatch sample at tt of the trim bench then lost the operating point of a trial, and in a 100-sample run 8 samples lost the mission-mode operating point, each time at an HBT of Q_rep, whose emitter floats while the replica switch is open. Nodesets on Q1's emitter, the choke's end and the base line, given in ondrx24_analog, restore the first case. The first sign-off run on the extracted core then lost the operating point of every bench at ff_cold, at Q_rep again, and nodesets on the DAC node and the follower's output restore it. The mirror brings those two nets out to the core's level, so that the extraction keeps their names. A shunt of 1 TΩ on every node (ngspice's rshunt, in the configuration's options) restored the second, but the next 100-sample run at ss_hot with the reference at 1.15 lost the operating point of sample 68 in its first trial, at the generator's Q_b and then at Q_rep. A shunt of 10 GΩ, which draws 0.1 nA at 1 V, gives that sample its operating point (code 15, +1.68%), where 500 DC iterations, or with them 50 gmin and source steps, did not, and the configuration holds it. It took the operating point of bench follower_startup at the crossing ff_wcs_passives, though, which 1 TΩ and no shunt both gave (doc/crossings.md). A shunt of 100 GΩ gave both on their saved decks, but it has not been through a sign-off run or the 100-sample runs. Each was run on the saved deck of the failing case.
 
 **Layout behind the netlist.** R_D had been raised to 12 kΩ (l = 46 µm) in the netlist after the core was drawn, and the drawing still held 22.9 µm. The lvs match found it once the estimated wire loads had left the schematic files. R_D is now drawn as two halves in series, since one would not fit the row's height.
 
