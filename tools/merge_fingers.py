@@ -36,8 +36,8 @@ def parameters(words, line):
 
 
 def merge_subcircuit(lines, keep=()):
-    """MOS fingers that share gate, bulk, length and both diffusion nets become one device of their summed width
-    and areas with one finger each, and every other line stays as it is. Fingers on a net in keep stay apart."""
+    """MOS fingers that share gate, bulk, length and both diffusion nets become one device of their summed width,
+    areas and finger count, and every other line stays as it is. Fingers on a net in keep stay apart."""
     kept, groups = [], collections.OrderedDict()
     for line in lines:
         words = line.split()
