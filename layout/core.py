@@ -24,6 +24,8 @@ LAYERS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
+# M2.b with a margin for the grid
+METAL2_SPACE = 0.23
 PAD = (0.29, 0.52)
 STUB_WIDTH = 0.29
 TRACK_WIDTH = 0.3
@@ -349,10 +351,17 @@ class Core:
             self.box("nwell", self.well_box(row, box))
 
         # every pin drops to its net's track
+        upper_drops = [((self.row_transform(device) * pin.point).x, pin.width) for row, device, pin in pins
+                       if row == "upper" and self.stub_layer(row, pin.layer, device) == "metal2"]
         extent = {}
         for row, device, pin in pins:
             point = self.row_transform(device) * pin.point
-            self.stub(pin, point, self.stub_layer(row, pin.layer, device), track_y[pin.net])
+            layer = self.stub_layer(row, pin.layer, device)
+            # A lower pin's Metal2 drop beside an upper pin's breaks M2.b, so such a pin rises on Metal4.
+            if row == "lower" and layer == "metal2" and any(
+                    abs(point.x - x) < (pin.width + width) / 2 + METAL2_SPACE for x, width in upper_drops):
+                layer = "metal4"
+            self.stub(pin, point, layer, track_y[pin.net])
             low, high = extent.get(pin.net, (point.x, point.x))
             extent[pin.net] = (min(low, point.x - pin.width / 2), max(high, point.x + pin.width / 2))
 

@@ -58,5 +58,8 @@ cwire_ptat ptat vss 3f
 
 * starting point
 * Newton's method finds the low rest point, or none, from a start at zero.
-.nodeset v(diode)=0.72 v(resistor)=0.72 v(pbias)=0.65 v(drive)=0.65 v(load)=0.65 v(tail)=0.42 v(start)=0
+* The gate nets start from the supply, which they follow, and the diode
+* near its cold V_BE, because fixed starts lost the operating point at ff,
+* -40 C with wcs resistors.
+.nodeset v(diode)=0.77 v(resistor)=0.77 v(pbias)={vdd-0.52} v(drive)={vdd-0.52} v(load)={vdd-0.52} v(tail)=0.45 v(start)=0
 .ends vbe_bias_core

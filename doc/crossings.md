@@ -13,11 +13,11 @@ The crossings are corners of crossings/ondrx24_crossings.toml, which includes th
 
     make crossings
 
-runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit 200a817, with the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
+runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit f1af64c, with the generator's nodesets of the design notes (Generator's operating point at a crossing). It simulates the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
 
 ## Results
 
-Every row was met at every crossing except follower_startup at ff_wcs_passives, whose operating point at the full supply was not found ('temperature limiting function received NaN' at the generator's Q_a, then 'timestep too small'). Its saved deck found the operating point with a shunt of 1 TΩ (settling 1.31 µs on the fast ramp) and of 100 GΩ, and without one. The case is listed in signoff/pending.
+Every row was met at every crossing. The run before it, on commit 200a817, lost the operating point of follower_startup at ff_wcs_passives at the generator's Q_a, which the generator's nodesets now find.
 
 | row | ss_cold | ff_hot_low | ss_bcs_passives | ff_wcs_passives | limit |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every row was met at every crossing except follower_startup at ff_wcs_passives, 
 | bias_stability (deg) | 97.3 | 91.1 | 95.2 | 87.4 | at least 45 |
 | bias_startup (µs) | 0.36 | 0.28 | 0.41 | 0.23 | at most 5 |
 | follower_stability (deg) | 82.4 | 74.1 | 72.0 | 82.3 | at least 45 |
-| follower_startup (µs) | 1.45 | 0.94 | 1.03 | no operating point | at most 5 |
+| follower_startup (µs) | 1.45 | 0.94 | 1.03 | 1.36 | at most 5 |
 | comparator_wake | 1 | 1 | 1 | 1 | at least 1 |
 
 The untrimmed error at code 8 reads 4.7%, 17.0%, 14.9% and 3.1%. The lowest noise margin among the crossings is at ss_bcs_passives (8.24 dB), which is slow and hot, and so is the follower's lowest phase margin (72.0°). ff_hot_low with the reference at 0.85 lands on code 1, the bottom of the range, as ff_cold does.

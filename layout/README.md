@@ -1,6 +1,6 @@
 # Core layout
 
-The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, the quad and the IF load) is drawn by core.py in klayout.db from the kit's PCells (nmos, pmos, rppd, cmim, ptap1 and ntap1 of SG13_dev) and the kit's npn13G2 cell from sg13g2_pr.gds. Devices stand in two rows that face one wiring channel. Every pin drops straight to its net's Metal3 track in the channel, on Metal2 from the upper row and on Metal4 from the lower row and from the capacitor plates, so the two sets of drops do not meet. The emitter resistors in the lower row drop on Metal2 as well, which saves two cuts at each head in the mirror's branches. The collector and the two quad outputs leave on the far side of the upper row instead, on a short strap above their devices, to keep those nets off the channel. Q1's emitters join on a Metal3 strap inside the row, just below their base contacts, and C_in's top plate rises to the middle of that strap on Metal4 from the lower row, where the emitter port sits. The quad's inputs share the channel's first level and keep 1.5 µm from the next track. The script reads the core's ports, the unit counts of Q1 and Q_rep and the size of Q_rep's share from the netlists, and stops with an error when two nets touch on one metal, because DRC does not see such a short.
+The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, the quad and the IF load) is drawn by core.py in klayout.db from the kit's PCells (nmos, pmos, rppd, cmim, ptap1 and ntap1 of SG13_dev) and the kit's npn13G2 cell from sg13g2_pr.gds. Devices stand in two rows that face one wiring channel. Every pin drops straight to its net's Metal3 track in the channel, on Metal2 from the upper row and on Metal4 from the lower row and from the capacitor plates, so the two sets of drops do not meet. The emitter resistors in the lower row drop on Metal2 as well, which saves two cuts at each head in the mirror's branches, except where such a drop would come within 0.21 µm of an upper-row drop (M2.b), and there the head rises on Metal4. The collector and the two quad outputs leave on the far side of the upper row instead, on a short strap above their devices, to keep those nets off the channel. Q1's emitters join on a Metal3 strap inside the row, just below their base contacts, and C_in's top plate rises to the middle of that strap on Metal4 from the lower row, where the emitter port sits. The quad's inputs share the channel's first level and keep 1.5 µm from the next track. The script reads the core's ports, the unit counts of Q1 and Q_rep and the size of Q_rep's share from the netlists, and stops with an error when two nets touch on one metal, because DRC does not see such a short.
 
 ![drawn core](../doc/layout.png)
 
@@ -41,11 +41,11 @@ The configuration signoff/ondrx24_core.toml checks the drawn core alone. DRC (th
 |---|---|---|---|---|---|
 | Q1 collector capacitance at 24 GHz, extracted (fF) | 29.8 | 32.0 | 32.9 | 26.8 | at most 35 |
 
-The extracted netlist gives the RF nets the wiring capacitance below. Of the emitter's 24.3 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
+The extracted netlist gives the RF nets the wiring capacitance below. Of the emitter's 24.2 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
 
 | net | wiring capacitance (fF) |
 |---|---|
-| emitter | 24.3 |
+| emitter | 24.2 |
 | collector | 7.1 |
 | rf_p, rf_n | 4.1, 4.1 |
 | quad outputs (mixer_p, mixer_n) | 7.0, 6.4 |
