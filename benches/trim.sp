@@ -7,28 +7,7 @@ set num_threads=1
 * The reference is read before mission mode, where the iref pin is open.
 let reference_current = @iref[dc]
 
-* one transient per bit from the msb, half unit off, replica on
-alterparam half=0
-alterparam replica=1
-let code = 0
-let previous = 0
-let bit = 8
-while bit gt 0
-  let trial = code + bit
-  let apply = trial
-  let apply_previous = previous
-  .include common/apply_code.inc
-  reset
-  save v(decision)
-  tran 0.5n 200n
-  meas tran decision_level find v(decision) at=195n
-  if decision_level lt 0.6
-    let code = trial
-  end
-  let previous = trial
-  destroy
-  let bit = floor(bit/2)
-end
+.include common/comparator_search.inc
 echo "trim_code = $&code"
 
 * mission mode at the trimmed code, then at mid-scale

@@ -25,6 +25,10 @@ $(RTL_BUILD)/trim_fsm_reset_tb.vvp: $(FSM_SOURCES) $(FSM_TESTS)/trim_fsm_reset_t
 $(RTL_BUILD)/unknown_outputs_reset_tb.vvp: $(FSM_TESTS)/unknown_outputs_fsm.sv $(FSM_TESTS)/trim_fsm_reset_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_fsm_reset_tb -o $@ $^
 
+# the self-checking bench around the model's trim loop
+$(RTL_BUILD)/fsm_bench.vvp: $(FSM_SOURCES) model/trim_loop.sv benches/fsm/fsm_bench.sv | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s fsm_bench -o $@ $^
+
 $(RTL_BUILD)/trim_fsm_cosim.vvp: $(FSM_SOURCES) rtl/trim_fsm_cosim.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_fsm_cosim -o $@ $^
 
