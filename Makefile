@@ -2,7 +2,7 @@ CONFIG := signoff/ondrx24.toml
 CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings layout layout-picture clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -56,6 +56,10 @@ CROSSING_BENCHES ?= s11 rfgain cg noise headroom trim bias_loop startup follower
 crossings: rtl layout
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+
+# the datasheet's curves from the folder of the last sign-off run
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/ondrx24 --out doc
 
 clean:
 	rm -rf build

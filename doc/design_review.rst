@@ -45,7 +45,7 @@ The first plan of ondrx24 was reviewed before any circuit was built. The review 
    * - 7
      - The sign-off run was estimated at 2.2 to 4.3 CPU-hours, over 30 minutes on 8 cores.
      - Medium
-     - Only the trim and receiver benches run the comparator search, the other RF benches search four operating points, and p1db uses four short levels.
+     - Only the trim and receiver benches run the comparator search, the other RF benches search four operating points, and p1db uses three short levels.
      - ``make test`` prints the time of each bench after the sign-off run.
 
 Revision 2, after the first circuit

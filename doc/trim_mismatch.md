@@ -23,8 +23,9 @@ The earlier circuits, run the same way, gave:
 | 1, Q_rep of 4 units, R_E unit w = 2 µm, schematic | +1.39%, 2.20%, 8.01% | | |
 | 2, R_E unit w = 4 µm, schematic | +0.42%, 1.94%, 6.25% | +1.61%, 1.79%, 6.97% | -1.06%, 2.33%, 8.03% |
 | 3, Q_rep of 8 units, share of eighteen, schematic | +0.42%, 1.76%, 5.71% | +1.55%, 1.63%, 6.44% | -1.27%, 2.05%, 7.41% |
+| 6, share of sixteen, Gear integration in the trim bench, extracted | -0.58%, 1.80%, 5.98% | not completed | not run |
 
-Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin. Attempt 3 met the target on the schematic. On the extracted core with the steered DAC the mean moved down by 0.3 to 1.5% (attempt 4). A share of fifteen units, which lowers Q_rep's current for a given base voltage, was to centre it again, but that attempt was not completed (design notes, attempt 5), so the bottom of the range stays 0.21% over the target and is listed in signoff/pending.
+Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin. Attempt 3 met the target on the schematic. On the extracted core with the steered DAC the mean moved down by 0.3 to 1.5% (attempt 4). A share of fifteen units, which lowers Q_rep's current for a given base voltage, was to centre it again, but that attempt was not completed (design notes, attempt 5). A share of sixteen moved the tt mean up by 0.49%, as planned, but a sample of ss_hot at 1.15 lost its transient (attempt 6), so ff_cold at 0.85 was not run. The bottom of the range stays 0.21% over the target and is listed in signoff/pending.
 
 ## Contributors by kind
 

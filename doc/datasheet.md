@@ -1,0 +1,104 @@
+# ondrx24 datasheet
+
+ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. The 50 Ω antenna signal enters a common-base HBT LNA through an on-chip capacitor. A pair of inductively coupled resonators (ICR) carries the collector current to a passive nMOS quad and turns it differential, and the quad delivers a differential IF into an rppd and cmim load. A V_BE/R generator with a delta-V_BE/R share sets the bias with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror. For production trim a replica of the LNA is compared with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
+
+![drawn core](layout.png)
+
+The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 605 by 144 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| rf_in | in | 50 Ω, 0 V DC | RF input, coupled on chip through C_in (1.5 pF) |
+| lo_p, lo_n | in | 0.4 V peak per side behind 50 Ω | LO at 23.9 GHz, coupled on chip |
+| if_p, if_n | out | 0 V common mode | differential IF |
+| iref | in | 0.29 mA sunk | the tester's reference current in test mode, open in mission mode |
+| clk | in | vdd logic | trim clock, 50 MHz |
+| rst_n | in | vdd logic | reset, asserted low asynchronously, released in two clock cycles |
+| test_mode | in | vdd logic | trim request, synchronised in two flip-flops |
+| fuse_code[3:0] | in | vdd logic | fused DAC code in mission mode |
+| quad_hold[1:0] | in | vdd logic | test only: 01 holds the lo_p gates on and the lo_n gates off, 10 the reverse, 11 turns all four off, 00 is normal operation |
+| trim_code[3:0] | out | vdd logic | code found by the search |
+| trim_done | out | vdd logic | search complete |
+| vdd, vss | supply | 1.08 to 1.32 V | |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| RF source | 50 Ω, 21 to 27 GHz |
+| LO | 23.9 GHz, 0.4 V peak per side open circuit behind 50 Ω, differential |
+| IF load | 0.3 pF per side |
+| reference current | 0.29 mA into iref in test mode |
+| trim clock | 50 MHz |
+
+Conversion gain is the differential IF voltage at 100 MHz over the incident RF voltage (half the source EMF).
+
+## Results
+
+The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit f1af64c, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. Both configurations ended SIGNOFF PASS, and signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
+
+| figure (bench) | limit | typical | worst (corner) | margin | source |
+|---|---|---|---|---|---|
+| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.43 dB, code 7 | 12.15 dB (ss_hot) | 4.15 dB | extracted |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.13% | 3.47% (ff_cold) | 4.53% | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.16 dB (ss_hot) | 4.16 dB | extracted |
+| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.09 dB | 2.49 dB (ff_cold) | 0.51 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.5 dB (ss_hot) | 6.5 dB | extracted |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.28 dB | 8.47 dB (ss_hot) | 0.53 dB | extracted |
+| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -9.74 dBm | -10.93 dBm (ff_cold) | 1.07 dB | model |
+| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 48.75 dB | 48.13 dB (ss_hot) | 3.13 dB | model |
+| model conversion gain against the transistors (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
+| transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
+| LNA current error after trim (trim) | at most 8% | 0.17% | 3.48% (ff_cold) | 4.52% | extracted |
+| the same over 20 mismatch samples (trim) | at most 8% | | 4.71% (ff_cold, sample 3) | 3.29% | extracted |
+| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 4.01% (ff_cold, 0.85) | 3.99% | extracted |
+| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 1 (ff_cold, 0.85) and 13 (ss_cold and ss_hot, 1.15) | 0 and 1 codes | extracted |
+| LNA current error before trim at code 8, printed (trim) | none | 4.72% | 16.5% (ff_cold) | | extracted |
+| supply power in mission mode, iref open (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
+| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.106 V (ss_cold) | 0.106 V | extracted |
+| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.46 V (ff_cold) | 0.14 V | extracted |
+| input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
+| phase margin of the generator loop (bias_loop) | at least 45 deg | 89.5 deg | 87.3 deg (ff_cold) | 42.3 deg | schematic |
+| bias settling after a supply ramp (startup) | at most 5 µs | 0.26 µs | 0.46 µs (ss_hot) | 4.5 µs | schematic |
+| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 77.2 deg | 76.2 deg (ss_hot) | 31.2 deg | schematic |
+| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.14 µs | 1.45 µs (ss_cold) | 3.55 µs | schematic |
+| comparator resolves 0.5% of I_REF both ways 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | | schematic |
+| failures of the FSM against the model's code table (fsm_bench) | 0 | 0 | | | logic |
+| unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | | logic |
+| router violations of the FSM at 50 MHz (flow) | 0 | 0 | | | flow |
+| FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
+| FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
+
+The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.87 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The run took 27.4 minutes of wall time on 8 cores (141.1 CPU-minutes over 157 simulations, the longest 380 s).
+
+Two runs outside CI complete the record. Over 100 mismatch samples (`make trim-mismatch`) the trimmed error's mean + 3σ is 6.52% at tt and 5.28% at ss_hot with the reference at 1.15, and 8.21% at ff_cold with the reference at 0.85, which misses 8% (doc/trim_mismatch.md, signoff/pending). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending).
+
+## Curves
+
+Each plot is drawn by tools/datasheet_plots.py from the folder of the sign-off run named above. The conversion gain against RF frequency is the model's, fitted at each corner, with the LO 100 MHz below the RF and the transistors' figure at 24.0 GHz marked. S11 comes from the extracted core. The shaded band is 21 to 27 GHz.
+
+![conversion gain against RF frequency](datasheet_gain.png)
+
+![S11 against RF frequency](datasheet_s11.png)
+
+![trimmed code against the reference current](datasheet_trim.png)
+
+![DSB noise figure at 24 GHz](datasheet_noise.png)
+
+## Trim procedure
+
+The trim sets the LNA current to twice the tester's reference. It runs once on the tester at any supply and temperature in range, and the code found is fused.
+
+1. Apply vdd, start the 50 MHz clock on clk, and hold test_mode low.
+2. Drive rst_n low for at least one clock cycle, then high. The FSM leaves reset two cycles later, and the DAC takes fuse_code.
+3. Sink 0.29 mA from iref, then raise test_mode. The replica and the comparator power up, and the FSM waits 16 cycles for the bias to recover before it tries the first bit.
+4. Wait for trim_done. The search takes four trials of ten cycles each, and trim_done rises within 61 cycles (1.22 µs) of test_mode's rise.
+5. Read trim_code[3:0] while trim_done is high. The FSM holds it for as long as test_mode stays high.
+6. Fuse the code and apply it on fuse_code[3:0].
+7. Lower test_mode and release iref, which must then be left open. The DAC takes fuse_code, and the replica and the comparator switch off. This is mission mode, and it needs no clock.
+
+If test_mode falls during a search, the DAC returns to fuse_code and trim_done stays low. Raising test_mode again starts a new search.
