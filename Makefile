@@ -1,8 +1,9 @@
 CONFIG := signoff/ondrx24.toml
 CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
+comma := ,
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings layout layout-picture datasheet-plots clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -56,6 +57,13 @@ CROSSING_BENCHES ?= s11 rfgain cg noise headroom trim bias_loop startup follower
 crossings: rtl layout
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+
+# the compression of each stage of the chain, from the model bench's level runs
+STAGE_CORNERS ?= tt ss_cold ss_hot ff_cold
+compression-stages: rtl layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(STAGE_CORNERS)) -j 1 --out build/compression > build/compression.log 2>&1 || { cat build/compression.log; exit 1; }
+	PYTHONPATH=. $(PYTHON) tools/compression_stages.py $(STAGE_CORNERS:%=build/compression/spec/model/%)
 
 # the datasheet's curves from the folder of the last sign-off run
 datasheet-plots:

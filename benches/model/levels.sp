@@ -9,7 +9,8 @@ set wr_vecnames
 .include ../common/search.inc
 alterparam rf_dbm = -$level
 reset
-save v(if_p) v(if_n)
+* the stages too, for make compression-stages
+save v(if_p) v(if_n) i(vrf) v(xdut.collector) v(xdut.rf_p) v(xdut.rf_n)
 tran 1p 16n 0 1p
-wrdata levels_minus$level v(if_p) v(if_n)
+wrdata levels_minus$level v(if_p) v(if_n) i(vrf) v(xdut.collector) v(xdut.rf_p) v(xdut.rf_n)
 .endc

@@ -26,7 +26,7 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 | design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the extracted core's collector and quad benches (`make icr`) |
 | layout/ | the core's drawing script, its picture script and a short reference |
 | benches/ | plain ngspice decks, one for each figure that the transistors give, the model's command bench with its block decks (benches/model/), and the FSM's self-checking bench around the model's trim loop (benches/fsm/) |
-| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted core's MOS fingers, the reading of the flow's reports and the datasheet's plots |
+| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted core's MOS fingers, the reading of the flow's reports, the compression of each stage of the chain and the datasheet's plots |
 | signoff/ | the configurations of the macro (models) and the drawn core (analog), the locked limits and the open items (signoff/pending) |
 | crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
 | doc/ | the datasheet with its plots, the design review table, the design notes, the records of runs outside CI and the picture of the core |
@@ -66,7 +66,7 @@ doc/datasheet.md holds the results table, with the limit, the typical figure, th
 
 The run took 27.4 minutes of wall time on 8 cores, and `make test` prints the time of each bench after the open items. A later clean-clone run on commit cb3daa4, after the trim bench and the model's trim deck came to share one comparator search and p1db dropped a level that entered no figure, gave the same figures in 27.3 minutes (134.1 CPU-minutes over 157 simulations, the longest 428 s). The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
 
-Three items stay open in signoff/pending under keys without a colon, which signoff does not judge. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 8.21% at ff_cold with the reference at 0.85, against 8%. The model's IIP3 at the worst corner is 1.9 dB short of the -9 dBm that the corners are closed to. The plan still describes the DAC as gate switching. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
+Three items stay open in signoff/pending under keys without a colon, which signoff does not judge. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 8.21% at ff_cold with the reference at 0.85, against 8%. The model's IIP3 at the worst corner is 1.9 dB short of the -9 dBm that the corners are closed to, and Q1's input current alone compresses to -9.27 dBm at ff_cold (`make compression-stages`, design notes). The plan still describes the DAC as gate switching. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
 
 ### Layout
 
@@ -82,6 +82,6 @@ The tests build the FSM and the core's drawing, run the unit tests of the measur
 
     make test
 
-The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
+The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
 
 Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make datasheet-plots` draws the datasheet's curves from the folder of the last sign-off run and needs matplotlib as well. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key NAME:CHECK:ITEM holds that configuration at SIGNOFF OPEN at best, and `make test` prints every row of the file.

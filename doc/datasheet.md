@@ -75,7 +75,7 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 
 The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.87 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The run took 27.4 minutes of wall time on 8 cores (141.1 CPU-minutes over 157 simulations, the longest 380 s).
 
-Two runs outside CI complete the record. Over 100 mismatch samples (`make trim-mismatch`) the trimmed error's mean + 3σ is 6.52% at tt and 5.28% at ss_hot with the reference at 1.15, and 8.21% at ff_cold with the reference at 0.85, which misses 8% (doc/trim_mismatch.md, signoff/pending). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending).
+Two runs outside CI complete the record. Over 100 mismatch samples (`make trim-mismatch`) the trimmed error's mean + 3σ is 6.52% at tt and 5.28% at ss_hot with the reference at 1.15, and 8.21% at ff_cold with the reference at 0.85, which misses 8% (doc/trim_mismatch.md, signoff/pending). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending). The LNA's input sets most of it. Fitted stage by stage from the model bench's level runs (`make compression-stages`), Q1's input current alone reaches -9.27 dBm at ff_cold, the collector -9.82 dBm and the quad's input -9.87 dBm, against -10.90 dBm at the IF output.
 
 ## Curves
 
