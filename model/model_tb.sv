@@ -33,42 +33,29 @@ module model_tb #(
   localparam int  Decimation = 10;
 
   logic clock = 1'b0;
-  real  single_incident = 0.0, two_tone_incident = 0.0;
-  real  single_if, two_tone_if;
-  logic compare_single, compare_two_tone;
-  real  lna_single, lna_two_tone;
+  real  incident[2] = '{0.0, 0.0};
+  real  if_voltage[2];
 
-  ondrx24_model #(
-      .SampleTime(SampleTime), .PrimaryInductance(PrimaryInductance),
-      .SecondaryInductance(SecondaryInductance), .CoilQ(CoilQ), .CoilQFrequency(CoilQFrequency),
-      .Transconductance(Transconductance),
-      .MatchFrequency(MatchFrequency), .MatchQ(MatchQ), .Coupling(Coupling),
-      .PrimaryCapacitance(PrimaryCapacitance), .PrimaryConductance(PrimaryConductance),
-      .SecondaryCapacitance(SecondaryCapacitance), .SecondaryConductance(SecondaryConductance),
-      .QuadConductance(QuadConductance), .QuadCapacitance(QuadCapacitance),
-      .QuadGain(QuadGain), .IfPole(IfPole), .Third(Third), .Fifth(Fifth),
-      .NoiseDensity(NoiseDensity), .LnaRatio(LnaRatio)
-  ) single_tone (
-      .clock(clock), .incident(single_incident), .if_voltage(single_if),
-      .dac_code(4'd8), .half_on(1'b1), .replica_on(1'b0), .strobe(1'b0),
-      .reference_current(ReferenceCurrent), .compare(compare_single), .lna_current(lna_single)
-  );
-
-  ondrx24_model #(
-      .SampleTime(SampleTime), .PrimaryInductance(PrimaryInductance),
-      .SecondaryInductance(SecondaryInductance), .CoilQ(CoilQ), .CoilQFrequency(CoilQFrequency),
-      .Transconductance(Transconductance),
-      .MatchFrequency(MatchFrequency), .MatchQ(MatchQ), .Coupling(Coupling),
-      .PrimaryCapacitance(PrimaryCapacitance), .PrimaryConductance(PrimaryConductance),
-      .SecondaryCapacitance(SecondaryCapacitance), .SecondaryConductance(SecondaryConductance),
-      .QuadConductance(QuadConductance), .QuadCapacitance(QuadCapacitance),
-      .QuadGain(QuadGain), .IfPole(IfPole), .Third(Third), .Fifth(Fifth),
-      .NoiseDensity(NoiseDensity), .LnaRatio(LnaRatio)
-  ) two_tone (
-      .clock(clock), .incident(two_tone_incident), .if_voltage(two_tone_if),
-      .dac_code(4'd8), .half_on(1'b1), .replica_on(1'b0), .strobe(1'b0),
-      .reference_current(ReferenceCurrent), .compare(compare_two_tone), .lna_current(lna_two_tone)
-  );
+  // one chain for the single tone and one for the two tones
+  for (genvar tone = 0; tone < 2; tone++) begin : chain
+    logic compare;
+    real  lna_current;
+    ondrx24_model #(
+        .SampleTime(SampleTime), .PrimaryInductance(PrimaryInductance),
+        .SecondaryInductance(SecondaryInductance), .CoilQ(CoilQ), .CoilQFrequency(CoilQFrequency),
+        .Transconductance(Transconductance),
+        .MatchFrequency(MatchFrequency), .MatchQ(MatchQ), .Coupling(Coupling),
+        .PrimaryCapacitance(PrimaryCapacitance), .PrimaryConductance(PrimaryConductance),
+        .SecondaryCapacitance(SecondaryCapacitance), .SecondaryConductance(SecondaryConductance),
+        .QuadConductance(QuadConductance), .QuadCapacitance(QuadCapacitance),
+        .QuadGain(QuadGain), .IfPole(IfPole), .Third(Third), .Fifth(Fifth),
+        .NoiseDensity(NoiseDensity), .LnaRatio(LnaRatio)
+    ) model (
+        .clock(clock), .incident(incident[tone]), .if_voltage(if_voltage[tone]),
+        .dac_code(4'd8), .half_on(1'b1), .replica_on(1'b0), .strobe(1'b0),
+        .reference_current(ReferenceCurrent), .compare(compare), .lna_current(lna_current)
+    );
+  end
 
   initial begin
     int    single_file;
@@ -82,11 +69,11 @@ module model_tb #(
 
     // trim code of the model's search
     #1;
-    code = single_tone.trim.search_code(ReferenceCurrent);
+    code = chain[0].model.trim.search_code(ReferenceCurrent);
     $display("model_trim_code %0d", code);
-    $display("model_untrimmed_lna_current %.6e", lna_single);
-    $display("model_noise_figure_db %.6f", single_tone.rf.noise_figure_db());
-    $display("model_conversion_gain_formula_db %.6f", single_tone.rf.conversion_gain_db(24.0e9));
+    $display("model_untrimmed_lna_current %.6e", chain[0].lna_current);
+    $display("model_noise_figure_db %.6f", chain[0].model.rf.noise_figure_db());
+    $display("model_conversion_gain_formula_db %.6f", chain[0].model.rf.conversion_gain_db(24.0e9));
     if (RunRf == 0) $finish;
 
     // gain against RF frequency, the LO 100 MHz below, for the datasheet
@@ -95,7 +82,7 @@ module model_tb #(
     $fdisplay(gain_file, "frequency conv_gain_db");
     for (int point = 0; point <= 48; point++) begin
       frequency = 18.0e9 + 0.25e9 * point;
-      $fdisplay(gain_file, "%.6e %.6f", frequency, single_tone.rf.conversion_gain_db(frequency));
+      $fdisplay(gain_file, "%.6e %.6f", frequency, chain[0].model.rf.conversion_gain_db(frequency));
     end
     $fclose(gain_file);
 
@@ -109,13 +96,13 @@ module model_tb #(
     step_count = longint'((SettleTime + RecordTime) / SampleTime + 0.5);
     for (longint step = 1; step <= step_count; step++) begin
       now = step * SampleTime;
-      single_incident = amplitude * $sin(2.0 * Pi * 24.0e9 * now);
-      two_tone_incident = amplitude * ($sin(2.0 * Pi * 24.10e9 * now) + $sin(2.0 * Pi * 24.11e9 * now));
+      incident[0] = amplitude * $sin(2.0 * Pi * 24.0e9 * now);
+      incident[1] = amplitude * ($sin(2.0 * Pi * 24.10e9 * now) + $sin(2.0 * Pi * 24.11e9 * now));
       #0.5 clock = 1'b1;
       #0.5 clock = 1'b0;
       if (now > SettleTime + 0.5 * SampleTime && step % Decimation == 0) begin
-        $fdisplay(single_file, "%.6e %.9e", now, single_if);
-        $fdisplay(two_tone_file, "%.6e %.9e", now, two_tone_if);
+        $fdisplay(single_file, "%.6e %.9e", now, if_voltage[0]);
+        $fdisplay(two_tone_file, "%.6e %.9e", now, if_voltage[1]);
       end
     end
     $fclose(single_file);
