@@ -13,7 +13,7 @@ The crossings are corners of crossings/ondrx24_crossings.toml, which includes th
 
     make crossings
 
-runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit f1af64c, with the generator's nodesets of the design notes (Generator's operating point at a crossing). It simulates the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
+runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit b1a3bd1, with the generator's nodesets of the design notes (Generator's operating point at a crossing). It simulates the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
 
 ## Results
 

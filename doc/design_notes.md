@@ -71,7 +71,7 @@ The third attempt is kept. Raising R_D beyond 8 kΩ no longer moves the figure, 
 
 **Resistor temperature in noise.** ngspice 45 takes a resistor's instance temp for its thermal noise as that value plus TNOM, so temp=16.85 gave the source 317 K in place of 290 K at every corner. The noise bench reads the circuit temperature from the source after its first transient and gives the source a dtemp that brings it to 290 K.
 
-**Sign-off run over 30 minutes.** With the model, the FSM's bench and the flow added, `.ci/run` on commit 9434a3a took 30.1 minutes. signoff starts the benches in the order of the rows, so p1db (434 s) started last and set the end of the run. It now takes -40, -22 and -18 dBm only, because its 1 dB point lies between the last two and the gain at -26 dBm entered no figure.
+**Sign-off run over 30 minutes.** With the model, the FSM's bench and the flow added, and p1db still at four levels, `.ci/run` took 30.1 minutes on a clean clone. signoff starts the benches in the order of the rows, so p1db (434 s) started last and set the end of the run. It now takes -40, -22 and -18 dBm only, because its 1 dB point lies between the last two and the gain at -26 dBm entered no figure.
 
 ## Bias
 
