@@ -109,6 +109,11 @@ xrerep_share_16 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_17 replica_share replica_source vss rppd w=4u l=4.63u
 xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48 as=91.2p ad=86.4p ps=604.8u pd=576u $ about 1.3 ohm on, so its drift over the corners stays under 0.5% of the branch
 
+* emitter hold in mission mode
+* With its switch open Q_rep's emitter would float and leave some mismatch
+* samples without a transient, so a PMOS holds it at vdd and Q_rep off.
+xmrep_hold replica_source replica_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, off in test mode
+
 * starting point
 * The follower loop has high gain, and an operating point started from zero
 * wanders into the HBTs' self-heating stall at some corners.
