@@ -82,14 +82,14 @@ xqrep_5 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_6 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_7 replica base emitter_rep vss npn13G2 Nx=1
 
-* Q_rep's degeneration is Q1's two R_E units and a share of eighteen units
+* Q_rep's degeneration is Q1's two R_E units and a share of sixteen units
 * in parallel. Fifteen would stand for the choke's DC resistance in Q1's
-* branch, and the three more take up Q_rep's lower V_CE. The mean trimmed
-* error then sits near +0.6% at tt, between the rppd corners' shifts of about
-* +1.2% at ss_hot and -1.5% at ff_cold.
+* branch, and the one more takes up Q_rep's lower V_CE. On the extracted
+* core the share is set from the mean errors over mismatch at the two ends
+* of the range (Trim over mismatch, Results).
 xrerep_0 emitter_rep replica_share vss rppd w=4u l=4.63u $ two R_E units in parallel, as Q1's
 xrerep_1 emitter_rep replica_share vss rppd w=4u l=4.63u
-xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ eighteen in parallel, 18 ohm
+xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ sixteen in parallel, 20 ohm
 xrerep_share_1 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_2 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_3 replica_share replica_source vss rppd w=4u l=4.63u
@@ -105,8 +105,6 @@ xrerep_share_12 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_13 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_14 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_15 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_16 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_17 replica_share replica_source vss rppd w=4u l=4.63u
 xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48 as=91.2p ad=86.4p ps=604.8u pd=576u $ about 1.3 ohm on, so its drift over the corners stays under 0.5% of the branch
 
 * emitter hold in mission mode
