@@ -57,16 +57,16 @@ doc/datasheet.md holds the results table, with the limit, the typical figure, th
 | highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.5 dB (ss_hot) | 6.5 dB | extracted |
 | DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.28 dB | 8.47 dB (ss_hot) | 0.53 dB | extracted |
 | IIP3 (model) | at least -12 dBm | -9.74 dBm | -10.93 dBm (ff_cold) | 1.07 dB | model |
-| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.17% | 4.71% (ff_cold, sample 3) | 3.29% | extracted |
+| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.17% | 3.86% (ss_hot, sample 3) | 4.14% | extracted |
 | supply power in mission mode (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
 | model against transistors, conversion gain (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
 | trim code, transistors against the model at 0.85 and 1.15 (model) | 0 codes | 0 | 0 | | model |
 | SFDR in 300 MHz, stretch (model) | at least 45 dB | 48.75 dB | 48.13 dB (ss_hot) | 3.13 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
 
-The run took 27.4 minutes of wall time on 8 cores, and `make test` prints the time of each bench after the open items. A later clean-clone run on commit cb3daa4, after the trim bench and the model's trim deck came to share one comparator search and p1db dropped a level that entered no figure, gave the same figures in 27.3 minutes (134.1 CPU-minutes over 157 simulations, the longest 428 s). The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
+The run took 27.4 minutes of wall time on 8 cores, and `make test` prints the time of each bench after the open items. A later clean-clone run on commit cb3daa4, after the trim bench and the model's trim deck came to share one comparator search and p1db dropped a level that entered no figure, gave the same figures in 27.3 minutes (134.1 CPU-minutes over 157 simulations, the longest 428 s). The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it. The trim row comes from `signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold` on the circuit of commit 5e37324, which holds Q_rep's emitter in mission mode and takes a share of sixteen R_E units.
 
-Three items stay open in signoff/pending under keys without a colon, which signoff does not judge. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 8.21% at ff_cold with the reference at 0.85, against 8%. The model's IIP3 at the worst corner is 1.9 dB short of the -9 dBm that the corners are closed to. The plan still describes the DAC as gate switching. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
+Two items stay open in signoff/pending under keys without a colon, which signoff does not judge. The model's IIP3 at the worst corner is 1.9 dB short of the -9 dBm that the corners are closed to. The plan still describes the DAC as gate switching. Over 100 mismatch samples outside CI (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is at most 6.38% (ff_cold with the reference at 0.85), within 8%. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
 
 ### Layout
 

@@ -53,10 +53,10 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 48.75 dB | 48.13 dB (ss_hot) | 3.13 dB | model |
 | model conversion gain against the transistors (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
 | transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
-| LNA current error after trim (trim) | at most 8% | 0.17% | 3.48% (ff_cold) | 4.52% | extracted |
-| the same over 20 mismatch samples (trim) | at most 8% | | 4.71% (ff_cold, sample 3) | 3.29% | extracted |
-| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 4.01% (ff_cold, 0.85) | 3.99% | extracted |
-| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 1 (ff_cold, 0.85) and 13 (ss_cold and ss_hot, 1.15) | 0 and 1 codes | extracted |
+| LNA current error after trim (trim) | at most 8% | 0.17% | 3.07% (ss_hot) | 4.93% | extracted |
+| the same over 20 mismatch samples (trim) | at most 8% | | 3.86% (ss_hot, sample 3) | 4.14% | extracted |
+| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.09% (ff_cold, 1.15) | 4.91% | extracted |
+| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 2 (ff_cold, 0.85) and 13 (ss_cold and ss_hot, 1.15) | 1 and 1 codes | extracted |
 | LNA current error before trim at code 8, printed (trim) | none | 4.72% | 16.5% (ff_cold) | | extracted |
 | supply power in mission mode, iref open (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
 | Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.106 V (ss_cold) | 0.106 V | extracted |
@@ -73,9 +73,11 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
 
+The rows of the trim bench come from `signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold` on the circuit of commit 5e37324, which holds Q_rep's emitter in mission mode and takes a share of sixteen R_E units.
+
 The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.87 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The run took 27.4 minutes of wall time on 8 cores (141.1 CPU-minutes over 157 simulations, the longest 380 s).
 
-Two runs outside CI complete the record. Over 100 mismatch samples (`make trim-mismatch`) the trimmed error's mean + 3σ is 6.52% at tt and 5.28% at ss_hot with the reference at 1.15, and 8.21% at ff_cold with the reference at 0.85, which misses 8% (doc/trim_mismatch.md, signoff/pending). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending).
+Two runs outside CI complete the record. Over 100 mismatch samples (the cases of `make trim-mismatch`) the trimmed error's mean + 3σ is 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85, within 8% (doc/trim_mismatch.md). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending).
 
 ## Curves
 

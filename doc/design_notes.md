@@ -113,7 +113,7 @@ The generator keeps attempt 3. The figures of power, headroom, bias loop and tri
 
 **Mismatched R_E shapes.** Each branch had its own rppd width and length, so the heads' -950 ppm/K against the body's +170 ppm/K moved the branch ratios over temperature. Every R_E is now built from one rppd unit of 318 Ω, and Q1's branch and Q_rep's follow unit counts. The choke's resistance has no corner or temperature coefficient in the coil model, so the ratio still moves by about ±1% between the rppd corners, and Q1's current moves 0.45% for each ohm of the choke's DC resistance.
 
-**Trim error over mismatch at the range ends.** The mean + 3σ of the signed trimmed error from 100 samples (`make trim-mismatch`, doc/trim_mismatch.md) missed 8% in two of the first runs on the schematic and in one on the extracted core. Each attempt below changed the circuit and reran the cases it could move. Attempts 1 to 3 ran on the schematic and 4 and 5 on the extracted core.
+**Trim error over mismatch at the range ends.** The mean + 3σ of the signed trimmed error from 100 samples (`make trim-mismatch`, doc/trim_mismatch.md) missed 8% in two of the first runs on the schematic and in one on the extracted core. Each attempt below changed the circuit and reran the cases it could move. Attempts 1 to 3 ran on the schematic and 4 to 7 on the extracted core.
 
 | attempt | change | tt | ss_hot at 1.15 | ff_cold at 0.85 |
 |---|---|---|---|---|
@@ -123,10 +123,13 @@ The generator keeps attempt 3. The figures of power, headroom, bias loop and tri
 | 4 | current-steering DAC, FSM wait of 16 cycles, the extracted core | 6.52% | 5.28% | 8.21% |
 | 5 | a share of fifteen units and a shunt of 100 GΩ | not completed | | |
 | 6 | a share of sixteen units, Gear integration in the trim bench | 5.98% | not completed | not run |
+| 7 | a PMOS that holds Q_rep's emitter at vdd in mission mode, a share of sixteen units | 6.13% | 5.56% | 6.38% |
 
 The contributor runs of attempt 1 (doc/trim_mismatch.md) put the HBTs' area mismatch first and the rppd second, so attempt 2 enlarged the R_E unit and attempt 3 doubled Q_rep, which cuts the Q1 : Q_rep area ratio's sigma from 6.1% to 5%. Ten units in the share, tried before attempt 2 on 20 samples, moved the mean from +1.76% to +0.03% at ss_hot but to -1.41% at tt and -2.28% at ff_cold, because the corner-dependent part comes from the choke. The share is therefore set from the tt mean and the split between the two range ends, and the DAC's base of 14.5 units (14 unit fingers and an always-on half unit) centres the nominal codes of every corner and skew in the range.
 
 Attempt 5 was not completed. With an odd share the layout script draws Metal2 closer than the 0.21 µm of rule M2.b at the middle unit of the emitter resistors (the core's DRC in the sign-off run), and 2 of the first 100 samples at tt stopped with 'timestep too small' at an HBT of the core 166 ns into a trial. Attempt 6 took a share of sixteen units, which also broke M2.b, beside an upper-row drop. The drawing now lifts any lower-row head whose Metal2 drop would come within 0.21 µm of an upper-row drop onto Metal4 (layout/core.py), and the core's DRC passes with sixteen and with eighteen. On the trapezoidal rule, sample 89 of the tt case stopped with 'timestep too small' at Q_rep in the mission-mode step. With Gear integration for the whole trim bench the tt case ran all 100 samples (mean -0.58%, sigma 1.80%, mean + 3σ 5.98%), but sample 95 of ss_hot at 1.15 stopped at a comparator strobe. With Gear for the mission-mode step alone, sample 88 of the tt case stopped at Q_rep again. `make trim-mismatch` stops at the first case with a lost sample, so ff_cold at 0.85 was not run. Each of these runs lost its sample where Q_rep's emitter floats, with its switch open in mission mode. The circuit and the trim bench returned to eighteen units and the trapezoidal rule, and the bottom of the range at ff_cold with the reference at 0.85 stays at 8.21% against 8% (signoff/pending). A switch that holds Q_rep's emitter at the supply in mission mode would give that node a defined level, so that the 10 GΩ shunt could go and the share could move.
+
+Attempt 7 gives Q_rep's emitter that level. A PMOS of 1/0.13 µm from replica_source to vdd, gated by replica_on, is on in mission mode and holds the emitter at the supply, so Q_rep's base-emitter junction sits in reverse and carries no current. In test mode the PMOS is off, and it adds only its drain junction to the branch. A copy of the saved deck of the nominal trim at tt with the share of sixteen, with the nodes printed at the end of the mission-mode step, reads 1.1999 V on replica_source and on Q_rep's emitter against 0.885 V on the base line. The drawing puts it beside the replica switch in a well of its own with an ntap on vdd, and the core's DRC and LVS pass (`signoff run signoff/ondrx24_core.toml`). With the share still at eighteen the nominal trim at tt kept code 7 with +0.172%, within 0.0001% of the circuit before (`signoff sim signoff/ondrx24.toml trim --corner tt`). Its 20 samples gave a mean + 3σ of 6.05% against 6.83% before on the same command, but the added device changes the draw of every sample, since sample 1 moved from code 7 to code 6 while the nominal error did not move. With a share of sixteen all 100 samples of each case completed on the trapezoidal rule, and every case meets 8% (Trim over mismatch, Results, on the circuit of commit 5e37324). In the trim bench at the four corners (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold`) the nominal code at ff_cold with the reference at 0.85 moved from 1 to 2. Over the 100 samples the codes reach 0 at that end and 15 at ss_hot with the reference at 1.15, with errors of -2.4 to +0.8% on code 0 and -2.0 to +5.0% on code 15, both within the target. The share of sixteen is kept. The 10 GΩ node shunt stays in the configurations, and whether the extracted core finds its operating points without it was not run.
 
 **Operating point of the follower start-up bench at ff_cold.** The first whole sign-off run after the trim change lost the operating point of bench follower_startup at ff_cold, with 'temperature limiting function received NaN' in the HBTs' self-heating model. Nodesets of 0.1 V on Q1's emitter and the choke's end, inside the LNA cell, give the operating point at every corner.
 

@@ -8,13 +8,13 @@ runs the three cases one after the other with `signoff sim signoff/ondrx24.toml 
 
 ## Results
 
-The kept circuit (attempt 4 of the design notes, the current-steering DAC on the extracted core with a share of eighteen R_E units) gave the figures below with `make trim-mismatch` on the circuit of commit 200a817, and misses the target at the bottom of the range.
+The kept circuit (attempt 7 of the design notes, the current-steering DAC on the extracted core with a share of sixteen R_E units and Q_rep's emitter held at vdd in mission mode) gave the figures below on the circuit of commit 5e37324, and meets the target in all three cases. Each case ran as `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j 3`, the cases and samples of `make trim-mismatch`, and every sample completed.
 
 | case | mean | sigma | worst | mean + 3σ |
 |---|---|---|---|---|
-| tt, reference 1.0 | -1.07% | 1.82% | -5.69% | 6.52% |
-| ss_hot, reference 1.15 | +0.58% | 1.57% | -3.89% | 5.28% |
-| ff_cold, reference 0.85 | -1.61% | 2.20% | -6.46% | 8.21% |
+| tt, reference 1.0 | -0.76% | 1.79% | -5.08% | 6.13% |
+| ss_hot, reference 1.15 | +1.20% | 1.45% | +4.98% | 5.56% |
+| ff_cold, reference 0.85 | -0.69% | 1.90% | -5.91% | 6.38% |
 
 The earlier circuits, run the same way, gave:
 
@@ -23,9 +23,11 @@ The earlier circuits, run the same way, gave:
 | 1, Q_rep of 4 units, R_E unit w = 2 µm, schematic | +1.39%, 2.20%, 8.01% | | |
 | 2, R_E unit w = 4 µm, schematic | +0.42%, 1.94%, 6.25% | +1.61%, 1.79%, 6.97% | -1.06%, 2.33%, 8.03% |
 | 3, Q_rep of 8 units, share of eighteen, schematic | +0.42%, 1.76%, 5.71% | +1.55%, 1.63%, 6.44% | -1.27%, 2.05%, 7.41% |
+| 4, current-steering DAC, share of eighteen, extracted, commit 200a817 | -1.07%, 1.82%, -5.69%, 6.52% | +0.58%, 1.57%, -3.89%, 5.28% | -1.61%, 2.20%, -6.46%, 8.21% |
 | 6, share of sixteen, Gear integration in the trim bench, extracted | -0.58%, 1.80%, 5.98% | not completed | not run |
+| 7, share of sixteen, Q_rep's emitter held at vdd, extracted, commit 5e37324 | -0.76%, 1.79%, -5.08%, 6.13% | +1.20%, 1.45%, +4.98%, 5.56% | -0.69%, 1.90%, -5.91%, 6.38% |
 
-Each cell gives mean, sigma and mean + 3σ. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin. Attempt 3 met the target on the schematic. On the extracted core with the steered DAC the mean moved down by 0.3 to 1.5% (attempt 4). A share of fifteen units, which lowers Q_rep's current for a given base voltage, was to centre it again, but that attempt was not completed (design notes, attempt 5). A share of sixteen moved the tt mean up by 0.49%, as planned, but a sample of ss_hot at 1.15 lost its transient (attempt 6), so ff_cold at 0.85 was not run. The bottom of the range stays 0.21% over the target and is listed in signoff/pending.
+Each cell gives mean, sigma and mean + 3σ, with the worst sample before the last figure where it was recorded. The bottom of the range has the widest code step (about 6% of the current), so ff_cold at 0.85 is the case with the least margin. Attempt 3 met the target on the schematic. On the extracted core with the steered DAC the mean moved down by 0.3 to 1.5% (attempt 4), and ff_cold at 0.85 missed with 8.21%. A share of fifteen units, which lowers Q_rep's current for a given base voltage, was to centre it again, but that attempt was not completed (design notes, attempt 5). A share of sixteen moved the tt mean up by 0.49%, but a sample of ss_hot at 1.15 lost its transient (attempt 6). Each lost sample failed where Q_rep's emitter floated in mission mode. With a PMOS that holds that emitter at vdd in mission mode, the share of sixteen ran all 300 samples on the trapezoidal rule (attempt 7). Against attempt 4 it moved the mean up by 0.3% at tt, 0.6% at ss_hot and 0.9% at ff_cold, and the sigma fell by 0.03 to 0.30%. The added device changes the draw of every mismatch sample in the extracted netlist, so single samples do not compare between the attempts, only the statistics.
 
 ## Contributors by kind
 

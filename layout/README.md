@@ -14,12 +14,12 @@ The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, 
 | gate returns | upper | the two 20 µm rppd laid along the row |
 | transistor array | upper | D R R R R A A A A F A A A A R R R R D: Q1's eight units (A) beside Q_ref (F) in the middle, Q_rep's eight (R) outside them, a dummy (D) at each end |
 | C_in | lower | across the channel from the middle of the array, its bottom plate on rf_in |
-| emitter resistors | lower | 28 R_E units of w = 4 µm, l = 4.63 µm (Q1's two, Q_ref's six, Q_rep's two and its share of 18), the branches interdigitated and mirror-symmetric with Q_rep's two beside Q1's two, a dummy at each end, then the 250 Ω base resistor |
+| emitter resistors | lower | 26 R_E units of w = 4 µm, l = 4.63 µm (Q1's two, Q_ref's six, Q_rep's two and its share of 16), the branches interdigitated and mirror-symmetric with Q_rep's two beside Q1's two, a dummy at each end, then the 250 Ω base resistor |
 | C_E, C_B | lower | beside the LO coupling caps, below the gate returns |
 | DAC | upper | 31 unit PMOS (half units included) mirror-symmetric about bit 0, every gate on pbias and each switched group on a drain net of its own, a dummy at each end, well ties every eight units, the pull-up beside them |
 | follower | upper | its own well tied to its source |
 | steering | upper | per code bit the inverter's PMOS and the steering pair in one well on vdd, then the five inverter NMOS and the sink switch |
-| replica switch | lower | 480 µm in 48 fingers, beside the emitter resistors that it closes |
+| replica switch | lower | 480 µm in 48 fingers, beside the emitter resistors that it closes, then the PMOS that holds Q_rep's emitter at vdd in mission mode, in its own well tied to vdd |
 | base capacitor | lower | 20 pF as four cmim of 57.5 µm, since one MIM may not exceed 5625 µm² (MIM.g) |
 
 Tracks of the emitter branches are 1.5 µm wide and the supplies 2 µm, and the wide rppd heads and the long switch strips take arrays of cuts, because their wiring adds to the degeneration. Ports are labelled on their tracks with the names of the ondrx24_core subcircuit, which the script reads from its netlist.
@@ -52,4 +52,4 @@ The extracted netlist gives the RF nets the wiring capacitance below. Of the emi
 
 The planted fault fault_layout (tests/faults/layout_quad_gates_swapped.patch) wires the gates of m3 and m4 to the opposite LO phases. Its drawing stays DRC-clean and the lvs check fails on it.
 
-The core measures 605 µm by 144 µm (87,068 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
+The core measures 602 µm by 144 µm (86,655 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
