@@ -13,29 +13,29 @@ The crossings are corners of crossings/ondrx24_crossings.toml, which includes th
 
     make crossings
 
-runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit b1a3bd1, with the generator's nodesets of the design notes (Generator's operating point at a crossing). It simulates the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
+runs s11, rfgain, cg, noise, headroom, trim (without mismatch samples), bias_loop, startup, follower_loop, follower_startup and comparator at the four corners. The table gives the run on the circuit of commit 5e37324 (Q_rep's emitter held in mission mode, a share of sixteen R_E units), with the generator's nodesets of the design notes (Generator's operating point at a crossing). It simulates the extracted core, the current-steering DAC and the 10 GΩ node shunt of the sign-off run. The follower's two benches simulate the schematics of the mirror and the LNA, the others the extracted core.
 
 ## Results
 
-Every row was met at every crossing. The run before it, on commit 200a817, lost the operating point of follower_startup at ff_wcs_passives at the generator's Q_a, which the generator's nodesets now find.
+Every row was met at every crossing. The run before it, on the circuit of commit b1a3bd1 with a share of eighteen units, also met every row. The run before that, on commit 200a817, lost the operating point of follower_startup at ff_wcs_passives at the generator's Q_a, which the generator's nodesets now find.
 
 | row | ss_cold | ff_hot_low | ss_bcs_passives | ff_wcs_passives | limit |
 |---|---|---|---|---|---|
-| conv_gain (dB) | 14.25 | 14.10 | 12.19 | 16.17 | at least 8 |
+| conv_gain (dB) | 14.25 | 14.33 | 12.19 | 16.17 | at least 8 |
 | rf_flatness (dB) | 2.35 | 2.32 | 2.06 | 2.25 | at most 3 |
-| s11 (dB) | -17.2 | -14.2 | -13.5 | -14.4 | at most -8 |
-| nf_dsb (dB) | 5.52 | 7.17 | 8.24 | 4.52 | at most 9 |
-| trim_error (%) | 0.62 | 3.45 | 0.01 | 1.10 | at most 8 |
-| trim_error_skewed, worst of 0.85 and 1.15 (%) | 2.08 | 3.89 | 4.59 | 1.30 | at most 8 |
-| trim_range, codes at 0.85, 1.0 and 1.15 | 5, 9, 13 | 1, 4, 7 | 2, 5, 7 | 5, 9, 12 | 1 to 14 |
-| lna_vcb (V) | 0.106 | 0.267 | 0.244 | 0.356 | at least 0 |
-| lna_vce (V) | 1.104 | 1.169 | 1.129 | 1.375 | at most 1.6 |
+| s11 (dB) | -17.2 | -15.0 | -13.5 | -14.4 | at most -8 |
+| nf_dsb (dB) | 5.52 | 7.01 | 8.24 | 4.52 | at most 9 |
+| trim_error (%) | 0.62 | 1.59 | 0.01 | 1.10 | at most 8 |
+| trim_error_skewed, worst of 0.85 and 1.15 (%) | 2.64 | 3.02 | 0.44 | 2.33 | at most 8 |
+| trim_range, codes at 0.85, 1.0 and 1.15 | 6, 9, 13 | 2, 5, 7 | 2, 5, 8 | 5, 9, 13 | 1 to 14 |
+| lna_vcb (V) | 0.106 | 0.260 | 0.244 | 0.356 | at least 0 |
+| lna_vce (V) | 1.104 | 1.170 | 1.129 | 1.375 | at most 1.6 |
 | bias_stability (deg) | 97.3 | 91.1 | 95.2 | 87.4 | at least 45 |
 | bias_startup (µs) | 0.36 | 0.28 | 0.41 | 0.23 | at most 5 |
 | follower_stability (deg) | 82.4 | 74.1 | 72.0 | 82.3 | at least 45 |
 | follower_startup (µs) | 1.45 | 0.94 | 1.03 | 1.36 | at most 5 |
 | comparator_wake | 1 | 1 | 1 | 1 | at least 1 |
 
-The untrimmed error at code 8 reads 4.7%, 17.0%, 14.9% and 3.1%. The lowest noise margin among the crossings is at ss_bcs_passives (8.24 dB), which is slow and hot, and so is the follower's lowest phase margin (72.0°). ff_hot_low with the reference at 0.85 lands on code 1, the bottom of the range, as ff_cold does.
+The untrimmed error at code 8 reads 4.7%, 16.8%, 14.9% and 3.1%. The lowest noise margin among the crossings is at ss_bcs_passives (8.24 dB), which is slow and hot, and so is the follower's lowest phase margin (72.0°). ff_hot_low with the reference at 0.85 lands on code 2, as ff_cold does, one code above the bottom of the range.
 
 An earlier run on the schematic, before the current-steering DAC and the drawn core, met every row at every crossing.
