@@ -70,7 +70,7 @@ Two items stay open in signoff/pending under keys without a colon, which signoff
 
 ### Layout
 
-The core is 605 by 144 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
+The core is 602 by 144 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
 
 ## Commands
 

@@ -4,7 +4,7 @@ ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP 
 
 ![drawn core](layout.png)
 
-The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 605 by 144 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
+The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 602 by 144 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
 
 ## Ports
 
