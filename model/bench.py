@@ -86,6 +86,10 @@ def trim_parameters(trim_log):
     reference = log_value(trim_log, "model_reference")
     replica_drop, reference_drop = log_value(trim_log, "model_replica_code8", count=2)
     replica_at_eight = 2 * reference * replica_drop / reference_drop
+    strobe_replica, strobe_reference = log_value(trim_log, "model_msb_strobe", count=2)
+    if not strobe_replica > 0 or not strobe_reference > 0:
+        raise BenchError(f"{trim_log}: a drop across R_C at the MSB trial's strobe is not positive")
+    msb_at_strobe = 2 * reference * strobe_replica / strobe_reference
     untrimmed = log_value(trim_log, "model_untrimmed")
     if not untrimmed > 0:
         raise BenchError(f"{trim_log}: the untrimmed LNA current is not positive")
@@ -94,6 +98,7 @@ def trim_parameters(trim_log):
         "half": half,
         "reference": reference,
         "lna_ratio": LNA_UNITS * untrimmed / replica_at_eight,
+        "msb_residual": msb_at_strobe / currents[8] - 1,
         "transistor_code": int(log_value(trim_log, "model_transistor_code")),
     }
 
@@ -176,7 +181,8 @@ def noise_figure(run, gain_db):
 def run_model(root, run, parameters, table, reference, run_rf):
     table_path = run / "current_table.txt"
     write_current_table(table_path, table["currents"], table["half"])
-    overrides = {"LnaRatio": table["lna_ratio"], "ReferenceCurrent": reference,
+    overrides = {"LnaRatio": table["lna_ratio"], "MsbResidual": table["msb_residual"],
+                 "ReferenceCurrent": reference,
                  "RunRf": 1 if run_rf else 0}
     overrides.update(parameters)
     command = ["iverilog", "-g2012", "-o", str(run / "model_tb.vvp"),

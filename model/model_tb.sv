@@ -21,6 +21,7 @@ module model_tb #(
     parameter real   Fifth = 0.0,
     parameter real   NoiseDensity = 1.6e-18,
     parameter real   LnaRatio = 8.0,
+    parameter real   MsbResidual = 0.0,
     parameter real   ReferenceCurrent = 0.29e-3,
     parameter int    RunRf = 1
 );
@@ -49,7 +50,7 @@ module model_tb #(
         .SecondaryCapacitance(SecondaryCapacitance), .SecondaryConductance(SecondaryConductance),
         .QuadConductance(QuadConductance), .QuadCapacitance(QuadCapacitance),
         .QuadGain(QuadGain), .IfPole(IfPole), .Third(Third), .Fifth(Fifth),
-        .NoiseDensity(NoiseDensity), .LnaRatio(LnaRatio)
+        .NoiseDensity(NoiseDensity), .LnaRatio(LnaRatio), .MsbResidual(MsbResidual)
     ) model (
         .clock(clock), .incident(incident[tone]), .if_voltage(if_voltage[tone]),
         .dac_code(4'd8), .half_on(1'b1), .replica_on(1'b0), .strobe(1'b0),

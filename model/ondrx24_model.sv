@@ -197,7 +197,8 @@ module ondrx24_model #(
     parameter real   Third = 0.0,
     parameter real   Fifth = 0.0,
     parameter real   NoiseDensity = 1.6e-18,
-    parameter real   LnaRatio = 8.0
+    parameter real   LnaRatio = 8.0,
+    parameter real   MsbResidual = 0.0
 ) (
     input  logic       clock,
     input  real        incident,
@@ -228,7 +229,7 @@ module ondrx24_model #(
   // Icarus 13 cannot pass a string parameter on to an instance, so the
   // current table's path comes in as a macro.
   trim_loop #(
-      .CurrentTable(`MODEL_CURRENT_TABLE), .LnaRatio(LnaRatio)
+      .CurrentTable(`MODEL_CURRENT_TABLE), .LnaRatio(LnaRatio), .MsbResidual(MsbResidual)
   ) trim (
       .dac_code(dac_code), .half_on(half_on), .replica_on(replica_on), .strobe(strobe),
       .reference_current(reference_current), .compare(compare), .lna_current(lna_current)

@@ -9,7 +9,11 @@ module trim_loop #(
     parameter real   LnaRatio = 8.0,
     parameter real   ReplicaRatio = 8.0,
     parameter real   ReferenceLoad = 1.0e3,
-    parameter real   ReplicaLoad = 0.5e3
+    parameter real   ReplicaLoad = 0.5e3,
+    // The MSB trial steps the DAC by eight units from code 0, and the base
+    // line's overshoot still lifts the replica at its strobe. It is the
+    // excess as a fraction of the settled current, from the model bench.
+    parameter real   MsbResidual = 0.0
 ) (
     input  logic [3:0] dac_code,
     input  logic       half_on,
@@ -64,6 +68,13 @@ module trim_loop #(
     return replica_table[code] + (half ? replica_table[TableLines-1] : 0.0);
   endfunction
 
+  // replica current at a trial's strobe
+  // Only code 8 with the half unit off is the MSB trial. The later trials
+  // step by four units or less and are taken as settled.
+  function automatic real trial_current(int code, bit half);
+    return replica_current(code, half) * ((code == 8 && !half) ? 1.0 + MsbResidual : 1.0);
+  endfunction
+
   // Q1 current through the mirror
   function automatic real lna_current_at(int code, bit half);
     return replica_current(code, half) * LnaRatio / ReplicaRatio;
@@ -78,14 +89,14 @@ module trim_loop #(
 
   // reference at which a trial of a code is on the edge
   function automatic real threshold_reference(int code);
-    return replica_current(code, 1'b0) * ReplicaLoad / ReferenceLoad;
+    return trial_current(code, 1'b0) * ReplicaLoad / ReferenceLoad;
   endfunction
 
   // successive approximation from the msb, half unit off
   function automatic int search_code(real reference);
     int code = 0;
     for (int bit_index = 3; bit_index >= 0; bit_index--)
-      if (!replica_above(replica_current(code | (1 << bit_index), 1'b0), reference))
+      if (!replica_above(trial_current(code | (1 << bit_index), 1'b0), reference))
         code |= 1 << bit_index;
     return code;
   endfunction
@@ -95,7 +106,7 @@ module trim_loop #(
   initial compare = 1'b0;
 
   always @(posedge strobe)
-    compare <= replica_above(replica_on ? replica_current(dac_code, half_on) : 0.0, reference_current);
+    compare <= replica_above(replica_on ? trial_current(dac_code, half_on) : 0.0, reference_current);
 
   // Q1 current, once the table is in
   always begin

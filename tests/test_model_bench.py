@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE = 0.29e-3
 
 
-def trim_log(path, drops=None, code=9, extra=""):
+def trim_log(path, drops=None, code=9, extra="", msb_residual=0.0, strobe=True):
     # replica drops at codes 0 to 15 and with the half unit, against 0.29 V
     if drops is None:
         drops = [0.29 * (0.815 + 0.02 * code) for code in range(16)] + [0.29 * 0.825]
@@ -23,6 +23,9 @@ def trim_log(path, drops=None, code=9, extra=""):
     lines += [f"model_table {index} {drop} 0.29" for index, drop in enumerate(drops)]
     lines += [f"model_transistor_code {code}", "model_untrimmed 0.0006",
               "model_replica_code8 0.2929 0.29", extra]
+    if strobe:
+        # the reference's drop at the strobe differs from its table value, as the bench may give
+        lines.append(f"model_msb_strobe {drops[8] * (1 + msb_residual) * 1.01} {0.29 * 1.01}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -36,6 +39,21 @@ def test_replica_currents_known_answer(tmp_path):
     parameters = bench.trim_parameters(tmp_path / "trim.log")
     assert parameters["lna_ratio"] == pytest.approx(8 * 0.0006 / (2 * REFERENCE * 1.01))
     assert parameters["transistor_code"] == 9
+    assert parameters["msb_residual"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("residual", [0.0076, -0.004])
+def test_msb_residual_known_answer(tmp_path, residual):
+    parameters = bench.trim_parameters(trim_log(tmp_path / "trim.log", msb_residual=residual))
+    assert parameters["msb_residual"] == pytest.approx(residual, rel=1e-6)
+
+
+def test_trim_log_refuses_a_missing_or_negative_strobe(tmp_path):
+    with pytest.raises(BenchError, match="model_msb_strobe"):
+        bench.trim_parameters(trim_log(tmp_path / "trim.log", strobe=False))
+    with pytest.raises(BenchError, match="strobe"):
+        bench.trim_parameters(trim_log(tmp_path / "trim.log", strobe=False,
+                                       extra="model_msb_strobe -0.28 0.29"))
 
 
 @pytest.mark.parametrize("extra", ["model_table 17 0.1 0.29", "model_untrimmed 0.0006",
@@ -73,6 +91,18 @@ def test_model_against_its_equations(tmp_path):
     log = bench.run_model(ROOT, tmp_path, bench.model_parameters(rf, third, 0.0, 1.6e-18), table,
                           REFERENCE, run_rf=True)
     assert int(bench.log_value(log, "model_trim_code")) == 9
+
+    # code 8 settles 2.6% below the reference, so a 3% excess at the MSB trial's strobe rejects it
+    table = bench.trim_parameters(trim_log(tmp_path / "trim.log", msb_residual=0.03))
+    log = bench.run_model(ROOT, tmp_path, {}, table, REFERENCE, run_rf=False)
+    assert int(bench.log_value(log, "model_trim_code")) == 7
+    table = bench.trim_parameters(trim_log(tmp_path / "trim.log", msb_residual=0.02))
+    log = bench.run_model(ROOT, tmp_path, {}, table, REFERENCE, run_rf=False)
+    assert int(bench.log_value(log, "model_trim_code")) == 9
+
+    table = bench.trim_parameters(trim_log(tmp_path / "trim.log"))
+    log = bench.run_model(ROOT, tmp_path, bench.model_parameters(rf, third, 0.0, 1.6e-18), table,
+                          REFERENCE, run_rf=True)
 
     single = waveform.read(tmp_path / "single_tone.txt")
     amplitude, _, _ = sine.fit_sine(single.scale, single.column("if"), 100e6, periods=2)

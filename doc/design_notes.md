@@ -191,6 +191,8 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Input match of a broken circuit.** With the ICR's centre tap swapped in a trial patch, the fit placed the input match at 2.5 THz and the model's time step could not follow it, so it printed NaN. The fit now refuses a match outside 5 to 100 GHz or with a Q below 0.05.
 
+**MSB trial read high at its strobe.** After the share of sixteen units, the clean-clone CI run on commit 8fc5726 failed row trim_code_model at ff_cold with the reference at 1.15, where the transistors' search reached code 7 and the model's code 8. Code 8 settles 0.28% below the reference there, but the MSB trial steps the DAC by eight units from code 0, and the base line slews for about 50 ns and then overshoots. A copy of the model bench's trim deck on that run's netlist read the replica 0.76% above its settled value at the strobe, 160 ns after the step. The steps of the later trials, four units or less, left at most 0.09% at ff_cold and 0.36% at ss_cold (8 to 12, 8 to 4, 12 to 10, 4 to 6 and 0 to 4). The model bench's trim deck now reads the replica at the MSB trial's strobe from a transient of that step, and the model's trim loop takes that trial's current from it (MsbResidual in model/trim_loop.sv), while it takes the later trials as settled. The FSM bench keeps the loop's default of no excess.
+
 **Planted fault that the model missed.** Ten times the damping resistor's length moved IIP3 to -9.96 dBm at tt, which no row catches. The planted circuit fault is the quad bias's drop resistor typed as 85 µm, which takes IIP3 at ff_cold from -10.93 to -13.87 dBm.
 
 **IIP3 short of -9 dBm at the cold corners.** The model's IIP3 is -9.74 dBm at tt, -8.57 dBm at ss_hot, -10.21 dBm at ss_cold and -10.93 dBm at ff_cold, against the -9 dBm that the corners are closed to. `make compression-stages` runs the model bench at the four corners and fits each stage's fundamental at -40 and -26 dBm from the same level runs (tools/compression_stages.py). Each figure below is the IIP3 that the chain would have if it ended at that stage.
