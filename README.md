@@ -47,26 +47,26 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 
 ## Results
 
-doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit f1af64c run by `.ci/run`. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners, and both configurations end SIGNOFF PASS.
+doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit 208e4c1 run by `.ci/run`. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners, and both configurations end SIGNOFF PASS.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.43 dB | 12.15 dB (ss_hot) | 4.15 dB | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.16 dB (ss_hot) | 4.16 dB | extracted |
+| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.43 dB | 12.32 dB (ss_hot) | 4.32 dB | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.34 dB (ss_hot) | 4.34 dB | extracted |
 | RF gain droop, 21 to 27 GHz (rfgain) | at most 3 dB | 2.09 dB | 2.49 dB (ff_cold) | 0.51 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.5 dB (ss_hot) | 6.5 dB | extracted |
-| DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.28 dB | 8.47 dB (ss_hot) | 0.53 dB | extracted |
-| IIP3 (model) | at least -12 dBm | -9.74 dBm | -10.93 dBm (ff_cold) | 1.07 dB | model |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.0 dB (ff_cold) | 6.0 dB | extracted |
+| DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.28 dB | 8.34 dB (ss_hot) | 0.66 dB | extracted |
+| IIP3 (model) | at least -12 dBm | -9.74 dBm | -10.77 dBm (ff_cold) | 1.23 dB | model |
 | LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.17% | 3.86% (ss_hot, sample 3) | 4.14% | extracted |
 | supply power in mission mode (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
 | model against transistors, conversion gain (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
 | trim code, transistors against the model at 0.85 and 1.15 (model) | 0 codes | 0 | 0 | | model |
-| SFDR in 300 MHz, stretch (model) | at least 45 dB | 48.75 dB | 48.13 dB (ss_hot) | 3.13 dB | model |
+| SFDR in 300 MHz, stretch (model) | at least 45 dB | 48.75 dB | 48.27 dB (ss_hot) | 3.27 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
 
-The run took 27.4 minutes of wall time on 8 cores, and `make test` prints the time of each bench after the open items. A later clean-clone run on commit cb3daa4, after the trim bench and the model's trim deck came to share one comparator search and p1db dropped a level that entered no figure, gave the same figures in 27.3 minutes (134.1 CPU-minutes over 157 simulations, the longest 428 s). The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it. The trim row comes from `signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold` on the circuit of commit 5e37324, which holds Q_rep's emitter in mission mode and takes a share of sixteen R_E units.
+The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s), and `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
 
-Two items stay open in signoff/pending under keys without a colon, which signoff does not judge. The model's IIP3 at the worst corner is 1.9 dB short of the -9 dBm that the corners are closed to, and Q1's input current alone compresses to -9.27 dBm at ff_cold (`make compression-stages`, design notes). The plan still describes the DAC as gate switching. Over 100 mismatch samples outside CI (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is at most 6.38% (ff_cold with the reference at 0.85), within 8%. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
+Two items stay open in signoff/pending under keys without a colon, which signoff does not judge. The model's IIP3 at the worst corner is 1.8 dB short of the -9 dBm that the corners are closed to, and Q1's input current alone compressed to -9.27 dBm at ff_cold on the circuit before the share of sixteen (`make compression-stages`, design notes). The plan still describes the DAC as gate switching. Over 100 mismatch samples outside CI (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is at most 6.38% (ff_cold with the reference at 0.85), within 8%. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
 
 ### Layout
 

@@ -39,18 +39,18 @@ Conversion gain is the differential IF voltage at 100 MHz over the incident RF v
 
 ## Results
 
-The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit f1af64c, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. Both configurations ended SIGNOFF PASS, and signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
+The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 208e4c1, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. Both configurations ended SIGNOFF PASS, and signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.43 dB, code 7 | 12.15 dB (ss_hot) | 4.15 dB | extracted |
-| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.13% | 3.47% (ff_cold) | 4.53% | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.16 dB (ss_hot) | 4.16 dB | extracted |
+| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.43 dB, code 7 | 12.32 dB (ss_hot) | 4.32 dB | extracted |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.13% | 3.07% (ss_hot) | 4.93% | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.34 dB (ss_hot) | 4.34 dB | extracted |
 | RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.09 dB | 2.49 dB (ff_cold) | 0.51 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.5 dB (ss_hot) | 6.5 dB | extracted |
-| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.28 dB | 8.47 dB (ss_hot) | 0.53 dB | extracted |
-| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -9.74 dBm | -10.93 dBm (ff_cold) | 1.07 dB | model |
-| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 48.75 dB | 48.13 dB (ss_hot) | 3.13 dB | model |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.0 dB (ff_cold) | 6.0 dB | extracted |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.28 dB | 8.34 dB (ss_hot) | 0.66 dB | extracted |
+| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -9.74 dBm | -10.77 dBm (ff_cold) | 1.23 dB | model |
+| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 48.75 dB | 48.27 dB (ss_hot) | 3.27 dB | model |
 | model conversion gain against the transistors (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
 | transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
 | LNA current error after trim (trim) | at most 8% | 0.17% | 3.07% (ss_hot) | 4.93% | extracted |
@@ -60,7 +60,7 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | LNA current error before trim at code 8, printed (trim) | none | 4.72% | 16.5% (ff_cold) | | extracted |
 | supply power in mission mode, iref open (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
 | Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.106 V (ss_cold) | 0.106 V | extracted |
-| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.46 V (ff_cold) | 0.14 V | extracted |
+| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.47 V (ff_cold) | 0.13 V | extracted |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
 | phase margin of the generator loop (bias_loop) | at least 45 deg | 89.5 deg | 87.3 deg (ff_cold) | 42.3 deg | schematic |
 | bias settling after a supply ramp (startup) | at most 5 µs | 0.26 µs | 0.46 µs (ss_hot) | 4.5 µs | schematic |
@@ -73,11 +73,9 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
 
-The rows of the trim bench come from `signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold` on the circuit of commit 5e37324, which holds Q_rep's emitter in mission mode and takes a share of sixteen R_E units.
+The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.89 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s).
 
-The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.87 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The run took 27.4 minutes of wall time on 8 cores (141.1 CPU-minutes over 157 simulations, the longest 380 s).
-
-Two runs outside CI complete the record. Over 100 mismatch samples (the cases of `make trim-mismatch`) the trimmed error's mean + 3σ is 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85, within 8% (doc/trim_mismatch.md). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.9 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending). The LNA's input sets most of it. Fitted stage by stage from the model bench's level runs (`make compression-stages`), Q1's input current alone reaches -9.27 dBm at ff_cold, the collector -9.82 dBm and the quad's input -9.87 dBm, against -10.90 dBm at the IF output.
+Two runs outside CI complete the record. Over 100 mismatch samples (the cases of `make trim-mismatch`) the trimmed error's mean + 3σ is 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85, within 8% (doc/trim_mismatch.md). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.8 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending). The LNA's input sets most of it. Fitted stage by stage from the model bench's level runs (`make compression-stages`, on the circuit of commit b1a3bd1 with a share of eighteen units), Q1's input current alone reaches -9.27 dBm at ff_cold, the collector -9.82 dBm and the quad's input -9.87 dBm, against -10.90 dBm at the IF output.
 
 ## Curves
 
@@ -103,4 +101,4 @@ The trim sets the LNA current to twice the tester's reference. It runs once on t
 6. Fuse the code and apply it on fuse_code[3:0].
 7. Lower test_mode and release iref, which must then be left open. The DAC takes fuse_code, and the replica and the comparator switch off. This is mission mode, and it needs no clock.
 
-If test_mode falls during a search, the DAC returns to fuse_code and trim_done stays low. Raising test_mode again starts a new search.
+If test_mode falls during a search, the DAC returns to fuse_code and trim_done stays low. Raising test_mode again starts a new search. The search's MSB trial steps the DAC from fuse_code to code 8, and the model's code table takes that step from code 0, so fuse_code stays at 0 until step 6.

@@ -195,7 +195,7 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Planted fault that the model missed.** Ten times the damping resistor's length moved IIP3 to -9.96 dBm at tt, which no row catches. The planted circuit fault is the quad bias's drop resistor typed as 85 µm, which takes IIP3 at ff_cold from -10.93 to -13.87 dBm.
 
-**IIP3 short of -9 dBm at the cold corners.** The model's IIP3 is -9.74 dBm at tt, -8.57 dBm at ss_hot, -10.21 dBm at ss_cold and -10.93 dBm at ff_cold, against the -9 dBm that the corners are closed to. `make compression-stages` runs the model bench at the four corners and fits each stage's fundamental at -40 and -26 dBm from the same level runs (tools/compression_stages.py). Each figure below is the IIP3 that the chain would have if it ended at that stage.
+**IIP3 short of -9 dBm at the cold corners.** On the circuit of commit b1a3bd1, with a share of eighteen units, the model's IIP3 was -9.74 dBm at tt, -8.57 dBm at ss_hot, -10.21 dBm at ss_cold and -10.93 dBm at ff_cold, against the -9 dBm that the corners are closed to. `make compression-stages` runs the model bench at the four corners and fits each stage's fundamental at -40 and -26 dBm from the same level runs (tools/compression_stages.py). Each figure below, from that run, is the IIP3 that the chain would have if it ended at that stage.
 
 | stage | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -212,5 +212,5 @@ The input current alone stays below -9 dBm at ff_cold and ss_cold, so no change 
 | 2 | IF series resistors R_X twice as long in the extracted core | -10.87 dBm | 16.02 dB |
 | 3 | Q1's current 22% higher, fused code 8 in place of 4 | -10.32 dBm (input current -8.26 dBm) | 16.97 dB |
 
-The quad's gate level and its IF load move the intercept by less than 0.1 dB. The current buys about 0.6 dB for 22%, so -9 dBm would take about twice Q1's current, which the 0.9 mW that the power is closed to at tt does not allow (0.854 mW now). The kept circuit stays at -10.93 dBm, 1.07 dB above the specification's -12 dBm, and the row is listed in signoff/pending.
+The quad's gate level and its IF load move the intercept by less than 0.1 dB. The current buys about 0.6 dB for 22%, so -9 dBm would take about twice Q1's current, which the 0.9 mW that the power is closed to at tt does not allow (0.854 mW now). That circuit stayed at -10.93 dBm. The share of sixteen units that came after it lands ff_cold on code 5 in place of 4, and the sign-off run on commit 208e4c1 gives -10.77 dBm there, 1.23 dB above the specification's -12 dBm. The row is listed in signoff/pending.
 
