@@ -32,20 +32,7 @@ while code lt 17
 end
 .include ../common/comparator_search.inc
 echo "model_transistor_code $&code"
-
-* replica at the msb trial's strobe, stepped from code 0 as the search does
-let apply = 8
-let apply_previous = 0
-.include ../common/apply_code.inc
-reset
-save v(vdd) v(xdut.replica) v(iref)
-tran 0.5n 200n
-let replica_drop = v(vdd) - v(xdut.replica)
-let reference_drop = v(vdd) - v(iref)
-meas tran strobe_replica find replica_drop at=160n
-meas tran strobe_reference find reference_drop at=160n
-echo "model_msb_strobe $&strobe_replica $&strobe_reference"
-destroy
+echo "model_msb_strobe $&msb_strobe_replica $&msb_strobe_reference"
 
 * untrimmed lna current, code 8 in mission mode
 let code_before = previous

@@ -191,7 +191,7 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Input match of a broken circuit.** With the ICR's centre tap swapped in a trial patch, the fit placed the input match at 2.5 THz and the model's time step could not follow it, so it printed NaN. The fit now refuses a match outside 5 to 100 GHz or with a Q below 0.05.
 
-**MSB trial read high at its strobe.** After the share of sixteen units, the clean-clone CI run on commit 8fc5726 failed row trim_code_model at ff_cold with the reference at 1.15, where the transistors' search reached code 7 and the model's code 8. Code 8 settles 0.28% below the reference there, but the MSB trial steps the DAC by eight units from code 0, and the base line slews for about 50 ns and then overshoots. A copy of the model bench's trim deck on that run's netlist read the replica 0.76% above its settled value at the strobe, 160 ns after the step. The steps of the later trials, four units or less, left at most 0.09% at ff_cold and 0.36% at ss_cold (8 to 12, 8 to 4, 12 to 10, 4 to 6 and 0 to 4). The model bench's trim deck now reads the replica at the MSB trial's strobe from a transient of that step, and the model's trim loop takes that trial's current from it (MsbResidual in model/trim_loop.sv), while it takes the later trials as settled. The FSM bench keeps the loop's default of no excess.
+**MSB trial read high at its strobe.** After the share of sixteen units, the clean-clone CI run on commit 8fc5726 failed row trim_code_model at ff_cold with the reference at 1.15, where the transistors' search reached code 7 and the model's code 8. Code 8 settles 0.28% below the reference there, but the MSB trial steps the DAC by eight units from code 0, and the base line slews for about 50 ns and then overshoots. A copy of the model bench's trim deck on that run's netlist read the replica 0.76% above its settled value at the strobe, 160 ns after the step. The steps of the later trials, four units or less, left at most 0.09% at ff_cold and 0.36% at ss_cold (8 to 12, 8 to 4, 12 to 10, 4 to 6 and 0 to 4). The transistors' search now also reads the drops across R_C at its MSB trial's strobe (benches/common/comparator_search.inc, which the trim bench prints as replica_at_strobe and reference_at_strobe), and the model's trim loop takes that trial's current from them (MsbResidual in model/trim_loop.sv), while it takes the later trials as settled. The FSM bench keeps the loop's default of no excess.
 
 **Planted fault that the model missed.** Ten times the damping resistor's length moved IIP3 to -9.96 dBm at tt, which no row catches. The planted circuit fault is the quad bias's drop resistor typed as 85 µm, which takes IIP3 at ff_cold from -10.93 to -13.87 dBm.
 
