@@ -64,7 +64,7 @@ doc/datasheet.md holds the results table, with the limit, the typical figure, th
 | SFDR in 300 MHz, stretch (model) | at least 45 dB | 48.75 dB | 48.27 dB (ss_hot) | 3.27 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
 
-The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s), and `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
+The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s), and `make test` prints the time of each bench after the open items. A later clean-clone run on commit e6da7d6, after the model's reading of the MSB trial moved into the transistors' search, gave the same figures in 29.2 minutes (144.8 CPU-minutes over 157 simulations, the longest 408 s). The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
 
 Two items stay open in signoff/pending under keys without a colon, which signoff does not judge. The model's IIP3 at the worst corner is 1.8 dB short of the -9 dBm that the corners are closed to, and Q1's input current alone compressed to -9.27 dBm at ff_cold on the circuit before the share of sixteen (`make compression-stages`, design notes). The plan still describes the DAC as gate switching. Over 100 mismatch samples outside CI (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is at most 6.38% (ff_cold with the reference at 0.85), within 8%. At the crossings of the specification's ranges (`make crossings`, doc/crossings.md) every row was met.
 

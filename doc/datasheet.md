@@ -73,7 +73,7 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
 
-The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.89 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s).
+The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.89 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s). A later clean-clone run on commit e6da7d6, after the model's reading of the MSB trial moved into the transistors' search, gave the same figures in 29.2 minutes (144.8 CPU-minutes over 157 simulations, the longest 408 s).
 
 Two runs outside CI complete the record. Over 100 mismatch samples (the cases of `make trim-mismatch`) the trimmed error's mean + 3σ is 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85, within 8% (doc/trim_mismatch.md). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.8 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending). The LNA's input sets most of it. Fitted stage by stage from the model bench's level runs (`make compression-stages`, on the circuit of commit b1a3bd1 with a share of eighteen units), Q1's input current alone reaches -9.27 dBm at ff_cold, the collector -9.82 dBm and the quad's input -9.87 dBm, against -10.90 dBm at the IF output.
 
