@@ -18,8 +18,13 @@ vsupply vdd 0 {vdd}
 iref iref 0 pwl(0 {reference} {release_at} {reference} {release_at+1n} 0)
 
 * device under test
-xdut rf_in lo_p lo_n if_p if_n iref clk rst_n test_mode fuse3 fuse2 fuse1 fuse0 hold1 hold0
-+ trim3 trim2 trim1 trim0 trim_done vdd 0 ondrx24
+* The macro's two halves as the top joins them, with a zero-volt source in
+* the ICR's feed that gives Q1's collector current, which the top ties to vdd.
+xanalog rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision
++ icr_supply vdd 0 ondrx24_analog
+xlogic clk rst_n test_mode decision fuse3 fuse2 fuse1 fuse0 code3 code2 code1 code0 half_on replica_on strobe
++ trim3 trim2 trim1 trim0 trim_done vdd 0 trim_logic
+vcollector_sense vdd icr_supply 0
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 ctrim3 trim3 0 10f
@@ -72,7 +77,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(trim3) v(trim2) v(trim1) v(trim0) v(trim_done) v(fuse3) v(fuse2) v(fuse1) v(fuse0)
-save i(v.xdut.xanalog.vcollector_sense)
+save i(vcollector_sense)
 tran 1n $&stop_at
 
 * A failed meas leaves its vector as it was, so each one starts from -1
@@ -118,7 +123,7 @@ echo "trim_done = $&done"
 echo "fuse_code = $&fuse"
 
 * q1 collector current in mission mode against twice the reference
-let collector_current = i(v.xdut.xanalog.vcollector_sense)
+let collector_current = i(vcollector_sense)
 let lna_current = -1
 meas tran lna_current avg collector_current from=$&current_from to=$&rf_start
 if lna_current le 0

@@ -3,17 +3,12 @@
 .include trim_logic.spice
 .include icr.spice
 
-.subckt ondrx24_analog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd vss
+.subckt ondrx24_analog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision icr_supply vdd vss
 xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias code3 code2 code1 code0 half_on replica_on replica vdd vss ondrx24_core
 
 * coils outside the core
 xchoke emitter choke_end coil l=1.4n $ tunes out the emitter's capacitance at 24 GHz, and its 21 ohm is part of Q1's degeneration
 xicr icr_supply collector rf_p vss rf_n vss icr
-
-* collector current sense
-* A zero-volt source in the ICR's feed gives Q1's collector current to the
-* benches, since the extracted core keeps no device names.
-vcollector_sense vdd icr_supply 0
 
 * bias
 xvbe pbias vdd vss vbe_bias
@@ -29,6 +24,8 @@ xcomparator replica iref strobe replica_on decision vdd vss comparator
 .ends ondrx24_analog
 
 .subckt ondrx24 rf_in lo_p lo_n if_p if_n iref clk rst_n test_mode fuse_code3 fuse_code2 fuse_code1 fuse_code0 quad_hold1 quad_hold0 trim_code3 trim_code2 trim_code1 trim_code0 trim_done vdd vss
-xanalog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd vss ondrx24_analog
+* The ICR's feed is a port of the analog half, so that a bench can sense
+* Q1's collector current there. The macro ties it to the supply.
+xanalog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd vdd vss ondrx24_analog
 xlogic clk rst_n test_mode decision fuse_code3 fuse_code2 fuse_code1 fuse_code0 code3 code2 code1 code0 half_on replica_on strobe trim_code3 trim_code2 trim_code1 trim_code0 trim_done vdd vss trim_logic
 .ends ondrx24

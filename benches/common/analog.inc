@@ -11,8 +11,13 @@
 vsupply vdd 0 {vdd}
 iref iref 0 {0.29m*iref_skew*reference}
 
+* q1 collector current sense
+* The extracted core keeps no device names, so Q1's collector current is
+* read from a zero-volt source in the ICR's feed.
+vcollector_sense vdd icr_supply 0
+
 * device under test
-xdut rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision vdd 0 ondrx24_analog
+xdut rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision icr_supply vdd 0 ondrx24_analog
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 cload_decision decision 0 5f

@@ -9,4 +9,4 @@ alterparam replica=0
 alterparam reference=0
 reset
 tran 1n 200n
-let collector_current = i(v.xdut.vcollector_sense)[length(time)-1]
+let collector_current = i(vcollector_sense)[length(time)-1]
