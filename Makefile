@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 comma := ,
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages layout layout-picture datasheet-plots clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages gain-band layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -65,9 +65,20 @@ compression-stages: rtl layout
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(STAGE_CORNERS)) -j 1 --out build/compression > build/compression.log 2>&1 || { cat build/compression.log; exit 1; }
 	PYTHONPATH=. $(PYTHON) tools/compression_stages.py $(STAGE_CORNERS:%=build/compression/spec/model/%)
 
-# the datasheet's curves from the folder of the last sign-off run
+# the transistors' conversion gain at 21, 24 and 27 GHz and the model's curve
+# at the corners of the datasheet's gain curve, outside CI, then that curve
+# and the model's error at each point
+GAIN_BAND_CONFIG ?= gain_band/ondrx24_gain_band.toml
+GAIN_BAND_CORNERS ?= tt ss_hot ff_cold
+gain-band: rtl layout
+	@mkdir -p build
+	signoff sim $(GAIN_BAND_CONFIG) gain_band --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 3 --out build/gain_band > build/gain_band.log 2>&1 || { cat build/gain_band.log; exit 1; }
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 1 --out build/model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --only gain --model build/model --band build/gain_band --out doc
+
+# the datasheet's curves from the folder of the last sign-off run and of make gain-band
 datasheet-plots:
-	$(PYTHON) tools/datasheet_plots.py --run build/signoff/ondrx24 --out doc
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/ondrx24 --band build/gain_band --out doc
 
 clean:
 	rm -rf build

@@ -1,6 +1,11 @@
 """Draw the datasheet's curves from the folder of one sign-off run.
 
-python3 tools/datasheet_plots.py [--run build/signoff/ondrx24] [--out doc]
+python3 tools/datasheet_plots.py [--run build/signoff/ondrx24] [--band build/gain_band]
+    [--model RUN] [--only gain] [--out doc]
+
+The gain curve takes the model's curve from the model bench of --model (the
+sign-off run by default) and the transistors' points from the gain_band bench
+of --band, and prints the model's error at each point as a table.
 """
 
 import argparse
@@ -8,16 +13,13 @@ import csv
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure import spectrum, waveform  # noqa: E402
 
 CURVE_CORNERS = ["tt", "ss_hot", "ff_cold"]
+BAND_GHZ = [21, 24, 27]
 ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 REFERENCE_MA = 0.29
 SIZE = (6.4, 3.6)
@@ -52,24 +54,74 @@ def bench_file(run, bench, corner, name):
     return path
 
 
+def pyplot():
+    # matplotlib is loaded on first use, so that the error table needs numpy alone
+    try:
+        import matplotlib
+    except ImportError:
+        raise PlotError("matplotlib is not installed, so no curve can be drawn")
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def new_axes():
+    return pyplot().figure(figsize=SIZE).gca()
+
+
 def save(axes, path):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     axes.figure.tight_layout()
     axes.figure.savefig(path, dpi=100)
-    plt.close(axes.figure)
+    pyplot().close(axes.figure)
     print(f"wrote {path}")
 
 
-def plot_gain(run, values, out):
-    axes = plt.figure(figsize=SIZE).gca()
+def model_curve(model_run, corner):
+    data = waveform.read(bench_file(model_run, "model", corner, "model_gain.txt"))
+    return data.scale / 1e9, data.column("conv_gain_db")
+
+
+def model_gain_at(frequency_ghz, curve_ghz, curve_db):
+    if not curve_ghz[0] <= frequency_ghz <= curve_ghz[-1]:
+        raise PlotError(f"the model's curve spans {curve_ghz[0]:g} to {curve_ghz[-1]:g} GHz, "
+                        f"not {frequency_ghz:g} GHz")
+    return float(np.interp(frequency_ghz, curve_ghz, curve_db))
+
+
+def band_errors(model_run, band_values):
+    """Rows of corner, frequency, model, transistors and model less transistors in dB."""
+    rows = []
     for corner in CURVE_CORNERS:
-        data = waveform.read(bench_file(run, "model", corner, "model_gain.txt"))
-        line, = axes.plot(data.scale / 1e9, data.column("conv_gain_db"), label=f"{corner}, model")
-        transistor = figure(values, "conv_gain", corner)
-        axes.plot([24.0], [transistor], "o", color=line.get_color(),
-                  label=f"{corner}, extracted (cg)")
-    axes.axhline(8, color="k", linestyle="--", linewidth=0.8, label="limit")
+        curve_ghz, curve_db = model_curve(model_run, corner)
+        for frequency in BAND_GHZ:
+            model = model_gain_at(frequency, curve_ghz, curve_db)
+            transistors = figure(band_values, f"conv_gain_{frequency}ghz", corner)
+            rows.append((corner, frequency, model, transistors, model - transistors))
+    return rows
+
+
+def error_table(rows):
+    lines = ["| corner | RF (GHz) | model (dB) | transistors (dB) | model less transistors (dB) |",
+             "|---|---|---|---|---|"]
+    for corner, frequency, model, transistors, error in rows:
+        lines.append(f"| {corner} | {frequency:.1f} | {model:.2f} | {transistors:.2f} | {error:+.2f} |")
+    return "\n".join(lines)
+
+
+def plot_gain(model_run, band_values, out):
+    rows = band_errors(model_run, band_values)
+    print(error_table(rows))
+    axes = new_axes()
+    for corner in CURVE_CORNERS:
+        curve_ghz, curve_db = model_curve(model_run, corner)
+        line, = axes.plot(curve_ghz, curve_db, label=f"{corner}, model")
+        points = [(frequency, transistors) for name, frequency, _, transistors, _ in rows
+                  if name == corner]
+        axes.plot(*zip(*points), "o", color=line.get_color(),
+                  label=f"{corner}, extracted (gain_band)")
+    axes.axhline(8, color="k", linestyle="--", linewidth=0.8, label="limit at 24 GHz")
     axes.axvspan(21, 27, color="0.9", zorder=0)
     axes.set_xlabel("RF frequency (GHz), IF 100 MHz")
     axes.set_ylabel("conversion gain (dB)")
@@ -77,7 +129,7 @@ def plot_gain(run, values, out):
 
 
 def plot_s11(run, out):
-    axes = plt.figure(figsize=SIZE).gca()
+    axes = new_axes()
     for corner in CURVE_CORNERS:
         data = waveform.read(bench_file(run, "s11", corner, "input.txt"))
         s11 = spectrum.decibels(spectrum.reflection(data.column("v(rf_in)"), 2.0))
@@ -90,7 +142,7 @@ def plot_s11(run, out):
 
 
 def plot_trim(values, out):
-    axes = plt.figure(figsize=SIZE).gca()
+    axes = new_axes()
     skews = [0.85, 1.0, 1.15]
     for corner in ALL_CORNERS:
         codes = [figure(values, "trim_range", f"{corner} iref_skew={skew}") for skew in skews]
@@ -103,7 +155,7 @@ def plot_trim(values, out):
 
 
 def plot_noise(values, out):
-    axes = plt.figure(figsize=SIZE).gca()
+    axes = new_axes()
     figures = [figure(values, "nf_dsb", corner) for corner in ALL_CORNERS]
     axes.bar(ALL_CORNERS, figures, color="tab:blue", label="DSB NF at 24 GHz, extracted, .noise estimate")
     axes.axhline(9, color="k", linestyle="--", linewidth=0.8, label="limit")
@@ -115,14 +167,26 @@ def plot_noise(values, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ondrx24", type=pathlib.Path)
+    parser.add_argument("--band", default="build/gain_band", type=pathlib.Path,
+                        help="folder of the gain_band run (make gain-band)")
+    parser.add_argument("--model", type=pathlib.Path,
+                        help="folder of a model bench run (default --run)")
+    parser.add_argument("--only", choices=["gain", "table"],
+                        help="the gain curve alone, or its error table alone")
     parser.add_argument("--out", default="doc", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
-        values = read_values(arguments.run)
-        plot_gain(arguments.run, values, arguments.out)
-        plot_s11(arguments.run, arguments.out)
-        plot_trim(values, arguments.out)
-        plot_noise(values, arguments.out)
+        model_run = arguments.model or arguments.run
+        band_values = read_values(arguments.band)
+        if arguments.only == "table":
+            print(error_table(band_errors(model_run, band_values)))
+            return 0
+        plot_gain(model_run, band_values, arguments.out)
+        if arguments.only != "gain":
+            values = read_values(arguments.run)
+            plot_s11(arguments.run, arguments.out)
+            plot_trim(values, arguments.out)
+            plot_noise(values, arguments.out)
     except (PlotError, waveform.MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 .param half=0 replica=1 reference=1 hold1=0 hold0=0 strobe_at=1
 .param rf_ac=0 rf_on=1 rf_dbm=-40 rf_delay=0 lo_amp=0.4 lo_delay=0
 .param source_dtemp=0
+.param rf_frequency=24g lo_frequency=23.9g
 
 * supply and reference
 * The tester's reference sinks in test mode and the pin is open in mission mode.
@@ -44,11 +45,11 @@ rhold0 hold0_source hold0 200
 rstrobe strobe_source strobe 200
 
 * rf from 50 ohm
-vrf rf_source 0 dc 0 ac {rf_ac} sin(0 {rf_on*2*sqrt(0.1*10**(rf_dbm/10))} 24g {rf_delay})
+vrf rf_source 0 dc 0 ac {rf_ac} sin(0 {rf_on*2*sqrt(0.1*10**(rf_dbm/10))} {rf_frequency} {rf_delay})
 rrf rf_source rf_in 50 dtemp={source_dtemp}
 
 * lo, 0.4 v peak per side open circuit behind 50 ohm
-vlo_p lo_p_source 0 sin(0 {lo_amp} 23.9g {lo_delay})
-vlo_n lo_n_source 0 sin(0 {-lo_amp} 23.9g {lo_delay})
+vlo_p lo_p_source 0 sin(0 {lo_amp} {lo_frequency} {lo_delay})
+vlo_n lo_n_source 0 sin(0 {-lo_amp} {lo_frequency} {lo_delay})
 rlo_p lo_p_source lo_p 50
 rlo_n lo_n_source lo_n 50
