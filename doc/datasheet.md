@@ -79,9 +79,29 @@ Two runs outside CI complete the record. Over 100 mismatch samples (the cases of
 
 ## Curves
 
-Each plot is drawn by tools/datasheet_plots.py from the folder of the sign-off run named above. The conversion gain against RF frequency is the model's, fitted at each corner, with the LO 100 MHz below the RF and the transistors' figure at 24.0 GHz marked. S11 comes from the extracted core. The shaded band is 21 to 27 GHz.
+Each plot is drawn by tools/datasheet_plots.py. The shaded band is 21 to 27 GHz.
+
+The conversion gain against RF frequency comes from `make gain-band` on the circuit of commit b1f5e93, outside CI. It runs `signoff sim gain_band/ondrx24_gain_band.toml gain_band --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/gain_band` and `signoff sim signoff/ondrx24.toml model --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/model`, then draws the plot and prints the table below. The LO sits 100 MHz below the RF at every point. Each line is the model's gain, fitted at its corner. The points are the extracted core's conversion gain at 21, 24 and 27 GHz from bench gain_band, which fuses the code that the transistors' search finds, as bench cg does, and runs one transient at each frequency at -40 dBm. Its figures at 24 GHz agree with those of bench cg in the results table to within 0.01 dB.
 
 ![conversion gain against RF frequency](datasheet_gain.png)
+
+The model's error is its gain less the transistors' at the same point.
+
+| corner | RF (GHz) | model (dB) | transistors (dB) | model less transistors (dB) |
+|---|---|---|---|---|
+| tt | 21.0 | 13.55 | 12.95 | +0.60 |
+| tt | 24.0 | 14.30 | 14.44 | -0.14 |
+| tt | 27.0 | 12.41 | 12.39 | +0.02 |
+| ss_hot | 21.0 | 14.21 | 13.82 | +0.39 |
+| ss_hot | 24.0 | 12.40 | 12.34 | +0.07 |
+| ss_hot | 27.0 | 11.25 | 11.28 | -0.04 |
+| ff_cold | 21.0 | 12.67 | 11.84 | +0.83 |
+| ff_cold | 24.0 | 16.23 | 16.51 | -0.28 |
+| ff_cold | 27.0 | 14.11 | 14.14 | -0.03 |
+
+Every point is within 1 dB. The model reads high at 21 GHz at every corner, where its curve rises by 1.4 to 2.5 dB per GHz, so its error there is that of a lower band edge about 0.3 GHz below the transistors'.
+
+The other plots come from the folder of the sign-off run named above, and S11 comes from the extracted core.
 
 ![S11 against RF frequency](datasheet_s11.png)
 
