@@ -47,7 +47,6 @@ def test_command_prints_the_table(tmp_path):
 
 
 def test_command_draws_the_curve(tmp_path):
-    pytest.importorskip("matplotlib")
     result = run(tmp_path, "model", "band", only="gain")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "datasheet_gain.png").stat().st_size > 0

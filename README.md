@@ -85,4 +85,4 @@ The tests build the FSM and the core's drawing, run the unit tests of the measur
 
 The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make gain-band`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
 
-Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make datasheet-plots` draws the datasheet's curves from the folder of the last sign-off run and of `make gain-band`, and both need matplotlib as well. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key NAME:CHECK:ITEM holds that configuration at SIGNOFF OPEN at best, and `make test` prints every row of the file.
+Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, matplotlib and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make datasheet-plots` draws the datasheet's curves from the folder of the last sign-off run and of `make gain-band`. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key NAME:CHECK:ITEM holds that configuration at SIGNOFF OPEN at best, and `make test` prints every row of the file.
