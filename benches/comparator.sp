@@ -1,6 +1,7 @@
 comparator wakes from mission mode and resolves half a percent of I_REF either way
 
-.param i_ref = {0.29m*iref_skew}
+.include common/reference.inc
+.param i_ref = {reference_nominal*iref_skew}
 .param i_replica = {2*i_ref}
 .param near = 0.005
 .param far = 0.25

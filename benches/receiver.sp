@@ -1,6 +1,7 @@
 receiver whole circuit trimmed by its fsm with rf off, fused in mission mode, then receiving 24.0 ghz
 .include ../spice/ondrx24.spice
-.param rf_dbm=-40 reference={0.29m*iref_skew}
+.include common/reference.inc
+.param rf_dbm=-40 reference={reference_nominal*iref_skew}
 
 * tester timing
 * The search ends near 1.23 us. Mission mode then settles for 400 ns, since

@@ -24,10 +24,9 @@ DAMPING_CAP = 0.48e-15
 # carries none.
 DEFAULT_WIRING_CAP = 0.0
 BAND = (21e9, 27e9)
-# omega_min / 2 pi. On the extracted core a centre of 25.8 GHz gave a noise
-# figure of 8.75 dB at ss_hot and 26.2 GHz a droop of 2.82 dB at ff_cold
-# (doc/design_notes.md, Extracted core).
-DEFAULT_CENTRE = 26.0e9
+# omega_min / 2 pi. With Q1 at 0.87 mA a centre of 26.0 GHz gave a droop of
+# 2.58 dB at ff_cold and 25.8 GHz 2.35 dB (doc/design_notes.md, Linearity).
+DEFAULT_CENTRE = 25.8e9
 GAIN_FREQUENCY = 24e9
 SPREAD = (0.9, 1.0, 1.1)
 

@@ -34,7 +34,8 @@ SUPPLY_WIDTH = 2.0
 # the emitter branches' nets carry the mirror currents, and their wires add to R_E
 BRANCH_WIDTH = 1.5
 BRANCH_NETS = ["emitter", "choke_end", "emitter_ref", "emitter_rep", "replica_share", "replica_source",
-               "reference_string_1", "reference_string_2", "reference_string_3", "reference_string_4"]
+               "reference_string_1", "reference_string_2", "reference_string_3", "reference_string_4",
+               "reference_string_5"]
 FAR_PITCH = 1.5
 # the emitter's port sits at the middle of Q1's strap, where C_in joins it, so that a choke attached there sees a
 # quarter of the strap resistance that an end feed would add to Q1's branch
@@ -65,6 +66,28 @@ def count_devices(path, prefix):
     if count == 0:
         raise LayoutError(f"{path} has no instance {prefix}*")
     return count
+
+
+def micrometres(path, name, key):
+    """a size of one instance of the netlist in um, so that the drawing follows the schematic's sizes"""
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split("$")[0].split()
+            if words[:1] == [name]:
+                for word in words:
+                    if word.startswith(key + "=") and word.endswith("u"):
+                        return float(word[len(key) + 1:-1])
+                raise LayoutError(f"{path}: {name} has no {key} in um")
+    raise LayoutError(f"{path} has no instance {name}")
+
+
+def resistor_nets(path, prefix):
+    """the two nets of each instance whose name begins with prefix, in the netlist's order"""
+    with open(path) as netlist:
+        nets = [tuple(line.split()[1:3]) for line in netlist if line.split()[:1] and line.split()[0].startswith(prefix)]
+    if not nets:
+        raise LayoutError(f"{path} has no instance {prefix}*")
+    return nets
 
 
 PORTS = core_ports()
@@ -524,10 +547,12 @@ def bipolar_array(core):
 
 def input_capacitor(core):
     """C_in across the channel from the middle of Q1's units, so that the emitter strap spans only those units;
-    its bottom plate is on the pad side (rf_in)."""
-    capacitor = core.capacitor("lna_cin", "emitter", "rf_in", 32)
+    its bottom plate is on the pad side, where the match's series resistance joins rf_in beside it."""
+    capacitor = core.capacitor("lna_cin", "emitter", "input", micrometres(LNA, "xcin", "w"))
     plate = next(pin for pin in capacitor.pins if pin.net == "emitter")
     core.place("lower", capacitor, x=core.array_centre - (plate.point.x - capacitor.box.left))
+    core.place("lower", core.resistor("lna_rin", "input", "rf_in", w=micrometres(LNA, "xrin", "w"),
+                                      l=micrometres(LNA, "xrin", "l")))
 
 
 def spread(counts):
@@ -543,23 +568,30 @@ def spread(counts):
 
 
 def emitter_resistors(core):
-    """the R_E units of Q1 (L), Q_rep (T for its two, S for its share) and Q_ref (F) interdigitated and
-    mirror-symmetric, dummies at the ends, across the channel from the transistor array. Q_rep's two units
-    stand beside Q1's two, since the replica stands for Q1 in the trim."""
-    share = count_devices(MIRROR, "xrerep_share_")
-    # the reference string's units pair across the centre by their weight in the string (the last two are in
-    # parallel), so that a gradient along the row cancels
-    string = ["emitter_ref", "reference_string_1", "reference_string_2", "reference_string_3", "reference_string_4"]
-    reference = [(string[index], string[index + 1]) for index in range(4)] + [("reference_string_4", "vss")] * 2
-    # X is the pair of one Q1 and one Q_rep unit, and an odd share puts its last unit in the middle
-    left = spread({"S": share // 2, "F": 3, "X": 1})
+    """the R_E units of Q1 (L), Q_rep (T for its own, S for its share) and Q_ref (F) interdigitated and
+    mirror-symmetric, dummies at the ends, across the channel from the transistor array. Q_rep's units stand
+    beside Q1's, since the replica stands for Q1 in the trim."""
+    lna = resistor_nets(LNA, "xre_")
+    share = resistor_nets(MIRROR, "xrerep_share_")
+    replica = [nets for nets in resistor_nets(MIRROR, "xrerep_") if nets not in share]
+    # Q_ref's string is steps of two units in parallel, and each step's pair sits across the centre, so that a
+    # gradient along the row cancels
+    reference = resistor_nets(MIRROR, "xreref_")
+    odd = [name for name, units in (("S", share), ("T", replica), ("F", reference)) if len(units) % 2]
+    if odd or len(reference) != 2 * len(set(reference)):
+        raise LayoutError(f"the emitter row is mirror-symmetric only with even counts and paired steps ({odd})")
+    # X is the pair of one Q1 and one Q_rep unit, and an odd Q1 count puts its last unit in the middle
+    pairs = min(len(lna), len(replica)) // 2
+    left = spread({"S": len(share) // 2, "F": len(reference) // 2, "X": pairs,
+                   "T": len(replica) // 2 - pairs, "L": len(lna) // 2 - pairs})
     left = [unit for branch in left for unit in ("LT" if branch == "X" else branch)]
-    pattern = "D" + "".join(left) + "S" * (share % 2) + "".join(left[::-1]) + "D"
+    pattern = "D" + "".join(left) + "L" * (len(lna) % 2) + "".join(left[::-1]) + "D"
+    steps = list(dict.fromkeys(reference))
     units = {
-        "L": iter([("choke_end", "vss")] * 2),
-        "T": iter([("emitter_rep", "replica_share")] * 2),
-        "S": iter([("replica_share", "replica_source")] * share),
-        "F": iter([reference[index] for index in (0, 1, 4, 5, 2, 3)]),
+        "L": iter(lna),
+        "T": iter(replica),
+        "S": iter(share),
+        "F": iter(steps + steps[::-1]),
         "D": iter([("vss", "vss")] * 2),
     }
     for index, unit in enumerate(pattern):
@@ -585,12 +617,14 @@ def dac(core):
     pattern = "D" + left + "0" + left[::-1].replace("h", "b") + "D"
     drains = {"B": "reference", "b": "reference", "h": "drain_half_on", "0": "drain_code0", "1": "drain_code1",
               "2": "drain_code2", "3": "drain_code3", "D": "vdd"}
+    whole = micrometres(MIRROR, "xmbit0", "w")
+    half = micrometres(MIRROR, "xmhalf", "w")
     devices = [core.place("upper", core.tap("dac_tap", "vdd", "ntap1", 2.0))]
     for index, unit in enumerate(pattern):
         # well ties every eight units keep each unit within the 20 um of LU.a
         if index and index % 8 == 0:
             devices.append(core.place("upper", core.tap(f"dac_tap_{index}", "vdd", "ntap1", 2.0)))
-        width = 0.775 if unit in "hb" else 1.55
+        width = half if unit in "hb" else whole
         gate = "vdd" if unit == "D" else "pbias"
         devices.append(core.place("upper", core.mos(f"dac_{index}", "pmos", drains[unit], gate, "vdd", w=width, l=1), gap=MOS_GAP))
     devices.append(core.place("upper", core.mos("pullup", "pmos", "reference_base", "pbias", "vdd", w=10, l=1, ng=2)))
@@ -609,7 +643,7 @@ def follower(core):
 def steering(core):
     """per code bit an inverter and the PMOS pair that steers the group to the DAC node or to the sink, all in one
     well on vdd, then the inverters' NMOS and the sink switch."""
-    bits = [("code3", 4), ("code2", 2), ("code1", 1), ("code0", 0.5), ("half_on", 0.5)]
+    bits = [(bit, micrometres(MIRROR, f"xon_{bit}", "w")) for bit in ("code3", "code2", "code1", "code0", "half_on")]
     pmos = [core.place("upper", core.tap("steer_tap_n", "vdd", "ntap1", 2.0))]
     for bit, width in bits:
         drain = f"drain_{bit}"
@@ -624,7 +658,8 @@ def steering(core):
     core.place("upper", core.tap("steer_tap_p", "vss"))
     for bit, _ in bits:
         core.place("upper", core.mos(f"{bit}_inverter_n", "nmos", f"{bit}_b", bit, "vss", w=0.5, l=0.13), gap=MOS_GAP)
-    core.place("upper", core.mos("sink", "nmos", "sink", "replica_on", "vss", w=2, l=0.13), gap=MOS_GAP)
+    core.place("upper", core.mos("sink", "nmos", "sink", "replica_on", "vss", w=micrometres(MIRROR, "xmsink", "w"), l=0.13),
+               gap=MOS_GAP)
 
 
 def replica_switch(core):

@@ -8,7 +8,7 @@ class FitError(Exception):
 
 
 # icr netlist values that the fit holds fixed
-PRIMARY_INDUCTANCE = 1.075e-9
+PRIMARY_INDUCTANCE = 1.10e-9
 SECONDARY_INDUCTANCE = 0.694e-9
 
 # series loss of the coil model, Q of 10 at 24 GHz

@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 module model_tb #(
-    parameter real   PrimaryInductance = 1.075e-9,
+    parameter real   PrimaryInductance = 1.10e-9,
     parameter real   SecondaryInductance = 0.694e-9,
     parameter real   CoilQ = 10.0,
     parameter real   CoilQFrequency = 24e9,
@@ -22,7 +22,7 @@ module model_tb #(
     parameter real   NoiseDensity = 1.6e-18,
     parameter real   LnaRatio = 8.0,
     parameter real   MsbResidual = 0.0,
-    parameter real   ReferenceCurrent = 0.29e-3,
+    parameter real   ReferenceCurrent = 0.435e-3,
     parameter int    RunRf = 1
 );
 

@@ -15,7 +15,7 @@ module rf_chain #(
     parameter real MatchQ = 0.2,
 
     // ICR, coils with their series loss and the resonators' own parts
-    parameter real PrimaryInductance = 1.075e-9,
+    parameter real PrimaryInductance = 1.10e-9,
     parameter real SecondaryInductance = 0.694e-9,
     parameter real CoilQ = 10.0,
     parameter real CoilQFrequency = 24e9,
@@ -178,7 +178,7 @@ endmodule
 
 module ondrx24_model #(
     parameter real   SampleTime = 1.0e-12,
-    parameter real   PrimaryInductance = 1.075e-9,
+    parameter real   PrimaryInductance = 1.10e-9,
     parameter real   SecondaryInductance = 0.694e-9,
     parameter real   CoilQ = 10.0,
     parameter real   CoilQFrequency = 24e9,

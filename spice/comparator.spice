@@ -1,9 +1,9 @@
 .subckt comparator replica iref strobe replica_on decision vdd vss
 
 * load resistors R_C
-xrc_iref vdd iref vss rppd w=20u l=76.5u $ 1 kohm at 20u width, R_C mismatch 0.06% of I_REF
-xrc_replica_0 vdd replica vss rppd w=20u l=76.5u $ two units in parallel, since Q_rep carries twice I_REF
-xrc_replica_1 vdd replica vss rppd w=20u l=76.5u
+xrc_iref vdd iref vss rppd w=30u l=76.5u $ 667 ohm at 30u width, 0.29 V at 0.435 mA, R_C mismatch under 0.06% of I_REF
+xrc_replica_0 vdd replica vss rppd w=30u l=76.5u $ two units in parallel, since Q_rep carries twice I_REF
+xrc_replica_1 vdd replica vss rppd w=30u l=76.5u
 
 * preamplifier
 * A static stage keeps the latch's kickback off the inputs. The replica

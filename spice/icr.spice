@@ -1,6 +1,6 @@
 .subckt icr supply collector secondary_p centre secondary_n vss
 * coupled coils
-xcoils supply collector secondary_p centre secondary_n coupled_coils l1=1.075n l2=0.694n k=0.33 $ make icr: band centre 26.0 GHz with C1 = 37.6 fF, 29.8 fF collector from the drawn core, 5 fF coil, 2.4 fF trim and 0.5 fF damping rppd
+xcoils supply collector secondary_p centre secondary_n coupled_coils l1=1.10n l2=0.694n k=0.33 $ make icr: band centre 25.8 GHz with C1 = 37.4 fF, 29.6 fF collector from the drawn core at 0.87 mA, 5 fF coil, 2.4 fF trim and 0.5 fF damping rppd
 
 * primary damping and trim
 xrdamp supply collector vss rppd w=1u l=5.45u $ 1.47 kohm, with the primary's loss R_S for a loaded Q of 4.85 and kQ 1.6

@@ -17,52 +17,58 @@ xinv_half_on half_on_b half_on vdd vss inverter_dac
 * Every unit's gate stays on pbias, and a code bit steers its group's current
 * to the DAC node or to the sink. A code step then moves only the groups'
 * drains, which the PMOS switches hold near one voltage, and no gate on pbias.
-* Each group is one device of unit fingers (w=1.55u l=1u, 3.1 uA each at the
+* Each group is one device of unit fingers (w=2.325u l=1u, 4.65 uA each at the
 * pbias density). A wide device draws the mismatch of its whole area, as the
 * sum of separate units would.
 * base units
-xmbase reference pbias vdd vdd sg13_lv_pmos w=21.7u l=1u ng=14 as=4.1p ad=3.8p ps=36.7u pd=33u $ 14 units
-xmbase_half reference pbias vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
+xmbase reference pbias vdd vdd sg13_lv_pmos w=32.55u l=1u ng=14 as=6.15p ad=5.7p ps=55u pd=49.5u $ 14 units
+xmbase_half reference pbias vdd vdd sg13_lv_pmos w=1.165u l=1u ng=1 as=0.4p ad=0.4p ps=3.01u pd=3.01u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
 
 * half unit, off during a comparison
-xmhalf drain_half_on pbias vdd vdd sg13_lv_pmos w=0.775u l=1u ng=1 as=0.26p ad=0.26p ps=2.23u pd=2.23u $ half a unit
+xmhalf drain_half_on pbias vdd vdd sg13_lv_pmos w=1.165u l=1u ng=1 as=0.4p ad=0.4p ps=3.01u pd=3.01u $ half a unit
 
 * binary units
-xmbit0 drain_code0 pbias vdd vdd sg13_lv_pmos w=1.55u l=1u ng=1 as=0.53p ad=0.53p ps=3.78u pd=3.78u $ 1 unit
-xmbit1 drain_code1 pbias vdd vdd sg13_lv_pmos w=3.1u l=1u ng=2 as=0.9p ad=0.59p ps=6.96u pd=3.86u $ 2 units
-xmbit2 drain_code2 pbias vdd vdd sg13_lv_pmos w=6.2u l=1u ng=4 as=1.61p ad=1.18p ps=11.3u pd=7.72u $ 4 units
-xmbit3 drain_code3 pbias vdd vdd sg13_lv_pmos w=12.4u l=1u ng=8 as=2.79p ad=2.36p ps=18.2u pd=15.5u $ 8 units
+xmbit0 drain_code0 pbias vdd vdd sg13_lv_pmos w=2.325u l=1u ng=1 as=0.79p ad=0.79p ps=5.33u pd=5.33u $ 1 unit
+xmbit1 drain_code1 pbias vdd vdd sg13_lv_pmos w=4.65u l=1u ng=2 as=1.35p ad=0.89p ps=10.4u pd=5.8u $ 2 units
+xmbit2 drain_code2 pbias vdd vdd sg13_lv_pmos w=9.3u l=1u ng=4 as=2.42p ad=1.77p ps=17u pd=11.6u $ 4 units
+xmbit3 drain_code3 pbias vdd vdd sg13_lv_pmos w=18.6u l=1u ng=8 as=4.19p ad=3.54p ps=27.3u pd=23.3u $ 8 units
 
 * steering switches
-* Both switches of a pair are PMOS with 0.5 um per unit, so every group's
+* Both switches of a pair are PMOS with 0.75 um per unit, so every group's
 * drain sits about one V_SG above ground whichever way it steers.
 xon_half_on reference half_on_b drain_half_on vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the smallest switch, for half a unit
 xoff_half_on sink half_on drain_half_on vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon_code0 reference code0_b drain_code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 1 unit
-xoff_code0 sink code0 drain_code0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon_code1 reference code1_b drain_code1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 units
-xoff_code1 sink code1 drain_code1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xon_code2 reference code2_b drain_code2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4 units
-xoff_code2 sink code2 drain_code2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xon_code3 reference code3_b drain_code3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 8 units
-xoff_code3 sink code3 drain_code3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xon_code0 reference code0_b drain_code0 vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u $ 1 unit
+xoff_code0 sink code0 drain_code0 vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.26p ad=0.26p ps=2.18u pd=2.18u
+xon_code1 reference code1_b drain_code1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2 units
+xoff_code1 sink code1 drain_code1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xon_code2 reference code2_b drain_code2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 4 units
+xoff_code2 sink code2 drain_code2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xon_code3 reference code3_b drain_code3 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 8 units
+xoff_code3 sink code3 drain_code3 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * sink, open in mission mode
 * The groups steered off draw no current in mission mode, since their drains
 * rise to vdd with the sink open.
-xmsink sink replica_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 15.5 units at most, with under 30 mV across it
+xmsink sink replica_on vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 15.5 units at most, with under 30 mV across it
 
 * reference device
 * Q_ref's collector is the DAC node and a PMOS follower from it drives the
 * base line, so the DAC's drains sit one V_SG below the base line and stay in
 * saturation down to 1.08 V.
-xqref reference reference_base emitter_ref vss npn13G2 Nx=1 $ one unit at 72.5 uA, the density of each Q1 unit
-xreref_0 emitter_ref reference_string_1 vss rppd w=4u l=4.63u $ R_E unit, 318 ohm at 4 um width for a 0.5% sigma, 4.5 units for eight times Q1's share
-xreref_1 reference_string_1 reference_string_2 vss rppd w=4u l=4.63u
-xreref_2 reference_string_2 reference_string_3 vss rppd w=4u l=4.63u
-xreref_3 reference_string_3 reference_string_4 vss rppd w=4u l=4.63u
-xreref_4 reference_string_4 vss vss rppd w=4u l=4.63u
-xreref_5 reference_string_4 vss vss rppd w=4u l=4.63u
+xqref reference reference_base emitter_ref vss npn13G2 Nx=1 $ one unit at 109 uA, the density of each Q1 unit
+xreref_0 emitter_ref reference_string_1 vss rppd w=4u l=4.63u $ R_E unit, 318 ohm at 4 um width for a 0.5% sigma, six steps of two in parallel, 954 ohm for eight times Q1's branch
+xreref_1 emitter_ref reference_string_1 vss rppd w=4u l=4.63u
+xreref_2 reference_string_1 reference_string_2 vss rppd w=4u l=4.63u
+xreref_3 reference_string_1 reference_string_2 vss rppd w=4u l=4.63u
+xreref_4 reference_string_2 reference_string_3 vss rppd w=4u l=4.63u
+xreref_5 reference_string_2 reference_string_3 vss rppd w=4u l=4.63u
+xreref_6 reference_string_3 reference_string_4 vss rppd w=4u l=4.63u
+xreref_7 reference_string_3 reference_string_4 vss rppd w=4u l=4.63u
+xreref_8 reference_string_4 reference_string_5 vss rppd w=4u l=4.63u
+xreref_9 reference_string_4 reference_string_5 vss rppd w=4u l=4.63u
+xreref_10 reference_string_5 vss vss rppd w=4u l=4.63u
+xreref_11 reference_string_5 vss vss rppd w=4u l=4.63u
 
 * follower
 xmfollower vss follower_gate reference_base reference_base sg13_lv_pmos w=20u l=0.5u ng=4 as=4.5p ad=4.5p ps=29.8u pd=29.8u $ own well, near threshold at 20 uA
@@ -82,14 +88,16 @@ xqrep_5 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_6 replica base emitter_rep vss npn13G2 Nx=1
 xqrep_7 replica base emitter_rep vss npn13G2 Nx=1
 
-* Q_rep's degeneration is Q1's two R_E units and a share of sixteen units
-* in parallel. Fifteen would stand for the choke's DC resistance in Q1's
-* branch, and the one more takes up Q_rep's lower V_CE. On the extracted
-* core the share is set from the mean errors over mismatch at the two ends
-* of the range (Trim over mismatch, Results).
-xrerep_0 emitter_rep replica_share vss rppd w=4u l=4.63u $ two R_E units in parallel, as Q1's
+* Q_rep's degeneration is four R_E units in parallel and a share of eight
+* in parallel in series with them, 119 ohm against Q1's three units and the
+* choke's 14 ohm. An even count of each keeps the drawn row mirror-symmetric,
+* and the share is set from the mean errors over mismatch at the two ends of
+* the range (Trim over mismatch, Results).
+xrerep_0 emitter_rep replica_share vss rppd w=4u l=4.63u $ four in parallel, 79.5 ohm
 xrerep_1 emitter_rep replica_share vss rppd w=4u l=4.63u
-xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ sixteen in parallel, 20 ohm
+xrerep_2 emitter_rep replica_share vss rppd w=4u l=4.63u
+xrerep_3 emitter_rep replica_share vss rppd w=4u l=4.63u
+xrerep_share_0 replica_share replica_source vss rppd w=4u l=4.63u $ eight in parallel, 39.8 ohm
 xrerep_share_1 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_2 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_3 replica_share replica_source vss rppd w=4u l=4.63u
@@ -97,14 +105,6 @@ xrerep_share_4 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_5 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_6 replica_share replica_source vss rppd w=4u l=4.63u
 xrerep_share_7 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_8 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_9 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_10 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_11 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_12 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_13 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_14 replica_share replica_source vss rppd w=4u l=4.63u
-xrerep_share_15 replica_share replica_source vss rppd w=4u l=4.63u
 xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48 as=91.2p ad=86.4p ps=604.8u pd=576u $ about 1.3 ohm on, so its drift over the corners stays under 0.5% of the branch
 
 * emitter hold in mission mode

@@ -7,7 +7,7 @@
 xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias code3 code2 code1 code0 half_on replica_on replica vdd vss ondrx24_core
 
 * coils outside the core
-xchoke emitter choke_end coil l=1.4n $ tunes out the emitter's capacitance at 24 GHz, and its 21 ohm is part of Q1's degeneration
+xchoke emitter choke_end coil l=0.95n $ tunes out the emitter's capacitance at 24 GHz, and its 14 ohm is part of Q1's degeneration
 xicr icr_supply collector rf_p vss rf_n vss icr
 
 * bias

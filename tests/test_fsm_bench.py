@@ -9,16 +9,16 @@ WRAPPER = ROOT / "benches" / "fsm_bench.sh"
 TRIM_LOOP = ROOT / "model" / "trim_loop.sv"
 FAULT = ROOT / "tests" / "faults" / "fsm_kept_bit_inverted.patch"
 
-# Default trim loop: 8 x 3.3 uA per unit of the DAC against 2 x I_REF.
+# Default trim loop: 8 x 4.95 uA per unit of the DAC against 2 x I_REF.
 HARNESS = """`timescale 1ns / 1ps
 module harness;
   logic [3:0] dac_code = 4'd7;
   logic half_on = 1'b1, replica_on = 1'b1, strobe = 1'b0, compare;
-  real reference_current = 0.29e-3, lna_current;
+  real reference_current = 0.435e-3, lna_current;
   trim_loop #(.CurrentTable("TABLE")) loop (.*);
   initial begin
-    #1 $display("codes %0d %0d %0d", loop.search_code(0.2465e-3), loop.search_code(0.29e-3),
-                loop.search_code(0.3335e-3));
+    #1 $display("codes %0d %0d %0d", loop.search_code(0.36975e-3), loop.search_code(0.435e-3),
+                loop.search_code(0.50025e-3));
     $display("edges %0d %0d", loop.search_code(loop.threshold_reference(9) * 0.999),
              loop.search_code(loop.threshold_reference(9) * 1.001));
     $display("lna %.6e", lna_current);
@@ -65,19 +65,19 @@ def test_loop_known_codes(tmp_path):
     lines = result.stdout.splitlines()
     assert "codes 4 7 10" in lines
     assert "edges 8 9" in lines
-    assert "lna 5.808000e-04" in lines
-    # with the half unit off, code 7 drives 0.5676 mA and code 8 0.594 mA against 0.58 mA
+    assert "lna 8.712000e-04" in lines
+    # with the half unit off, code 7 drives 0.8514 mA and code 8 0.891 mA against 0.87 mA
     assert lines[3:7] == ["compare 0", "compare 1", "held 1", "off 0"]
 
 
 def test_loop_table(tmp_path):
-    # replica currents of 0.5 mA + 10 uA per code put the edge of 2 x 0.29 mA at code 8
+    # replica currents of 0.75 mA + 15 uA per code put the edge of 2 x 0.435 mA at code 8
     table = tmp_path / "table.txt"
-    table.write_text("".join(f"{0.5e-3 + 10e-6 * code:.6e}\n" for code in range(16)) + "5e-6\n")
+    table.write_text("".join(f"{0.75e-3 + 15e-6 * code:.6e}\n" for code in range(16)) + "7.5e-6\n")
     result = loop_output(tmp_path, table)
     assert result.returncode == 0, result.stdout
     assert "codes 0 8 15" in result.stdout.splitlines()
-    assert "lna 5.750000e-04" in result.stdout.splitlines()
+    assert "lna 8.625000e-04" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize(

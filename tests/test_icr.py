@@ -155,7 +155,7 @@ def test_design_refuses_single_peak():
 # The netlist's parasitics, each from the source the netlist takes it from:
 # benches core_collector and core_quad_input of the extracted core at tt.
 NETLIST = ROOT / "spice" / "icr.spice"
-COLLECTOR_CAP_TT = 29.776e-15
+COLLECTOR_CAP_TT = 29.586e-15
 QUAD_INPUT_CAP_TT = 16.643e-15
 
 SPICE_NUMBER = re.compile(

@@ -1,4 +1,5 @@
 .include ../../spice/ondrx24.spice
+.include reference.inc
 
 * defaults, which a deck overrides after this file
 .param code3=0 code2=0 code1=0 code0=0 previous3=0 previous2=0 previous1=0 previous0=0
@@ -9,7 +10,7 @@
 * supply and reference
 * The tester's reference sinks in test mode and the pin is open in mission mode.
 vsupply vdd 0 {vdd}
-iref iref 0 {0.29m*iref_skew*reference}
+iref iref 0 {reference_nominal*iref_skew*reference}
 
 * q1 collector current sense
 * The extracted core keeps no device names, so Q1's collector current is

@@ -2,7 +2,10 @@
 * ngspice 45 takes a resistor's instance temp as that value plus TNOM in its
 * noise, so the source gets a dtemp from the corner temperature instead.
 * The instance temperature reads -273.15 once the last plot is destroyed, so
-* an operating point comes first.
+* an operating point comes first. It starts from the nodesets after a reset,
+* since from the last point of a transient with the LO running Newton's
+* method diverged at ss_cold.
+reset
 op
 let corner_temp = @rrf[temp]
 let source_dtemp = 16.85 - corner_temp

@@ -3,7 +3,7 @@
 module fsm_bench;
 
   localparam real ClockPeriod = 20.0;
-  localparam real NominalReference = 0.29e-3;
+  localparam real NominalReference = 0.435e-3;
   // a reference this far either side of a step's edge
   localparam real EdgeDistance = 1.0e-3;
   localparam int SearchCyclesMax = 200;
