@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from . import compression, loop, noise, settle, sine, spectrum, waveform
+from . import compression, intermod, loop, noise, settle, sine, spectrum, waveform
 from .waveform import MeasureError
 
 DESCRIPTION = """\
@@ -163,6 +163,21 @@ def build_parser():
     steady.add_argument("--final-fraction", type=number, default=0.05,
                         help="share of the record averaged for the final value (default 0.05)")
     steady.add_argument("--name", default="settle_us", help="figure name (default settle_us)")
+
+    tones = kinds.add_parser(
+        "two_tone", help="IM3 and IIP3 of a two-tone transient, or the residue of one tone",
+        description="Least-squares fit of the two IF tones and the third-order products beside "
+        "them over the whole record, which must span whole periods of the spacing. The deck's log "
+        "gives the incident level of each tone (tone_dbm) and the tone count (tone_count). Two tones "
+        "print each bin in dBV and IIP3 = P_tone + (P_fundamental - P_IM3) / 2, the lower of the "
+        "two sides. The first tone alone prints its own bin and the residue in the bins 10 MHz "
+        "either side of it.",
+    )
+    tones.add_argument("file", metavar="FILE")
+    add_columns(tones, over=False)
+    tones.add_argument("--log", required=True, help="the deck's log, with tone_dbm and tone_count")
+    tones.add_argument("--tones", type=number, nargs=2, default=list(intermod.IF_TONES),
+                       metavar=("FIRST", "SECOND"), help="IF tones in Hz (default 200e6 210e6)")
     return parser
 
 
@@ -262,6 +277,13 @@ def run_settle(arguments):
     return [(arguments.name, seconds * 1e6)]
 
 
+def run_two_tone(arguments):
+    tone_dbm, tone_count = intermod.deck_settings(waveform.resolve(arguments.log))
+    data = waveform.read(arguments.file)
+    return intermod.tone_levels(data.scale, data.combine(arguments.column, arguments.minus),
+                                tone_dbm, tone_count, tuple(arguments.tones))
+
+
 KINDS = {
     "sine": run_sine,
     "s11": run_s11,
@@ -270,6 +292,7 @@ KINDS = {
     "phase_margin": run_phase_margin,
     "settle": run_settle,
     "compression": run_compression,
+    "two_tone": run_two_tone,
 }
 
 

@@ -1,0 +1,269 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import intermod
+from measure.waveform import MeasureError
+from test_measure import figures, run, write_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+START = 300e-9
+WINDOW = 100e-9
+
+
+def steps_of_ngspice(window, step, seed):
+    # a fixed step with one in twenty cut short, as ngspice's tmax and its
+    # truncation error leave them
+    generator = np.random.default_rng(seed)
+    time = np.arange(0, window + step / 2, step)
+    cut = generator.choice(time.size - 1, time.size // 20, replace=False)
+    extra = time[cut] + step * generator.uniform(0.1, 0.9, cut.size)
+    return START + np.sort(np.concatenate((time, extra)))
+
+
+def record(first, second, lower, upper, seed=1, window=WINDOW, leakage=0.02, drift=0.0):
+    """Tones of the given peak amplitudes at 200, 210, 190 and 220 MHz, a DC offset, an
+    optional drift and a strong tone far above the IF, which stands for the LO's
+    leakage and, like it at a tenth of the step, moves 0.15 rad in a step."""
+    time = steps_of_ngspice(window, 10e-12, seed)
+    value = 0.3 + leakage * np.cos(2 * math.pi * 2.39e9 * time) + drift * (time - START) / window
+    for amplitude, frequency, phase in ((first, 200e6, 0.3), (second, 210e6, 1.1),
+                                        (lower, 190e6, 2.0), (upper, 220e6, -0.7)):
+        value += amplitude * np.cos(2 * math.pi * frequency * time + phase)
+    return time, value
+
+
+def write_run(folder, tone_dbm, tone_count, *amplitudes, **options):
+    folder.mkdir(parents=True, exist_ok=True)
+    time, value = record(*amplitudes, **options)
+    write_wrdata(folder / "two_tone.txt", "time", time,
+                 {"v(if_p)": value / 2, "v(if_n)": -value / 2})
+    (folder / "run.log").write_text(
+        f"fuse_code = 7\ntone_dbm = {tone_dbm:g}\ntone_count = {tone_count}\nNo. of Data Rows : 9\n")
+    return folder
+
+
+def measure_run(folder):
+    return run("two_tone", folder / "two_tone.txt", "--column", "v(if_p)", "--minus", "v(if_n)",
+               "--log", folder / "run.log")
+
+
+# one record
+
+
+def test_iip3_of_a_known_record_takes_the_worse_lower_side(tmp_path):
+    # 10 mV tones, lower IM3 10 uV (60 dBc) and upper 1 uV (80 dBc), so the
+    # lower side counts: -40 + 60 / 2 = -10 dBm
+    found = figures(measure_run(write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6)))
+    assert found["iip3_dbm"] == pytest.approx(-10.0, abs=0.02)
+    assert found["first_dbv"] == pytest.approx(-40.0, abs=0.01)
+    assert found["im3_lower_dbv"] == pytest.approx(-100.0, abs=0.05)
+    assert found["im3_upper_dbv"] == pytest.approx(-120.0, abs=0.5)
+    assert found["window_start_ns"] == pytest.approx(300.0, abs=0.01)
+    assert found["window_ns"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_iip3_takes_the_worse_upper_side(tmp_path):
+    found = figures(measure_run(write_run(tmp_path, -35, 2, 10e-3, 10e-3, 1e-6, 10e-6)))
+    assert found["iip3_dbm"] == pytest.approx(-5.0, abs=0.02)
+    assert found["im3_upper_dbv"] == pytest.approx(-100.0, abs=0.05)
+
+
+def test_residue_of_the_first_tone_alone(tmp_path):
+    found = figures(measure_run(write_run(tmp_path, -40, 1, 10e-3, 2e-6, 1e-6, 0.0)))
+    assert found["tone_dbv"] == pytest.approx(-40.0, abs=0.01)
+    assert found["residue_lower_dbv"] == pytest.approx(-120.0, abs=0.3)
+    assert found["residue_upper_dbv"] == pytest.approx(20 * math.log10(2e-6), abs=0.3)
+    assert "iip3_dbm" not in found
+
+
+def test_a_drift_in_the_window_shows_in_the_residue(tmp_path):
+    # a settling bias that moves 1 mV across the window leaks into every bin
+    found = figures(measure_run(write_run(tmp_path, -40, 1, 10e-3, 0.0, 0.0, 0.0, drift=1e-3)))
+    assert found["residue_lower_dbv"] > -100
+    assert found["residue_upper_dbv"] > -100
+
+
+def test_a_missing_second_tone_fails(tmp_path):
+    result = measure_run(write_run(tmp_path, -40, 2, 10e-3, 0.0, 10e-6, 1e-6))
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_a_record_of_no_whole_period_fails(tmp_path):
+    result = measure_run(write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6, window=95e-9))
+    assert result.returncode != 0
+    assert "short of a whole one" in result.stderr
+
+
+def test_a_missing_record_fails(tmp_path):
+    folder = write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6)
+    (folder / "two_tone.txt").unlink()
+    assert measure_run(folder).returncode != 0
+
+
+def test_a_garbled_row_fails(tmp_path):
+    folder = write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6)
+    lines = (folder / "two_tone.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (folder / "two_tone.txt").write_text("\n".join(lines) + "\n")
+    result = measure_run(folder)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+@pytest.mark.parametrize("log", [
+    "tone_count = 2\n",
+    "tone_dbm = -40\n",
+    "tone_dbm = -4o\ntone_count = 2\n",
+    "tone_dbm = -40\ntone_dbm = -35\ntone_count = 2\n",
+    "tone_dbm = -40\ntone_count = 3\n",
+])
+def test_a_deck_log_without_its_settings_fails(tmp_path, log):
+    folder = write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6)
+    (folder / "run.log").write_text(log)
+    assert measure_run(folder).returncode != 0
+
+
+def test_a_missing_deck_log_fails(tmp_path):
+    folder = write_run(tmp_path, -40, 2, 10e-3, 10e-3, 10e-6, 1e-6)
+    (folder / "run.log").unlink()
+    assert measure_run(folder).returncode != 0
+
+
+# corner summary
+
+
+def two_tone_figures(tone_dbm, lower, upper, iip3):
+    return {"tone_dbm": tone_dbm, "im3_lower_dbv": lower, "im3_upper_dbv": upper,
+            "iip3_dbm": iip3, "window_start_ns": 300.0}
+
+
+def single_figures(tone_dbm, lower, upper):
+    return {"tone_dbm": tone_dbm, "residue_lower_dbv": lower, "residue_upper_dbv": upper,
+            "window_start_ns": 300.0}
+
+
+def summary(low, high, single, tight):
+    return dict(intermod.corner_summary(low, high, single, tight))
+
+
+def test_summary_of_a_settled_converged_third_order_corner():
+    found = summary(two_tone_figures(-40, -110.0, -111.0, -9.0),
+                    two_tone_figures(-35, -95.0, -96.5, -9.2),
+                    single_figures(-40, -140.0, -135.0),
+                    two_tone_figures(-40, -110.1, -111.2, -8.95))
+    assert found["iip3_low_dbm"] == -9.0
+    assert found["iip3_high_dbm"] == -9.2
+    assert found["im3_low_dbv"] == -111.0
+    # the sides rise 3.0 and 2.9 dB per dB, and the one further from 3 is printed
+    assert found["im3_slope"] == pytest.approx(2.9)
+    assert found["slope_pass"] == 1
+    # the lower IM3 of the two against the higher residue of the two
+    assert found["settled_margin_db"] == pytest.approx(24.0)
+    assert found["settled_pass"] == 1
+    assert found["tolerance_shift_db"] == pytest.approx(0.2)
+    assert found["converged_pass"] == 1
+
+
+@pytest.mark.parametrize("low, high, slope", [
+    ((-110.0, -110.0), (-95.0, -97.0), 2.6),
+    ((-110.0, -110.0), (-97.0, -95.0), 2.6),
+    ((-110.0, -110.0), (-92.0, -95.0), 3.6),
+    ((-110.0, -110.0), (-95.0, -92.0), 3.6),
+])
+def test_slope_takes_the_side_further_from_three_in_either_order(low, high, slope):
+    found = summary(two_tone_figures(-40, *low, -9.0), two_tone_figures(-35, *high, -9.0),
+                    single_figures(-40, -140.0, -140.0), two_tone_figures(-40, *low, -9.0))
+    assert found["im3_slope"] == pytest.approx(slope)
+    assert found["slope_pass"] == 0
+
+
+@pytest.mark.parametrize("residues", [(-100.0, -140.0), (-140.0, -100.0)])
+def test_an_unsettled_residue_on_either_side_misses(residues):
+    found = summary(two_tone_figures(-40, -110.0, -110.0, -9.0),
+                    two_tone_figures(-35, -95.0, -95.0, -9.0),
+                    single_figures(-40, *residues), two_tone_figures(-40, -110.0, -110.0, -9.0))
+    assert found["settled_margin_db"] == pytest.approx(-10.0)
+    assert found["settled_pass"] == 0
+
+
+@pytest.mark.parametrize("tight", [(-110.5, -110.0), (-110.0, -109.5)])
+def test_a_shift_on_either_side_misses_convergence(tight):
+    found = summary(two_tone_figures(-40, -110.0, -110.0, -9.0),
+                    two_tone_figures(-35, -95.0, -95.0, -9.0),
+                    single_figures(-40, -140.0, -140.0), two_tone_figures(-40, *tight, -9.2))
+    assert found["tolerance_shift_db"] == pytest.approx(0.5)
+    assert found["converged_pass"] == 0
+
+
+@pytest.mark.parametrize("change", [
+    {"single": single_figures(-35, -140.0, -140.0)},
+    {"tight": two_tone_figures(-35, -110.0, -110.0, -9.0)},
+    {"high": two_tone_figures(-45, -95.0, -95.0, -9.0)},
+    {"high": {"tone_dbm": -35, "im3_lower_dbv": -95.0, "iip3_dbm": -9.0, "window_start_ns": 300.0}},
+    {"single": dict(single_figures(-40, -140.0, -140.0), window_start_ns=20.0)},
+])
+def test_a_summary_that_cannot_be_made_fails(change):
+    runs = {"low": two_tone_figures(-40, -110.0, -110.0, -9.0),
+            "high": two_tone_figures(-35, -95.0, -95.0, -9.0),
+            "single": single_figures(-40, -140.0, -140.0),
+            "tight": two_tone_figures(-40, -110.0, -110.0, -9.0)}
+    runs.update(change)
+    with pytest.raises(MeasureError):
+        intermod.corner_summary(**runs)
+
+
+# gathering tool
+
+
+def write_corner(spec, corner, skip=None, garble=None):
+    posts = {
+        "low": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110\nim3_upper_dbv = -111\n"
+               "iip3_dbm = -9\nwindow_start_ns = 300\nwindow_ns = 100\n",
+        "high": "first_dbv = -25\nsecond_dbv = -25\nim3_lower_dbv = -95\nim3_upper_dbv = -96\n"
+                "iip3_dbm = -9\nwindow_start_ns = 300\nwindow_ns = 100\n",
+        "single": "tone_dbv = -30\nresidue_lower_dbv = -140\nresidue_upper_dbv = -100\n"
+                  "window_start_ns = 300\nwindow_ns = 100\n",
+        "tight": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110.1\nim3_upper_dbv = -111\n"
+                 "iip3_dbm = -9.05\nwindow_start_ns = 300\nwindow_ns = 100\n",
+    }
+    levels = {"low": -40, "high": -35, "single": -40, "tight": -40}
+    for role, text in posts.items():
+        folder = spec / f"two_tone_{role}" / corner
+        folder.mkdir(parents=True)
+        if role == garble:
+            text = text.replace("-110", "-1l0")
+        if role != skip:
+            (folder / "post.log").write_text(text)
+        (folder / "run.log").write_text(f"tone_dbm = {levels[role]}\ntone_count = 2\n")
+
+
+def gather(spec, *corners):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "two_tone.py"), str(spec),
+                           "--corners", *corners], capture_output=True, text=True, cwd=ROOT,
+                          env={"PYTHONPATH": str(ROOT)})
+
+
+def test_gathering_prints_each_corner(tmp_path):
+    write_corner(tmp_path, "tt")
+    write_corner(tmp_path, "ff_cold")
+    result = gather(tmp_path, "tt", "ff_cold")
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert found["ff_cold.iip3_low_dbm"] == -9
+    assert found["tt.im3_slope"] == pytest.approx(3.0)
+    assert found["tt.settled_margin_db"] == pytest.approx(-11)
+    assert found["tt.settled_pass"] == 0
+    assert found["checks_missed"] == 2
+
+
+@pytest.mark.parametrize("skip, garble", [("high", None), (None, "tight")])
+def test_gathering_fails_on_a_missing_or_garbled_log(tmp_path, skip, garble):
+    write_corner(tmp_path, "tt", skip=skip, garble=garble)
+    assert gather(tmp_path, "tt").returncode != 0
