@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 comma := ,
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages layout layout-picture datasheet-plots clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages two-tone layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -64,6 +64,19 @@ compression-stages: rtl layout
 	@mkdir -p build
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(STAGE_CORNERS)) -j 1 --out build/compression > build/compression.log 2>&1 || { cat build/compression.log; exit 1; }
 	PYTHONPATH=. $(PYTHON) tools/compression_stages.py $(STAGE_CORNERS:%=build/compression/spec/model/%)
+
+# the transistor two-tone on the extracted core at two levels, with the first
+# tone alone and tighter tolerances at the lower level, outside CI, the
+# corners side by side on one thread each
+TWO_TONE_CONFIG ?= two_tone/ondrx24_two_tone.toml
+TWO_TONE_CORNERS ?= tt ss_cold ss_hot ff_cold
+TWO_TONE_BENCHES ?= two_tone_low two_tone_high two_tone_single two_tone_tight
+TWO_TONE_JOBS ?= $(words $(TWO_TONE_CORNERS))
+two-tone: rtl layout
+	@mkdir -p build
+	signoff sim $(TWO_TONE_CONFIG) $(TWO_TONE_BENCHES) --corner $(subst $(eval) ,$(comma),$(TWO_TONE_CORNERS)) -j $(TWO_TONE_JOBS) --out build/two_tone > build/two_tone.log 2>&1; status=$$?; \
+	[ $$status = 0 ] || cat build/two_tone.log; \
+	PYTHONPATH=. $(PYTHON) tools/two_tone.py build/two_tone/spec --corners $(TWO_TONE_CORNERS) || status=1; exit $$status
 
 # the datasheet's curves from the folder of the last sign-off run
 datasheet-plots:
