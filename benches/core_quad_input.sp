@@ -1,4 +1,5 @@
 core_quad_input held-on quad input capacitance of the drawn core at 24 ghz, which the icr design takes as part of c2
+.include ../spice/choke.spice
 .include ../spice/vbe_bias.spice
 .include ../spice/quad_bias.spice
 
@@ -7,7 +8,7 @@ vsupply vdd 0 {vdd}
 xvbe pbias vdd 0 vbe_bias
 xbias pbias hold1 hold0 bias_p bias_n vdd 0 quad_bias
 xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
-xchoke emitter choke_end coil l=1.4n
+xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0
 rreplica vdd replica 1k

@@ -1,4 +1,5 @@
 follower_loop: loop gain of the dac node follower that drives the base line
+.include ../spice/choke.spice
 .include ../spice/mirror_dac.spice
 .include ../spice/lna.spice
 .param code=8 replica=1
@@ -21,7 +22,7 @@ iprobe 0 follower_gate dc 0 ac 0
 
 * loads: q1 with its emitter network and source, the comparator's load on the replica
 xlna collector rf_in emitter choke_end base 0 lna
-xchoke emitter choke_end coil l=1.4n
+xchoke emitter choke_end emitter_choke
 rsource rf_in 0 50
 vcollector collector 0 {vdd}
 rreplica vdd replica 1k

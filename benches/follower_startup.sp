@@ -1,4 +1,5 @@
 follower_startup: lna current after fast and slow supply ramps, through the generator, dac and follower
+.include ../spice/choke.spice
 .include ../spice/mirror_dac.spice
 .include ../spice/lna.spice
 .param ramp=10n start_level=0
@@ -18,7 +19,7 @@ xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference 
 
 * q1 with its emitter network, source and collector feed
 xlna collector rf_in emitter choke_end base 0 lna
-xchoke emitter choke_end coil l=1.4n
+xchoke emitter choke_end emitter_choke
 rsource rf_in 0 50
 rcollector vdd collector 50
 rreplica vdd replica 1k

@@ -1,11 +1,11 @@
-p1db input compression from three short levels at typical
+p1db input compression from five short levels at typical
 .include common/analog.inc
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 .include common/search.inc
-foreach level 40 22 18
+foreach level 40 22 18 14 10
   alterparam rf_dbm = -$level
   reset
   save v(if_p) v(if_n)

@@ -2,12 +2,13 @@
 * layout or its schematic.
 .include trim_logic.spice
 .include icr.spice
+.include choke.spice
 
 .subckt ondrx24_analog rf_in lo_p lo_n if_p if_n iref quad_hold1 quad_hold0 code3 code2 code1 code0 half_on replica_on strobe decision icr_supply vdd vss
 xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias code3 code2 code1 code0 half_on replica_on replica vdd vss ondrx24_core
 
 * coils outside the core
-xchoke emitter choke_end coil l=0.95n $ tunes out the emitter's capacitance at 24 GHz, and its 14 ohm is part of Q1's degeneration
+xchoke emitter choke_end emitter_choke
 xicr icr_supply collector rf_p vss rf_n vss icr
 
 * bias

@@ -1,6 +1,7 @@
 model quad_if the drawn core's quad and if load driven at the quad input from the icr secondary's resistance
 .include model_header.spice
 .include model_cells.spice
+.include ../../spice/choke.spice
 
 .param quad_emf=40m source_resistance=500 hold1=0 hold0=0
 
@@ -11,7 +12,7 @@ xbias pbias hold1 hold0 bias_p bias_n vdd 0 quad_bias
 vhold1 hold1 0 {hold1*vdd}
 vhold0 hold0 0 {hold0*vdd}
 xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
-xchoke emitter choke_end coil l=1.4n
+xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0
 rreplica vdd replica 1k
