@@ -9,7 +9,7 @@ xcore collector rf_in emitter choke_end rf_p rf_n 0 0 0 0 if_p if_n pbias vdd 0 
 xchoke emitter choke_end emitter_choke
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
-rreplica vdd replica 1k
+rreplica vdd replica 333
 
 * the quad inputs at the secondary's 0 V centre tap
 rcentre_p rf_p 0 100k

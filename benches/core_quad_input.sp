@@ -11,7 +11,7 @@ xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p i
 xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0
-rreplica vdd replica 1k
+rreplica vdd replica 333
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 cload_p if_p 0 0.3p

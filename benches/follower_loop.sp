@@ -25,7 +25,7 @@ xlna collector rf_in emitter choke_end base 0 lna
 xchoke emitter choke_end emitter_choke
 rsource rf_in 0 50
 vcollector collector 0 {vdd}
-rreplica vdd replica 1k
+rreplica vdd replica 333
 
 .control
 set num_threads=1

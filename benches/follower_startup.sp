@@ -22,7 +22,7 @@ xlna collector rf_in emitter choke_end base 0 lna
 xchoke emitter choke_end emitter_choke
 rsource rf_in 0 50
 rcollector vdd collector 50
-rreplica vdd replica 1k
+rreplica vdd replica 333
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ rsupply supply vdd 10
 xbias pbias vdd 0 vbe_bias
 
 * loads of the other blocks on pbias
-xdac dac pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=30 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdac dac pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 rdac dac 0 1k
 cwire pbias 0 10f
 

@@ -179,3 +179,58 @@ On the extracted core the gate-switched DAC moved pbias at each code step, and t
      - signoff/pending, printed by CI.
 
 The reviewer also found that a sink held near the DAC node's voltage does not help NMOS switches, that the PMOS switches add no mismatch of note, and that mission-mode power is unchanged with the sink open.
+
+Review of revision 3
+--------------------
+
+Revision 3 of the plan goes beyond the specification with linearity proven on the transistors, a standby mode and the blocks outside the core drawn. A reviewer who had no part in it read the plan and the netlists. Rows 25 to 29 are its findings 11 to 15, and rows 30 to 32 are the repairs that came before the linearity work. The standby mode and the drawn blocks are not built yet, so rows 25 and 26 have no test in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - Standby falling while test_mode is high would restart the search on a bias that is still rising, so every bit is kept and the code ends near 15. A standby pulse shorter than a clock cycle would slip through the synchroniser.
+     - High
+     - Standby enters the logic asynchronously, and with test_mode high a new search waits longer than the worst wake-up of the bias.
+     - Not built yet. The standby mode comes with its own rows and Icarus cases.
+   * - 26
+     - Drawn and extracted, the comparator and the generator lose their nodesets, and the comparator's latch would rest at its metastable point.
+     - High
+     - A device clears the latch while replica_on is low, and the generator's branch nodes and pbias become ports with nodesets at the macro's level.
+     - Not built yet. The blocks outside the core are simulated as schematics, whose nodesets hold.
+   * - 27
+     - A change behind Q1 acts at every corner, and ss_hot's conversion gain leaves about 2.3 dB for it, worth about 0.6 dB of IIP3.
+     - High
+     - Q1's input is the lever. Q1 runs at 1.5 times its current density with the mirror scaled (design notes, Linearity).
+     - ``make two-tone`` at every corner. Rows nf_dsb, s11, rf_flatness and conv_gain at every corner.
+   * - 28
+     - A series resistance in Q1's emitter branch would carry DC, move the trim by about 0.45% per ohm and take V_CB at ss_cold near 0.02 V.
+     - Medium
+     - The resistance sits between rf_in and C_in and carries no DC. Every R_E and the DAC scale with the current, and the reference is 0.435 mA.
+     - Rows trim_error, lna_vcb and s11. ``make trim-mismatch``.
+   * - 29
+     - A beat term added to a third-order term fitted from single tones would count the emitter's low-frequency path twice.
+     - Medium
+     - The model keeps its third-order term from single-tone levels at -40 and -26 dBm and adds no beat term. The transistor two-tone is read only when settled, converged and at levels with a slope of 3.
+     - ``make two-tone`` against the model's iip3_dbm at every corner (doc/two_tone.md).
+   * - 30
+     - The 10 GΩ node shunt stood in both configurations after its cause, Q_rep's floating emitter, was gone.
+     - Medium
+     - The shunt is out. Without it the noise bench's operating point after the mission-mode transient diverged at ss_cold, and the bench now resets before it (design notes, Linearity).
+     - The sign-off run and ``make trim-mismatch`` without the shunt.
+   * - 31
+     - The product carried a zero-volt source in the ICR's feed so that the benches could read Q1's collector current.
+     - Low
+     - The ICR's feed is a port of the analog half, tied to vdd by the top, and each bench senses Q1's current through a source of its own.
+     - Rows trim_error and receiver_trim.
+   * - 32
+     - The plan described the DAC as gate switching with a base of 10.5 units.
+     - Low
+     - The plan now gives the current-steering DAC with its base of 14.5 units.
+     - signoff/pending no longer lists it.

@@ -17,21 +17,23 @@ xinv_half_on half_on_b half_on vdd vss inverter_dac
 * Every unit's gate stays on pbias, and a code bit steers its group's current
 * to the DAC node or to the sink. A code step then moves only the groups'
 * drains, which the PMOS switches hold near one voltage, and no gate on pbias.
-* Each group is one device of unit fingers (w=2.325u l=1u, 4.65 uA each at the
-* pbias density). A wide device draws the mismatch of its whole area, as the
+* Each group is one device of unit fingers (w=2.4u l=1u, 4.8 uA each at the
+* pbias density). A unit of 1.5 times the former 1.55 um gave 3% less than
+* 1.5 times its current against the generator's 5 um mirror and moved the
+* range's thresholds up by 0.8 code, so the unit is 2.4 um. A wide device draws the mismatch of its whole area, as the
 * sum of separate units would.
 * base units
-xmbase reference pbias vdd vdd sg13_lv_pmos w=32.55u l=1u ng=14 as=6.15p ad=5.7p ps=55u pd=49.5u $ 14 units
-xmbase_half reference pbias vdd vdd sg13_lv_pmos w=1.165u l=1u ng=1 as=0.4p ad=0.4p ps=3.01u pd=3.01u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
+xmbase reference pbias vdd vdd sg13_lv_pmos w=33.6u l=1u ng=14 as=6.35p ad=5.88p ps=56.5u pd=51u $ 14 units
+xmbase_half reference pbias vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ and half a unit, a base of 14.5 that centres codes 1 to 14 on the spread of 1.23 and the reference's 1.15/0.85
 
 * half unit, off during a comparison
-xmhalf drain_half_on pbias vdd vdd sg13_lv_pmos w=1.165u l=1u ng=1 as=0.4p ad=0.4p ps=3.01u pd=3.01u $ half a unit
+xmhalf drain_half_on pbias vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ half a unit
 
 * binary units
-xmbit0 drain_code0 pbias vdd vdd sg13_lv_pmos w=2.325u l=1u ng=1 as=0.79p ad=0.79p ps=5.33u pd=5.33u $ 1 unit
-xmbit1 drain_code1 pbias vdd vdd sg13_lv_pmos w=4.65u l=1u ng=2 as=1.35p ad=0.89p ps=10.4u pd=5.8u $ 2 units
-xmbit2 drain_code2 pbias vdd vdd sg13_lv_pmos w=9.3u l=1u ng=4 as=2.42p ad=1.77p ps=17u pd=11.6u $ 4 units
-xmbit3 drain_code3 pbias vdd vdd sg13_lv_pmos w=18.6u l=1u ng=8 as=4.19p ad=3.54p ps=27.3u pd=23.3u $ 8 units
+xmbit0 drain_code0 pbias vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u $ 1 unit
+xmbit1 drain_code1 pbias vdd vdd sg13_lv_pmos w=4.8u l=1u ng=2 as=1.39p ad=0.91p ps=10.7u pd=5.96u $ 2 units
+xmbit2 drain_code2 pbias vdd vdd sg13_lv_pmos w=9.6u l=1u ng=4 as=2.5p ad=1.83p ps=17.5u pd=12u $ 4 units
+xmbit3 drain_code3 pbias vdd vdd sg13_lv_pmos w=19.2u l=1u ng=8 as=4.32p ad=3.65p ps=28.2u pd=24u $ 8 units
 
 * steering switches
 * Both switches of a pair are PMOS with 0.75 um per unit, so every group's

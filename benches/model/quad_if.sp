@@ -15,7 +15,7 @@ xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p i
 xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0
-rreplica vdd replica 1k
+rreplica vdd replica 333
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 
