@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 comma := ,
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages gain-band layout layout-picture datasheet-plots clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages gain-band two-tone layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -75,6 +75,19 @@ gain-band: rtl layout
 	signoff sim $(GAIN_BAND_CONFIG) gain_band --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 3 --out build/gain_band > build/gain_band.log 2>&1 || { cat build/gain_band.log; exit 1; }
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 1 --out build/model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
 	$(PYTHON) tools/datasheet_plots.py --only gain --model build/model --band build/gain_band --out doc
+
+# the transistor two-tone on the extracted core at two levels, with the first
+# tone alone and tighter tolerances at the lower level, outside CI, the
+# corners side by side on one thread each
+TWO_TONE_CONFIG ?= two_tone/ondrx24_two_tone.toml
+TWO_TONE_CORNERS ?= tt ss_cold ss_hot ff_cold
+TWO_TONE_BENCHES ?= two_tone_low two_tone_high two_tone_single two_tone_tight
+TWO_TONE_JOBS ?= $(words $(TWO_TONE_CORNERS))
+two-tone: rtl layout
+	@mkdir -p build
+	signoff sim $(TWO_TONE_CONFIG) $(TWO_TONE_BENCHES) --corner $(subst $(eval) ,$(comma),$(TWO_TONE_CORNERS)) -j $(TWO_TONE_JOBS) --out build/two_tone > build/two_tone.log 2>&1; status=$$?; \
+	[ $$status = 0 ] || cat build/two_tone.log; \
+	PYTHONPATH=. $(PYTHON) tools/two_tone.py build/two_tone/spec --corners $(TWO_TONE_CORNERS) || status=1; exit $$status
 
 # the datasheet's curves from the folder of the last sign-off run and of make gain-band
 datasheet-plots:
