@@ -234,3 +234,50 @@ Revision 3 of the plan goes beyond the specification with linearity proven on th
      - Low
      - The plan now gives the current-steering DAC with its base of 14.5 units.
      - signoff/pending no longer lists it.
+
+Review of the linearity change
+------------------------------
+
+Two reviewers, each with no part in the change it read, worked through the proposals with runs of their own on the extracted core before they were built. The first read attempt 1 of the design notes (Linearity), twelve units of Q1 at the former density, and its findings turned the change to attempt 2. The second read attempt 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - Twelve units of Q1 put 43.8 fF on the collector, and with a 17.5 Ω series resistance the DSB noise figure at ss_hot reached 9.38 dB against the specification's 9 dB. The core's own row on the collector capacitance (at most 35 fF) would fail too.
+     - High
+     - Q1 keeps eight units at 1.5 times the density, so the collector and the ICR stay as they were, and the series resistance is 14 Ω.
+     - Rows nf_dsb and s11 at every corner. The core's row collector_cap.
+   * - 34
+     - With the higher linearity the planted fault fault_circuit_gain (the quad bias's drop resistor ten times too long) left the model's IIP3 above -12 dBm at every corner.
+     - High
+     - None in the fault. On attempt 2 the same slip takes the model's IIP3 at ff_cold to -12.43 dBm, which fails row iip3.
+     - fault_circuit_gain in the sign-off run.
+   * - 35
+     - The model held the ICR's primary at 1.075 nH, and benches kept their own 1.4 nH choke and 1 kΩ replica load.
+     - Medium
+     - The model's primary follows the netlist (1.10 nH), the choke is one subcircuit that every bench takes (spice/choke.spice), and the replica loads are R_C/2.
+     - Row model_agreement at every corner.
+   * - 36
+     - A DAC unit of 2.325 µm gave 3% less than 1.5 times the former unit against the generator's mirror and moved every code's threshold up by 0.8 code, to within 0.34% of code 15 at ss_hot with the reference at 1.15.
+     - Medium
+     - The DAC unit is 2.4 µm.
+     - Row trim_range at every corner and skew. ``make trim-mismatch``.
+   * - 37
+     - The droop at ff_cold was 2.59 dB against the 2.5 dB that the corners are closed to.
+     - Medium
+     - The ICR is centred at 25.8 GHz (L1 1.10 nH).
+     - Row rf_flatness at every corner.
+   * - 38
+     - The noise bench lost its operating point at ss_cold, before and after the change.
+     - Low
+     - The bench resets before that operating point (row 30).
+     - Row nf_dsb at ss_cold.
+
+On attempt 2 the second reviewer found the branch ratios following unit counts (Q1 to Q_ref 7.98 to 8.04 over the corners), the follower's phase margin at 83.6° or more, Q1's V_CE peak at -22 dBm at ff_cold at 1.48 V, the comparator resolving 0.5% of the 0.435 mA reference at every corner, and the supply power at tt within 1.3 mW. Neither reviewer ran a transistor two-tone, the 100-sample trim on the extracted core or the crossings.

@@ -214,3 +214,33 @@ The input current alone stays below -9 dBm at ff_cold and ss_cold, so no change 
 
 The quad's gate level and its IF load move the intercept by less than 0.1 dB. The current buys about 0.6 dB for 22%, so -9 dBm would take about twice Q1's current, which the 0.9 mW that the power is closed to at tt does not allow (0.854 mW now). That circuit stayed at -10.93 dBm. The share of sixteen units that came after it lands ff_cold on code 5 in place of 4, and the sign-off run on commit 208e4c1 gives -10.77 dBm there, 1.23 dB above the specification's -12 dBm. The row is listed in signoff/pending.
 
+## Linearity
+
+**IIP3 raised with Q1's current.** The model's IIP3 at ff_cold was -10.77 dBm (sign-off run on commit 208e4c1), and the corners are closed to -9 dBm on the transistor two-tone with NF at most 8.7 dB, power at most 1.3 mW at tt, S11 at most -12 dB, droop at most 2.5 dB and conversion gain at least 10 dB. Q1's input current sets most of the intercept (IIP3 short of -9 dBm at the cold corners, Model), so each attempt raised Q1's current by 1.5 within the power. Each was judged with `signoff sim signoff/ondrx24.toml BENCH --corner C` on the extracted core of a scratch copy (model at ff_cold, noise at ss_hot, s11 and rfgain at ss_hot and ff_cold, power at tt, headroom at ss_cold).
+
+| attempt | change | model IIP3 at ff_cold | NF at ss_hot | worst S11 | power at tt | V_CB at ss_cold |
+|---|---|---|---|---|---|---|
+| 1 | Q1 of twelve units at 72.5 µA, three R_E units, a 19 Ω series input resistance, choke 0.95 nH, ICR retuned by `make icr` | -6.44 dBm | 9.63 dB | -15.2 dB (ss_hot) | not run | not run |
+| 2 | Q1 of eight units at 109 µA, the mirror, DAC and reference scaled by 1.5, a 14 Ω series input resistance, choke 0.95 nH | -7.63 dBm | 8.42 dB | -15.6 dB (ff_cold) | 1.259 mW | 0.090 V |
+
+Attempt 1 kept the units' density, but four more units put 43.9 fF on the collector in place of 29.8 fF. The ICR's primary fell to 0.78 nH and its source resistance from 774 to 563 Ω, the conversion gain at ss_hot to 10.67 dB, and the noise figure at ss_hot passed the specification's 9 dB. A reviewer who had no part in it found the same on runs of its own (9.38 dB at ss_hot) and that the planted IIP3 fault would no longer fail its row. Attempt 2 keeps Q1's eight units, so the collector and the ICR stay as they were, and moves every HBT of the mirror to 109 µA a unit, so the branch ratios still follow unit counts. Q1's R_E is three units in parallel with the 14 Ω choke, Q_ref's six steps of two units in parallel (eight times Q1's branch), and Q_rep's four units in parallel in series with a share of eight. The DAC's units, switches and sink grow by 1.5, and the tester's reference becomes 0.435 mA through R_C units 1.5 times as wide, so the drops across R_C stay at 0.29 V. The series input resistance carries no DC, so it leaves the trim and V_CB alone.
+
+**Droop at ff_cold with the higher current.** Attempt 2 read 2.58 dB of droop at ff_cold, with the lowest gain at 21 GHz. Each change below was run with `signoff sim signoff/ondrx24.toml rfgain --corner ff_cold,ss_hot` on a scratch copy.
+
+| change | droop at ff_cold | droop at ss_hot | conversion gain at ss_hot |
+|---|---|---|---|
+| choke 0.85, 1.05 and 1.2 nH | 2.57 to 2.60 dB | 2.39 to 2.49 dB | |
+| C_in 36 and 42 µm | 2.58 dB | 2.44 and 2.47 dB | |
+| series resistance 10 and 19 Ω | 2.57 and 2.60 dB, S11 -13.5 and -19.0 dB | 2.43 dB | |
+| damping rppd 6 and 7 µm long | 2.63 and 2.70 dB | 2.52 and 2.67 dB | |
+| damping rppd 4.5 µm long | 2.50 dB | 2.22 dB | 12.29 dB |
+| ICR centre 25.8 GHz, L1 1.10 nH | 2.35 dB | 2.43 dB | 12.29 dB |
+
+The input network barely moves it. The band centre of 25.8 GHz is kept, since it leaves the damping and the gain as they were. The noise figure at ss_hot is then 8.52 dB. design/icr.py now centres at 25.8 GHz, and tests/test_icr.py holds the netlist to it.
+
+**DAC unit against the generator's mirror.** A DAC unit of 2.325 µm, 1.5 times the former one, gave 4.80 µA in place of 4.65 µA against the generator's 5 µm mirror, 3% less than 1.5 times the former unit's 3.30 µA. A reviewer who had no part in the change found that it moved every code's threshold up by 0.8 code, so that the code-15 trial at ss_hot with the reference at 1.15 was only 0.34% above the reference. With a unit of 2.4 µm the trim bench at the four corners and three skews gives codes 2 (ff_cold, 0.85) to 14 (ss_hot, 1.15) and errors within 3.7% (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
+
+**Input compression beyond the bench's levels.** With Q1 at 0.87 mA the gain at -18 dBm had fallen by less than 1 dB, so the p1db bench failed its measurement. It now runs levels up to -10 dBm.
+
+**Noise bench without the node shunt.** With the 10 GΩ shunt gone, the noise bench's operating point at ss_cold diverged, on the circuit before the linearity change too. The operating point that reads the source's temperature followed the mission-mode transient without a reset, so Newton's method started from the transient's last point with the LO running. A reset before it starts it from the nodesets, and the bench gives 5.52 dB at ss_cold on the circuit before the change (`signoff sim signoff/ondrx24.toml noise --corner ss_cold`).
+
