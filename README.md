@@ -36,10 +36,10 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 
 | port | direction | description |
 |---|---|---|
-| rf_in | in | RF input, 50 Ω, AC-coupled on chip through C_in (1.5 pF) |
+| rf_in | in | RF input, 50 Ω, AC-coupled on chip through a 14 Ω series resistance and C_in (1.5 pF) |
 | lo_p, lo_n | in | LO, AC-coupled on chip |
 | if_p, if_n | out | IF, 0 V common mode |
-| iref | in | reference current I_REF (0.29 mA) sunk by the tester, open in mission mode |
+| iref | in | reference current I_REF (0.435 mA) sunk by the tester, open in mission mode |
 | clk, rst_n, test_mode | in | trim clock (50 MHz), reset, trim request |
 | fuse_code[3:0] | in | fused code in mission mode |
 | quad_hold[1:0] | in | test only: 01 holds the lo_p gates on and the lo_n gates off, 10 the reverse, 11 turns all four off, 00 is normal operation |
@@ -71,7 +71,7 @@ Two items stay open in signoff/pending under keys without a colon, which signoff
 
 ### Layout
 
-The core is 602 by 144 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
+The core is 629 by 147 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
 
 ## Commands
 

@@ -4,16 +4,16 @@ ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP 
 
 ![drawn core](layout.png)
 
-The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 602 by 144 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
+The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 629 by 147 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
 
 ## Ports
 
 | port | direction | level | description |
 |---|---|---|---|
-| rf_in | in | 50 Ω, 0 V DC | RF input, coupled on chip through C_in (1.5 pF) |
+| rf_in | in | 50 Ω, 0 V DC | RF input, coupled on chip through a 14 Ω series resistance and C_in (1.5 pF) |
 | lo_p, lo_n | in | 0.4 V peak per side behind 50 Ω | LO at 23.9 GHz, coupled on chip |
 | if_p, if_n | out | 0 V common mode | differential IF |
-| iref | in | 0.29 mA sunk | the tester's reference current in test mode, open in mission mode |
+| iref | in | 0.435 mA sunk | the tester's reference current in test mode, open in mission mode |
 | clk | in | vdd logic | trim clock, 50 MHz |
 | rst_n | in | vdd logic | reset, asserted low asynchronously, released in two clock cycles |
 | test_mode | in | vdd logic | trim request, synchronised in two flip-flops |
@@ -32,7 +32,7 @@ The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 60
 | RF source | 50 Ω, 21 to 27 GHz |
 | LO | 23.9 GHz, 0.4 V peak per side open circuit behind 50 Ω, differential |
 | IF load | 0.3 pF per side |
-| reference current | 0.29 mA into iref in test mode |
+| reference current | 0.435 mA into iref in test mode |
 | trim clock | 50 MHz |
 
 Conversion gain is the differential IF voltage at 100 MHz over the incident RF voltage (half the source EMF).
@@ -115,7 +115,7 @@ The trim sets the LNA current to twice the tester's reference. It runs once on t
 
 1. Apply vdd, start the 50 MHz clock on clk, and hold test_mode low.
 2. Drive rst_n low for at least one clock cycle, then high. The FSM leaves reset two cycles later, and the DAC takes fuse_code.
-3. Sink 0.29 mA from iref, then raise test_mode. The replica and the comparator power up, and the FSM waits 16 cycles for the bias to recover before it tries the first bit.
+3. Sink 0.435 mA from iref, then raise test_mode. The replica and the comparator power up, and the FSM waits 16 cycles for the bias to recover before it tries the first bit.
 4. Wait for trim_done. The search takes four trials of ten cycles each, and trim_done rises within 61 cycles (1.22 µs) of test_mode's rise.
 5. Read trim_code[3:0] while trim_done is high. The FSM holds it for as long as test_mode stays high.
 6. Fuse the code and apply it on fuse_code[3:0].

@@ -13,8 +13,8 @@ The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, 
 | IF load | upper | R_D, R_X, R_X, R_D around one centre, each R_D as two halves of 30.5 µm in series, then the two C_IF |
 | gate returns | upper | the two 20 µm rppd laid along the row |
 | transistor array | upper | D R R R R A A A A F A A A A R R R R D: Q1's eight units (A) beside Q_ref (F) in the middle, Q_rep's eight (R) outside them, a dummy (D) at each end |
-| C_in | lower | across the channel from the middle of the array, its bottom plate on rf_in |
-| emitter resistors | lower | 26 R_E units of w = 4 µm, l = 4.63 µm (Q1's two, Q_ref's six, Q_rep's two and its share of 16), the branches interdigitated and mirror-symmetric with Q_rep's two beside Q1's two, a dummy at each end, then the 250 Ω base resistor |
+| C_in and R_in | lower | C_in across the channel from the middle of the array, its bottom plate on the match's 14 Ω series rppd (w = 20 µm, l = 0.8 µm) beside it, whose other end is rf_in |
+| emitter resistors | lower | 29 R_E units of w = 4 µm, l = 4.63 µm (Q1's three, Q_ref's twelve in six steps of two, Q_rep's four and its share of eight), the branches interdigitated and mirror-symmetric with Q_rep's units beside Q1's, Q1's third unit in the middle, each step of Q_ref's pair across the centre, a dummy at each end, then the 250 Ω base resistor |
 | C_E, C_B | lower | beside the LO coupling caps, below the gate returns |
 | DAC | upper | 31 unit PMOS (half units included) mirror-symmetric about bit 0, every gate on pbias and each switched group on a drain net of its own, a dummy at each end, well ties every eight units, the pull-up beside them |
 | follower | upper | its own well tied to its source |
@@ -41,7 +41,7 @@ The configuration signoff/ondrx24_core.toml checks the drawn core alone. DRC (th
 |---|---|---|---|---|---|
 | Q1 collector capacitance at 24 GHz, extracted (fF) | 29.8 | 32.0 | 32.9 | 26.8 | at most 35 |
 
-The extracted netlist gives the RF nets the wiring capacitance below. Of the emitter's 24.2 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
+The extracted netlist of the drawing before the linearity change gave the RF nets the wiring capacitance below, which was not read again after it. Of the emitter's 24.2 fF, 2.4 fF lies across C_in and 1.9 fF reaches the collector, so about 20 fF loads the input.
 
 | net | wiring capacitance (fF) |
 |---|---|
@@ -52,4 +52,4 @@ The extracted netlist gives the RF nets the wiring capacitance below. Of the emi
 
 The planted fault fault_layout (tests/faults/layout_quad_gates_swapped.patch) wires the gates of m3 and m4 to the opposite LO phases. Its drawing stays DRC-clean and the lvs check fails on it.
 
-The core measures 602 µm by 144 µm (86,655 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
+The core measures 629 µm by 147 µm (92,134 µm²). Wire resistance is not extracted in the sign-off, and the kit's antenna and density rules were not run.
