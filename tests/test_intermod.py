@@ -244,8 +244,13 @@ def write_corner(spec, corner, skip=None, garble=None):
         (folder / "run.log").write_text(f"tone_dbm = {levels[role]}\ntone_count = 2\n")
 
 
-def gather(spec, *corners):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "two_tone.py"), str(spec),
+def figures_of(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def gather(specs, *corners):
+    specs = [specs] if isinstance(specs, pathlib.Path) else specs
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "two_tone.py"), *map(str, specs),
                            "--corners", *corners], capture_output=True, text=True, cwd=ROOT,
                           env={"PYTHONPATH": str(ROOT)})
 
@@ -261,9 +266,31 @@ def test_gathering_prints_each_corner(tmp_path):
     assert found["tt.settled_margin_db"] == pytest.approx(-11)
     assert found["tt.settled_pass"] == 0
     assert found["checks_missed"] == 2
+    assert found["corners_unread"] == 0
 
 
 @pytest.mark.parametrize("skip, garble", [("high", None), (None, "tight")])
 def test_gathering_fails_on_a_missing_or_garbled_log(tmp_path, skip, garble):
     write_corner(tmp_path, "tt", skip=skip, garble=garble)
-    assert gather(tmp_path, "tt").returncode != 0
+    write_corner(tmp_path, "ff_cold")
+    result = gather(tmp_path, "tt", "ff_cold")
+    assert result.returncode != 0
+    assert figures_of(result.stdout)["corners_unread"] == 1
+    assert "ff_cold.iip3_low_dbm" in figures_of(result.stdout)
+
+
+def test_gathering_takes_each_run_from_one_of_several_folders(tmp_path):
+    write_corner(tmp_path / "first", "tt")
+    (tmp_path / "second").mkdir()
+    (tmp_path / "first" / "two_tone_tight").rename(tmp_path / "second" / "two_tone_tight")
+    result = gather([tmp_path / "first", tmp_path / "second"], "tt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["tt.tolerance_shift_db"] == pytest.approx(0.1)
+
+
+def test_gathering_fails_on_a_run_found_twice(tmp_path):
+    write_corner(tmp_path / "first", "tt")
+    write_corner(tmp_path / "second", "tt")
+    result = gather([tmp_path / "first", tmp_path / "second"], "tt")
+    assert result.returncode != 0
+    assert "not one" in result.stderr

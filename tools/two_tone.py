@@ -15,34 +15,45 @@ def run_figures(folder):
     return figures
 
 
-def corner_figures(spec, corner):
-    runs = {role: run_figures(spec / f"two_tone_{role}" / corner) for role in ROLES}
+def run_folder(specs, role, corner):
+    """The one run of a role at a corner among the spec folders of several runs."""
+    found = [spec / f"two_tone_{role}" / corner for spec in specs
+             if (spec / f"two_tone_{role}" / corner).is_dir()]
+    if len(found) != 1:
+        where = ", ".join(str(spec) for spec in specs)
+        raise MeasureError(f"{len(found)} runs of two_tone_{role} in {where}, not one")
+    return found[0]
+
+
+def corner_figures(specs, corner):
+    runs = {role: run_figures(run_folder(specs, role, corner)) for role in ROLES}
     return intermod.corner_summary(**runs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="IIP3 at two levels and the settling, convergence and slope checks of each "
-        "corner, from the spec folder of a two-tone run.")
-    parser.add_argument("spec", type=pathlib.Path, metavar="SPEC",
-                        help="the spec folder that signoff sim left")
+        "corner, from the spec folders of two-tone runs.")
+    parser.add_argument("specs", type=pathlib.Path, nargs="+", metavar="SPEC",
+                        help="the spec folders that signoff sim left, which hold each bench once")
     parser.add_argument("--corners", nargs="+", required=True)
     arguments = parser.parse_args(argv)
-    status = 0
+    unread = 0
     missed = 0
     for corner in arguments.corners:
         try:
-            figures = corner_figures(arguments.spec, corner)
+            figures = corner_figures(arguments.specs, corner)
         except MeasureError as error:
             print(f"two_tone: {corner}: {error}", file=sys.stderr)
-            status = 1
+            unread += 1
             continue
         for name, value in figures:
             print(f"{corner}.{name} = {value:.6g}")
             if name.endswith("_pass") and value != 1:
                 missed += 1
     print(f"checks_missed = {missed}")
-    return status
+    print(f"corners_unread = {unread}")
+    return 1 if unread else 0
 
 
 if __name__ == "__main__":

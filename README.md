@@ -26,9 +26,10 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 | design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the extracted core's collector and quad benches (`make icr`) |
 | layout/ | the core's drawing script, its picture script and a short reference |
 | benches/ | plain ngspice decks, one for each figure that the transistors give, the model's command bench with its block decks (benches/model/), and the FSM's self-checking bench around the model's trim loop (benches/fsm/) |
-| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted core's MOS fingers, the reading of the flow's reports, the compression of each stage of the chain and the datasheet's plots |
+| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted core's MOS fingers, the reading of the flow's reports, the compression of each stage of the chain, the two-tone's IIP3 and the datasheet's plots |
 | signoff/ | the configurations of the macro (models) and the drawn core (analog), the locked limits and the open items (signoff/pending) |
 | crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
+| two_tone/ | the configuration of the transistor two-tone, read only by `make two-tone` (doc/two_tone.md) |
 | doc/ | the datasheet with its plots, the design review table, the design notes, the records of runs outside CI and the picture of the core |
 
 ## Ports
@@ -82,6 +83,6 @@ The tests build the FSM and the core's drawing, run the unit tests of the measur
 
     make test
 
-The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
+The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make two-tone`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
 
 Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make datasheet-plots` draws the datasheet's curves from the folder of the last sign-off run and needs matplotlib as well. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key NAME:CHECK:ITEM holds that configuration at SIGNOFF OPEN at best, and `make test` prints every row of the file.
