@@ -1,0 +1,80 @@
+# Two-tone on the transistors
+
+The specification's IIP3 row is a model figure, whose third-order term is fitted from single-tone level runs. The two-tone below measures the IIP3 on the transistors, with the core simulated from its extraction and the coils, the generator, the quad bias and the comparator as in the sign-off run. It runs outside CI, because one run takes longer than the whole sign-off.
+
+Two tones of equal incident level at 24.10 and 24.11 GHz enter from the 50 Ω source of the bench, with the LO at 23.9 GHz and 0.4 V peak per side behind 50 Ω. The IF tones are at 200 and 210 MHz and the third-order products at 190 and 220 MHz, so every frequency of interest is a multiple of 10 MHz and one period of the record is exactly 100 ns. The macro is in mission mode at its fused code, after the operating-point search of the conversion-gain bench. The transient starts from the operating point with the LO and the tones on, runs for 400 ns at a 1 ps step and stores only v(if_p) and v(if_n) from 300 ns on. Each side gives IIP3 = P_tone + (P_fundamental − P_IM3) / 2, and the lower of the two sides is the figure.
+
+## Runs
+
+Each corner takes four runs, each a deck of its own that sets the tone level, the tone count and the tolerances around a common body (benches/common/two_tone.inc and two_tone_window.inc).
+
+| bench | tones | level per tone | reltol, vntol, abstol | step |
+|---|---|---|---|---|
+| two_tone_low | 24.10 and 24.11 GHz | -40 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
+| two_tone_high | 24.10 and 24.11 GHz | -35 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
+| two_tone_single | 24.10 GHz alone | -40 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
+| two_tone_tight | 24.10 and 24.11 GHz | -40 dBm | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps |
+
+The tones enter as a Norton current across the source's 50 Ω, whose own tone is turned off, which is the same source as two voltage tones in series behind 50 Ω. The tight run sets its tolerances after the search's last reset, because ngspice's `reset` returns the options of the control section to those of the deck.
+
+The IIP3 is trusted only where three checks hold at the corner.
+
+| check | run | condition |
+|---|---|---|
+| settled | two_tone_single against two_tone_low | the first tone alone leaves at least 20 dB less in the bins at 190 and 210 MHz than the lower of the two products |
+| converged | two_tone_tight against two_tone_low | each product moves less than 0.3 dB |
+| third order | two_tone_high against two_tone_low | each product rises 3 ± 0.3 dB per dB of input |
+
+A bias that still moves inside the window leaks into every bin of the fit, and the first tone alone shows how much lands 10 MHz either side of a tone, which is where the products of the two tones lie. The checks take the worse side of each pair.
+
+## Measurement
+
+`python3 -m measure two_tone` fits the two IF tones and the two products together with DC by least squares (model/figures.py, tone_amplitudes and iip3_dbm) over the whole periods of the 10 MHz spacing that end at the record's end, and prints each bin in dBV of the differential IF, the IIP3 and the window. It reads the tone level and count from the deck's log (tone_dbm, tone_count). Before the fit the record is interpolated onto a uniform grid of its median step. In the runs below 0.3 to 1.5% of ngspice's 1 ps steps and 4.9% of its 0.5 ps steps were cut short, and on such uneven points a strong tone outside the fit's bins leaks into them. On the uniform grid over whole periods that tone falls out, and the measurement's tests hold a record with 20 mV of it and one step in twenty cut short to its known IIP3 within 0.02 dB. In the runs the LO's leakage at the differential IF is near -100 dBV, so both fits agree within 0.01 dB, and the grid guards against a circuit or corner with more leakage.
+
+`tools/two_tone.py` gathers the four runs of each corner from the spec folders of the runs and prints the IIP3 at both levels and the three checks as `CORNER.NAME = VALUE` lines, each check with a pass figure of 1 or 0, and the count of missed checks. It exits non-zero when a log, a record, a tone or a figure is missing, when a line is garbled, or when the runs do not share a window or a level.
+
+    make two-tone
+
+runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, four runs side by side on one thread each (TWO_TONE_JOBS), and then the tool. A single run is
+
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt --out build/NAME
+
+## Results
+
+All runs below were made on the circuit of commit b1f5e93 with the decks of commit a83377a, each with `signoff sim two_tone/ondrx24_two_tone.toml BENCHES --corner CORNER --out build/NAME` and gathered with `PYTHONPATH=. python3 tools/two_tone.py SPEC... --corners CORNER`. They ran on a shared machine with a load of 8 to 16 on 8 cores, so the wall times are long for the work. The slope and the shift take the worse side. The search set code 5 at ff_cold and code 7 at tt.
+
+| corner | level per tone | fundamental (dBV) | IM3 at 190 and 220 MHz (dBV) | IIP3 | wall time | benches run together |
+|---|---|---|---|---|---|---|
+| ff_cold | -40 dBm | -33.99 | -92.53, -92.65 | -10.73 dBm | 50 min | two_tone_low two_tone_high |
+| ff_cold | -35 dBm | -29.06 | -77.16, -77.29 | -10.95 dBm | 50 min | two_tone_low two_tone_high |
+| ff_cold | -40 dBm, tight | -33.99 | -92.54, -92.65 | -10.73 dBm | 100 min | two_tone_tight |
+| ff_cold | -40 dBm, first tone alone | -33.97 | -164.95, -165.10 at 190 and 210 MHz | | 57 min | two_tone_single |
+| tt | -40 dBm | -36.14 | -96.32, -96.51 | -9.91 dBm | 50 min | two_tone_low |
+| tt | -35 dBm | -31.20 | -81.31, -81.47 | -9.94 dBm | 41 min | two_tone_high |
+| tt | -40 dBm, first tone alone | -36.13 | -134.97, -134.97 at 190 and 210 MHz | | 44 min | two_tone_single |
+
+The fundamental is the tone at 200 MHz, and each wall time includes the operating-point search.
+
+| check | ff_cold | tt | condition |
+|---|---|---|---|
+| settled: products over the first tone's residue | 72.3 dB | 38.5 dB | at least 20 dB |
+| converged: shift of the products with the tight tolerances | 0.006 dB | not run | less than 0.3 dB |
+| third order: slope of the products from -40 to -35 dBm | 3.07 | 3.01 | 3 ± 0.3 |
+
+Every check that was run holds, so the IIP3 at ff_cold is -10.73 dBm at -40 dBm per tone and -10.95 dBm at -35 dBm, and at tt -9.91 and -9.94 dBm. These agree with the model's -10.77 dBm at ff_cold and -9.74 dBm at tt in the datasheet's results table within 0.2 dB, and are short of the -9 dBm that the corners are closed to by 1.73 dB at ff_cold. ss_cold and ss_hot were not run, nor the tight run at tt. A run at ff_cold with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step (two_tone_tight with its option line changed, on a copy of the configuration) was terminated by a signal after 81 minutes, before it finished, and gave no figure.
+
+At ff_cold `tools/two_tone.py` printed for the three folders of its runs (the tt figures above come from each run's own output, since the tool needs all four runs of a corner):
+
+    ff_cold.iip3_low_dbm = -10.7295
+    ff_cold.iip3_high_dbm = -10.9481
+    ff_cold.settled_margin_db = 72.3018
+    ff_cold.settled_pass = 1
+    ff_cold.tolerance_shift_db = 0.0065
+    ff_cold.converged_pass = 1
+    ff_cold.im3_slope = 3.07364
+    ff_cold.slope_pass = 1
+    checks_missed = 0
+
+## Short window
+
+Before the settled window, the chain was checked with the window from 20 to 120 ns at tt and -40 dBm per tone (the same decks with `let settle = 20e-9`, run with `signoff sim` on a copy of the configuration). The IIP3 read -12.33 dBm with IM3 at -91.74 and -91.54 dBV, about 2.6 dB below the model's -9.74 dBm at tt, and the first tone alone left -100.95 dBV in the bin at 190 MHz and -100.58 dBV at 210 MHz, only 9.4 dB under the products. The fundamental was -36.13 dBV, a conversion gain of 13.9 dB at 200 MHz. With the tolerances of two_tone_tight the products rose to -89.34 and -89.07 dBV (IIP3 -13.56 dBm), and with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step to -88.66 and -88.36 dBV (IIP3 -13.92 dBm). In a window that starts before the bias settles, the products thus move by 2.4 dB with the tolerances and have not stopped at tenfold. The runs took 15, 30 and 40 minutes of wall time on a shared machine.
