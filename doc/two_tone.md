@@ -35,7 +35,7 @@ A bias that still moves inside the window leaks into every bin of the fit, and t
 
     make two-tone
 
-runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, four runs side by side on one thread each (TWO_TONE_JOBS), and then the tool. A single run is
+runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS), and then the tool. At the wall times of the results below, the four runs of a corner add up to about 4.3 hours of one core, and the tight run alone to 100 minutes. A single run is
 
     signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt --out build/NAME
 
@@ -77,4 +77,17 @@ At ff_cold `tools/two_tone.py` printed for the three folders of its runs (the tt
 
 ## Short window
 
-Before the settled window, the chain was checked with the window from 20 to 120 ns at tt and -40 dBm per tone (the same decks with `let settle = 20e-9`, run with `signoff sim` on a copy of the configuration). The IIP3 read -12.33 dBm with IM3 at -91.74 and -91.54 dBV, about 2.6 dB below the model's -9.74 dBm at tt, and the first tone alone left -100.95 dBV in the bin at 190 MHz and -100.58 dBV at 210 MHz, only 9.4 dB under the products. The fundamental was -36.13 dBV, a conversion gain of 13.9 dB at 200 MHz. With the tolerances of two_tone_tight the products rose to -89.34 and -89.07 dBV (IIP3 -13.56 dBm), and with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step to -88.66 and -88.36 dBV (IIP3 -13.92 dBm). In a window that starts before the bias settles, the products thus move by 2.4 dB with the tolerances and have not stopped at tenfold. The runs took 15, 30 and 40 minutes of wall time on a shared machine.
+The same chain with the window from 20 to 120 ns shows what the checks catch. With the four decks changed to `let settle = 20e-9` on a copy of the configuration, `make two-tone TWO_TONE_CONFIG=COPY TWO_TONE_CORNERS=tt TWO_TONE_JOBS=4` ran in 29 minutes and missed all three checks at tt.
+
+| figure | 20 ns window |
+|---|---|
+| IIP3 at -40 and -35 dBm | -12.33 and -10.83 dBm |
+| IM3 at -40 dBm, 190 and 220 MHz | -91.74 and -91.54 dBV |
+| IM3 at -35 dBm, 190 and 220 MHz | -79.60 and -79.59 dBV |
+| first tone alone at 190 and 210 MHz | -100.95 and -100.58 dBV |
+| settled margin | 8.8 dB |
+| IM3 with the tight tolerances | -89.34 and -89.07 dBV (IIP3 -13.56 dBm) |
+| tolerance shift | 2.47 dB |
+| slope | 2.39 |
+
+A further run of two_tone_tight with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step in the same window gave -88.66 and -88.36 dBV (IIP3 -13.92 dBm), so in a window that starts before the bias settles the products move with the tolerances and have not stopped at tenfold. From 300 ns on, the first tone's residue falls by 34 dB at tt and the tight tolerances move the products by 0.006 dB at ff_cold.
