@@ -17,39 +17,30 @@ SLOPE_TOLERANCE = 0.3
 
 def deck_settings(path):
     """tone_dbm and tone_count that a two-tone deck printed in its log."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        name, equals, value = line.partition(" = ")
-        if name.strip() not in ("tone_dbm", "tone_count") or not equals:
-            continue
-        if name.strip() in found:
-            raise MeasureError(f"{path}: {name.strip()} printed twice")
-        try:
-            found[name.strip()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: garbled line {line.strip()!r}")
+    found = read_figures(path, names=("tone_dbm", "tone_count"))
     for name in ("tone_dbm", "tone_count"):
-        if name not in found or not math.isfinite(found[name]):
+        if name not in found:
             raise MeasureError(f"{path}: the deck printed no {name}")
     if found["tone_count"] not in (1.0, 2.0):
         raise MeasureError(f"{path}: tone_count is {found['tone_count']:g}, not 1 or 2")
     return found["tone_dbm"], int(found["tone_count"])
 
 
-def read_figures(path):
-    """The 'name = value' lines of a run's log, each name once."""
+def read_figures(path, names=None):
+    """The 'name = value' lines of a run's log, each name once, only those in names where given.
+
+    A log of ngspice has other lines with ' = ' in them, so a deck's own
+    figures are read by name.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
         name, equals, value = line.partition(" = ")
-        if not equals:
-            continue
         name = name.strip()
+        if not equals or (names is not None and name not in names):
+            continue
         try:
             number = float(value)
         except ValueError:

@@ -61,7 +61,7 @@ The fundamental is the tone at 200 MHz, and each wall time includes the operatin
 | converged: shift of the products with the tight tolerances | 0.006 dB | not run | less than 0.3 dB |
 | third order: slope of the products from -40 to -35 dBm | 3.07 | 3.01 | 3 ± 0.3 |
 
-Every check that was run holds, so the IIP3 at ff_cold is -10.73 dBm at -40 dBm per tone and -10.95 dBm at -35 dBm, and at tt -9.91 and -9.94 dBm. These agree with the model's -10.77 dBm at ff_cold and -9.74 dBm at tt in the datasheet's results table within 0.2 dB, and are short of the -9 dBm that the corners are closed to by 1.73 dB at ff_cold. ss_cold and ss_hot were not run, nor the tight run at tt. A run at ff_cold with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step (two_tone_tight with its option line changed, on a copy of the configuration) was terminated by a signal after 81 minutes, before it finished, and gave no figure.
+Every check that was run holds, so the IIP3 at ff_cold is -10.73 dBm at -40 dBm per tone and -10.95 dBm at -35 dBm, and at tt -9.91 and -9.94 dBm. These agree with the model's -10.77 dBm at ff_cold and -9.74 dBm at tt in the datasheet's results table within 0.2 dB, and are short of the -9 dBm that the corners are closed to by 1.73 dB at ff_cold. ss_cold and ss_hot were not run, nor the tight run at tt. A run at ff_cold with reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.5 ps step (two_tone_tight with its option line changed, on a copy of the configuration) was ended after 81 minutes, before it finished, to free the cores for the runs on the circuit of the linearity change, and gave no figure.
 
 At ff_cold `tools/two_tone.py` printed for the three folders of its runs (the tt figures above come from each run's own output, since the tool needs all four runs of a corner):
 
