@@ -34,9 +34,13 @@ print ib_ua
 * measures then fail and void the run.
 
 * fast ramp
+* Without the node shunt, the trapezoidal rule stopped with 'timestep too
+* small' at the load HBT at ss_cold, so this ramp integrates with Gear. The
+* option goes after the reset, which would drop it.
 alterparam start_level=0
 alterparam ramp=10n
 reset
+option method=gear
 tran 2n 12u 0 20n
 let copy_current = i(vsense)
 let share = copy_current/op1.final

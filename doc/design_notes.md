@@ -244,3 +244,5 @@ The input network barely moves it. The band centre of 25.8 GHz is kept, since it
 
 **Noise bench without the node shunt.** With the 10 GΩ shunt gone, the noise bench's operating point at ss_cold diverged, on the circuit before the linearity change too. The operating point that reads the source's temperature followed the mission-mode transient without a reset, so Newton's method started from the transient's last point with the LO running. A reset before it starts it from the nodesets, and the bench gives 5.52 dB at ss_cold on the circuit before the change (`signoff sim signoff/ondrx24.toml noise --corner ss_cold`).
 
+
+**Startup bench without the node shunt.** The first clean-clone run after the shunt left (commit 741f0d7) failed row bias_startup at ss_cold, where the startup bench's load HBT stopped with 'timestep too small' 143 ns into the fast ramp. On a copy of that run's deck, Gear integration and a 2 ns time-step limit each gave the ramp (0.156 µs to 98%). The bench takes Gear for that ramp, and settles within 0.48 µs at the four corners (`signoff sim signoff/ondrx24.toml startup --corner tt,ss_cold,ss_hot,ff_cold`).
