@@ -21,7 +21,7 @@ from measure import spectrum, waveform  # noqa: E402
 CURVE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 BAND_GHZ = [21, 24, 27]
 ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-REFERENCE_MA = 0.29
+REFERENCE_MA = 0.435
 SIZE = (6.4, 3.6)
 
 

@@ -9,6 +9,8 @@ The locked corners pair slow devices with a low supply and worst-case passives, 
 | ss_bcs_passives | ss | wcs | bcs | 1.08 V | 85 C |
 | ff_wcs_passives | ff | bcs | wcs | 1.32 V | -40 C |
 
+The crossings were run before the linearity change of the design notes (Linearity) and not again on its circuit.
+
 The crossings are corners of crossings/ondrx24_crossings.toml, which includes the project's configuration and so holds every row to the same limit. Only the target below reads it, and CI's run is unchanged.
 
     make crossings

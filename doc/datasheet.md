@@ -39,33 +39,33 @@ Conversion gain is the differential IF voltage at 100 MHz over the incident RF v
 
 ## Results
 
-The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 208e4c1, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. Both configurations ended SIGNOFF PASS, and signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
+The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 741f0d7, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. In that run the startup bench stopped at ss_cold, and its row comes from `signoff sim signoff/ondrx24.toml startup --corner tt,ss_cold,ss_hot,ff_cold` on commit 4ec93b2, whose bench integrates that ramp with Gear. signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.43 dB, code 7 | 12.32 dB (ss_hot) | 4.32 dB | extracted |
-| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.13% | 3.07% (ss_hot) | 4.93% | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.44 dB | 12.34 dB (ss_hot) | 4.34 dB | extracted |
-| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.09 dB | 2.49 dB (ff_cold) | 0.51 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -17.0 dB | -14.0 dB (ff_cold) | 6.0 dB | extracted |
-| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.28 dB | 8.34 dB (ss_hot) | 0.66 dB | extracted |
-| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -9.74 dBm | -10.77 dBm (ff_cold) | 1.23 dB | model |
-| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 48.75 dB | 48.27 dB (ss_hot) | 3.27 dB | model |
-| model conversion gain against the transistors (model) | at most 1 dB | 0.17 dB | 0.31 dB (ff_cold) | 0.69 dB | model |
+| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.31 dB, code 7 | 12.36 dB (ss_hot) | 4.36 dB | extracted |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.25% | 3.40% (ss_cold) | 4.60% | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.38 dB (ss_hot) | 4.38 dB | extracted |
+| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.08 dB | 2.43 dB (ss_hot) | 0.57 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -18.4 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.51 dB | 8.46 dB (ss_hot) | 0.54 dB | extracted |
+| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -6.80 dBm | -7.53 dBm (ff_cold) | 4.47 dB | model |
+| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 50.59 dB | 50.18 dB (ss_hot) | 5.18 dB | model |
+| model conversion gain against the transistors (model) | at most 1 dB | 0.04 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
 | transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
-| LNA current error after trim (trim) | at most 8% | 0.17% | 3.07% (ss_hot) | 4.93% | extracted |
-| the same over 20 mismatch samples (trim) | at most 8% | | 3.86% (ss_hot, sample 3) | 4.14% | extracted |
-| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.09% (ff_cold, 1.15) | 4.91% | extracted |
-| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 10 | 2 (ff_cold, 0.85) and 13 (ss_cold and ss_hot, 1.15) | 1 and 1 codes | extracted |
-| LNA current error before trim at code 8, printed (trim) | none | 4.72% | 16.5% (ff_cold) | | extracted |
-| supply power in mission mode, iref open (power) | at most 1.7 mW | 0.854 mW | tt only | 0.85 mW | extracted |
-| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.305 V | 0.106 V (ss_cold) | 0.106 V | extracted |
-| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.26 V | 1.47 V (ff_cold) | 0.13 V | extracted |
-| input 1 dB compression, stretch (p1db) | at least -22 dBm | -19.4 dBm | tt only | 2.6 dB | extracted |
-| phase margin of the generator loop (bias_loop) | at least 45 deg | 89.5 deg | 87.3 deg (ff_cold) | 42.3 deg | schematic |
-| bias settling after a supply ramp (startup) | at most 5 µs | 0.26 µs | 0.46 µs (ss_hot) | 4.5 µs | schematic |
-| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 77.2 deg | 76.2 deg (ss_hot) | 31.2 deg | schematic |
-| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.14 µs | 1.45 µs (ss_cold) | 3.55 µs | schematic |
+| LNA current error after trim (trim) | at most 8% | 0.18% | 3.37% (ss_cold) | 4.63% | extracted |
+| the same over 20 mismatch samples (trim) | at most 8% | | 3.79% (ss_cold, sample 8) | 4.21% | extracted |
+| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.69% (ss_hot, 1.15) | 4.31% | extracted |
+| nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 11 | 2 (ff_cold, 0.85) and 14 (ss_hot, 1.15) | 1 and 0 codes | extracted |
+| LNA current error before trim at code 8, printed (trim) | none | 4.36% | 15.0% (ff_cold) | | extracted |
+| supply power in mission mode, iref open (power) | at most 1.7 mW | 1.242 mW | tt only | 0.46 mW | extracted |
+| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.289 V | 0.085 V (ss_cold) | 0.085 V | extracted |
+| Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.27 V | 1.48 V (ff_cold) | 0.12 V | extracted |
+| input 1 dB compression, stretch (p1db) | at least -22 dBm | -17.1 dBm | tt only | 4.9 dB | extracted |
+| phase margin of the generator loop (bias_loop) | at least 45 deg | 89.6 deg | 87.5 deg (ff_cold) | 42.5 deg | schematic |
+| bias settling after a supply ramp (startup) | at most 5 µs | 0.26 µs | 0.48 µs (ss_hot) | 4.5 µs | schematic |
+| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 85.0 deg | 84.0 deg (ss_hot) | 39.0 deg | schematic |
+| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.19 µs | 1.51 µs (ss_cold) | 3.49 µs | schematic |
 | comparator resolves 0.5% of I_REF both ways 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | | schematic |
 | failures of the FSM against the model's code table (fsm_bench) | 0 | 0 | | | logic |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | | logic |
@@ -73,15 +73,15 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
 
-The four planted faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 51.1% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -13.89 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS. The whole of `.ci/run` took 25.3 minutes of wall time on 8 cores (123.6 CPU-minutes over 157 simulations, the longest 379 s). A later clean-clone run on commit e6da7d6, after the model's reading of the MSB trial moved into the transistors' search, gave the same figures in 29.2 minutes (144.8 CPU-minutes over 157 simulations, the longest 408 s).
+The three circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.45 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run shared the machine with the transistor two-tones, so its 82 minutes of wall time say nothing of the sign-off's time.
 
-Two runs outside CI complete the record. Over 100 mismatch samples (the cases of `make trim-mismatch`) the trimmed error's mean + 3σ is 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85, within 8% (doc/trim_mismatch.md). At the crossings of the specification's ranges (`make crossings`) every row was met (doc/crossings.md). At the worst corner the model's IIP3 is 1.8 dB short of -9 dBm, the figure that the corners are closed to, although the specification's -12 dBm is met (signoff/pending). The LNA's input sets most of it. Fitted stage by stage from the model bench's level runs (`make compression-stages`, on the circuit of commit b1a3bd1 with a share of eighteen units), Q1's input current alone reaches -9.27 dBm at ff_cold, the collector -9.82 dBm and the quad's input -9.87 dBm, against -10.90 dBm at the IF output.
+The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) gives PLACEHOLDER_TWO_TONE. Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ was 6.13% at tt, 5.56% at ss_hot with the reference at 1.15 and 6.38% at ff_cold with the reference at 0.85 on the circuit before the linearity change, and those runs were not repeated on the present circuit. The crossings (`make crossings`, doc/crossings.md) were met on the circuit before the change and not run again.
 
 ## Curves
 
 Each plot is drawn by tools/datasheet_plots.py. The shaded band is 21 to 27 GHz.
 
-The conversion gain against RF frequency comes from `make gain-band` on the circuit of commit b1f5e93, outside CI. It runs `signoff sim gain_band/ondrx24_gain_band.toml gain_band --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/gain_band` and `signoff sim signoff/ondrx24.toml model --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/model`, then draws the plot and prints the table below. The LO sits 100 MHz below the RF at every point. Each line is the model's gain, fitted at its corner. The points are the extracted core's conversion gain at 21, 24 and 27 GHz from bench gain_band, which fuses the code that the transistors' search finds, as bench cg does, and runs one transient at each frequency at -40 dBm. Its figures at 24 GHz agree with those of bench cg in the results table to within 0.01 dB.
+The conversion gain against RF frequency comes from bench gain_band outside CI, `signoff sim gain_band/ondrx24_gain_band.toml gain_band --corner tt,ss_hot,ff_cold --samples 0 -j 3 --out build/gain_band` on commit 4ec93b2, and from the model bench of the sign-off run on commit 741f0d7 (the same circuit), drawn with `python3 tools/datasheet_plots.py --run RUN --band build/gain_band --out doc`. `make gain-band` runs the same bench with a model bench of its own. The LO sits 100 MHz below the RF at every point. Each line is the model's gain, fitted at its corner. The points are the extracted core's conversion gain at 21, 24 and 27 GHz from bench gain_band, which fuses the code that the transistors' search finds, as bench cg does, and runs one transient at each frequency at -40 dBm. Its figures at 24 GHz agree with those of bench cg in the results table to within 0.01 dB.
 
 ![conversion gain against RF frequency](datasheet_gain.png)
 
@@ -89,15 +89,15 @@ The model's error is its gain less the transistors' at the same point.
 
 | corner | RF (GHz) | model (dB) | transistors (dB) | model less transistors (dB) |
 |---|---|---|---|---|
-| tt | 21.0 | 13.55 | 12.95 | +0.60 |
-| tt | 24.0 | 14.30 | 14.44 | -0.14 |
-| tt | 27.0 | 12.41 | 12.39 | +0.02 |
-| ss_hot | 21.0 | 14.21 | 13.82 | +0.39 |
-| ss_hot | 24.0 | 12.40 | 12.34 | +0.07 |
-| ss_hot | 27.0 | 11.25 | 11.28 | -0.04 |
-| ff_cold | 21.0 | 12.67 | 11.84 | +0.83 |
-| ff_cold | 24.0 | 16.23 | 16.51 | -0.28 |
-| ff_cold | 27.0 | 14.11 | 14.14 | -0.03 |
+| tt | 21.0 | 13.80 | 13.19 | +0.60 |
+| tt | 24.0 | 14.32 | 14.34 | -0.02 |
+| tt | 27.0 | 12.52 | 12.43 | +0.09 |
+| ss_hot | 21.0 | 14.48 | 14.08 | +0.41 |
+| ss_hot | 24.0 | 12.55 | 12.38 | +0.16 |
+| ss_hot | 27.0 | 11.51 | 11.50 | +0.01 |
+| ff_cold | 21.0 | 12.61 | 11.81 | +0.80 |
+| ff_cold | 24.0 | 15.96 | 16.17 | -0.20 |
+| ff_cold | 27.0 | 13.90 | 13.85 | +0.05 |
 
 Every point is within 1 dB. The model reads high at 21 GHz at every corner, where its curve rises by 1.4 to 2.5 dB per GHz, so its error there is that of a lower band edge about 0.3 GHz below the transistors'.
 
