@@ -75,6 +75,19 @@ At ff_cold `tools/two_tone.py` printed for the three folders of its runs (the tt
     ff_cold.slope_pass = 1
     checks_missed = 0
 
+## Circuit of the linearity change
+
+After the linearity change of the design notes (Linearity), the runs below were made on the circuit of commit 741f0d7 with `signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/two_tone_final/low` and `signoff sim two_tone/ondrx24_two_tone.toml two_tone_high two_tone_single --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/two_tone_final/high_single`, beside a sign-off run on the same machine. For want of machine time before the record was closed, the runs at ss_cold and ss_hot, the high level and the first tone alone at tt, and the tight run at ff_cold were ended before they finished and gave no figure. The search set code 5 at ff_cold and code 7 at tt.
+
+| corner | level per tone | fundamental (dBV) | IM3 at 190 and 220 MHz (dBV) | IIP3 | model's iip3_dbm |
+|---|---|---|---|---|---|
+| ff_cold | -40 dBm | -34.31 | -99.78, -99.83 | -7.27 dBm | -7.53 dBm |
+| ff_cold | -35 dBm | -29.34 | -83.77, -83.86 | -7.79 dBm | |
+| ff_cold | -40 dBm, first tone alone | -34.30 | -164.86, -164.86 at 190 and 210 MHz | | |
+| tt | -40 dBm | -36.21 | -102.81, -103.00 | -6.70 dBm | -6.80 dBm |
+
+The model's figures are those of the sign-off run on the same commit. The checks that could be made hold at ff_cold: the products lie 65.0 dB above the first tone's residue and rise 3.20 dB per dB from -40 to -35 dBm. The convergence check was not made on this circuit. On the circuit before the change the tight tolerances moved the products by 0.006 dB at ff_cold with the same window, step and settings. The IIP3 at ff_cold, the worst corner of the model, is -7.27 dBm at -40 dBm per tone and -7.79 dBm at -35 dBm, and at tt -6.70 dBm, each above -9 dBm. The model is 0.26 dB below the transistors at ff_cold and 0.10 dB below at tt, within 0.5 dB. These figures come from each run's own output, since `tools/two_tone.py` needs all four runs of a corner.
+
 ## Short window
 
 The same chain with the window from 20 to 120 ns shows what the checks catch. With the four decks changed to `let settle = 20e-9` on a copy of the configuration, `make two-tone TWO_TONE_CONFIG=COPY TWO_TONE_CORNERS=tt TWO_TONE_JOBS=4` ran in 29 minutes and missed all three checks at tt.
