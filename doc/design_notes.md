@@ -212,7 +212,7 @@ The input current alone stays below -9 dBm at ff_cold and ss_cold, so no change 
 | 2 | IF series resistors R_X twice as long in the extracted core | -10.87 dBm | 16.02 dB |
 | 3 | Q1's current 22% higher, fused code 8 in place of 4 | -10.32 dBm (input current -8.26 dBm) | 16.97 dB |
 
-The quad's gate level and its IF load move the intercept by less than 0.1 dB. The current buys about 0.6 dB for 22%, so -9 dBm would take about twice Q1's current, which the 0.9 mW that the power is closed to at tt does not allow (0.854 mW now). That circuit stayed at -10.93 dBm. The share of sixteen units that came after it lands ff_cold on code 5 in place of 4, and the sign-off run on commit 208e4c1 gives -10.77 dBm there, 1.23 dB above the specification's -12 dBm. The row is listed in signoff/pending.
+The quad's gate level and its IF load move the intercept by less than 0.1 dB. The current buys about 0.6 dB for 22%, so -9 dBm would take about twice Q1's current, which the 0.9 mW that the power is closed to at tt does not allow (0.854 mW now). That circuit stayed at -10.93 dBm. The share of sixteen units that came after it lands ff_cold on code 5 in place of 4, and the sign-off run on commit 208e4c1 gives -10.77 dBm there, 1.23 dB above the specification's -12 dBm. It stayed in signoff/pending until the linearity change below.
 
 ## Linearity
 
@@ -237,6 +237,8 @@ Attempt 1 kept the units' density, but four more units put 43.9 fF on the collec
 | ICR centre 25.8 GHz, L1 1.10 nH | 2.35 dB | 2.43 dB | 12.29 dB |
 
 The input network barely moves it. The band centre of 25.8 GHz is kept, since it leaves the damping and the gain as they were. The noise figure at ss_hot is then 8.52 dB. design/icr.py now centres at 25.8 GHz, and tests/test_icr.py holds the netlist to it.
+
+**Kept circuit on the transistor two-tone.** Attempt 2 with the ICR at 25.8 GHz and the DAC unit below, on commit 741f0d7, gives a transistor two-tone IIP3 of -7.27 dBm at ff_cold and -6.70 dBm at tt at -40 dBm per tone (doc/two_tone.md), against -10.73 and -9.91 dBm before the change, so -9 dBm is reached with the first attempt that kept the noise figure. The runs at ss_cold and ss_hot were not finished.
 
 **DAC unit against the generator's mirror.** A DAC unit of 2.325 µm, 1.5 times the former one, gave 4.80 µA in place of 4.65 µA against the generator's 5 µm mirror, 3% less than 1.5 times the former unit's 3.30 µA. A reviewer who had no part in the change found that it moved every code's threshold up by 0.8 code, so that the code-15 trial at ss_hot with the reference at 1.15 was only 0.34% above the reference. With a unit of 2.4 µm the trim bench at the four corners and three skews gives codes 2 (ff_cold, 0.85) to 14 (ss_hot, 1.15) and errors within 3.7% (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
 
