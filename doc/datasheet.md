@@ -75,7 +75,7 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 
 The three circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.45 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run shared the machine with the transistor two-tones, so its 82 minutes of wall time say nothing of the sign-off's time. A clean-clone run on commit 4ec93b2, with the startup bench's fix, ended SIGNOFF PASS for both configurations.
 
-The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives -7.27 dBm at ff_cold and -6.70 dBm at tt, within 0.26 dB of the model. Its runs at ss_cold and ss_hot and its tight-tolerance run were not finished on the present circuit (signoff/pending). Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.12% at ff_cold with the reference at 0.85, the case with the least margin, and the cases at tt and at ss_hot with the reference at 1.15 were not run again on the present circuit. The crossings (`make crossings`, doc/crossings.md) were met on the circuit before the change and not run again.
+The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives -7.27 dBm at ff_cold and -6.70 dBm at tt, within 0.26 dB of the model. Its runs at ss_cold and ss_hot and its tight-tolerance run were not finished on the present circuit (signoff/pending). Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85, and the case at tt was not run again on the present circuit. The crossings (`make crossings`, doc/crossings.md) were met on the circuit before the change and not run again.
 
 ## Curves
 
