@@ -2,7 +2,7 @@
 
 module trim_loop #(
     parameter string CurrentTable = "",
-    // The unit is the DAC's step as Q1 carries it at tt (0.871 mA at code 7
+    // The unit is the DAC's step as Q1 carries it at tt (0.868 mA at code 7
     // with the half unit on, trim bench), a little above the mirror's 4.65 uA.
     parameter real   UnitCurrent = 4.95e-6,
     parameter real   BaseUnits = 14.5,
