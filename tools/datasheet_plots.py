@@ -15,18 +15,36 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from measure import spectrum, waveform  # noqa: E402
+from tools.merge_fingers import NetlistError, spice_number  # noqa: E402
 
 CURVE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 BAND_GHZ = [21, 24, 27]
 ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-REFERENCE_MA = 0.435
+REFERENCE_DECK = ROOT / "benches" / "common" / "reference.inc"
 SIZE = (6.4, 3.6)
 
 
 class PlotError(Exception):
     pass
+
+
+def nominal_reference_ma(path=REFERENCE_DECK):
+    """The tester's nominal reference current that the benches sink."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] != [".param"]:
+            continue
+        for word in words[1:]:
+            name, _, text = word.partition("=")
+            if name == "reference_nominal":
+                try:
+                    return spice_number(text) * 1e3
+                except NetlistError as error:
+                    raise PlotError(f"{path}: {error}")
+    raise PlotError(f"{path} sets no reference_nominal")
 
 
 def read_values(run):
@@ -144,9 +162,10 @@ def plot_s11(run, out):
 def plot_trim(values, out):
     axes = new_axes()
     skews = [0.85, 1.0, 1.15]
+    reference_ma = nominal_reference_ma()
     for corner in ALL_CORNERS:
         codes = [figure(values, "trim_range", f"{corner} iref_skew={skew}") for skew in skews]
-        axes.plot([REFERENCE_MA * skew for skew in skews], codes, "o-", label=corner)
+        axes.plot([reference_ma * skew for skew in skews], codes, "o-", label=corner)
     axes.axhspan(1, 14, color="0.9", zorder=0, label="codes allowed")
     axes.set_ylim(-0.5, 15.5)
     axes.set_xlabel("reference current I_REF (mA)")
