@@ -8,14 +8,15 @@ runs the three cases one after the other with `signoff sim signoff/ondrx24.toml 
 
 ## Results
 
-After the linearity change of the design notes (Linearity), which moved Q1 and the mirror to 1.5 times their current density and the reference to 0.435 mA, the two ends of the range were run again on commit 341e1f7 with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j 8`, and every sample completed without the node shunt.
+After the linearity change of the design notes (Linearity), which moved Q1 and the mirror to 1.5 times their current density and the reference to 0.435 mA, the three cases were run again with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j N`, the two ends of the range on commit 341e1f7 with 8 jobs and tt on commit 3d6b8e0 with 4 jobs, and every sample completed without the node shunt. The circuit is the same on both commits. The target is met in all three cases.
 
 | case | mean | sigma | worst | mean + 3σ |
 |---|---|---|---|---|
+| tt, reference 1.0 | +0.01% | 2.06% | +4.66% | 6.18% |
 | ss_hot, reference 1.15 | +1.91% | 1.58% | +6.81% | 6.66% |
 | ff_cold, reference 0.85 | -0.40% | 1.91% | -4.29% | 6.12% |
 
-The case at tt was not run on that circuit, whose 20 samples at each corner in CI give at most 3.79% (ss_cold, sample 8) on commit 741f0d7. Every run below was made before the change.
+At tt the codes of the samples run from 5 to 9 about the nominal code 7. CI's 20 samples at each corner give at most 3.79% (ss_cold, sample 8) on commit 741f0d7. Every run below was made before the change.
 
 The kept circuit (attempt 7 of the design notes, the current-steering DAC on the extracted core with a share of sixteen R_E units and Q_rep's emitter held at vdd in mission mode) gave the figures below on the circuit of commit 5e37324, and meets the target in all three cases. Each case ran as `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j 3`, the cases and samples of `make trim-mismatch`, and every sample completed.
 
