@@ -2,7 +2,7 @@
 
 The specification's IIP3 row is a model figure, whose third-order term is fitted from single-tone level runs. The two-tone below measures the IIP3 on the transistors, with the core simulated from its extraction and the coils, the generator, the quad bias and the comparator as in the sign-off run. It runs outside CI, because one run takes longer than the whole sign-off.
 
-Two tones of equal incident level at 24.10 and 24.11 GHz enter from the 50 Ω source of the bench, with the LO at 23.9 GHz and 0.4 V peak per side behind 50 Ω. The IF tones are at 200 and 210 MHz and the third-order products at 190 and 220 MHz, so every frequency of interest is a multiple of 10 MHz and one period of the record is exactly 100 ns. The macro is in mission mode at its fused code, after the operating-point search of the conversion-gain bench. The transient starts from the operating point with the LO and the tones on, runs for 400 ns at a 1 ps step and stores only v(if_p) and v(if_n) from 300 ns on. Each side gives IIP3 = P_tone + (P_fundamental − P_IM3) / 2, and the lower of the two sides is the figure.
+Two tones of equal incident level at 24.10 and 24.11 GHz enter from the 50 Ω source of the bench, with the LO at 23.9 GHz and 0.4 V peak per side behind 50 Ω. The IF tones are at 200 and 210 MHz and the third-order products at 190 and 220 MHz, so every frequency of interest is a multiple of 10 MHz and one period of the record is exactly 100 ns. The macro is in mission mode at its fused code, after the operating-point search of the conversion-gain bench. The transient starts from the operating point with the LO and the tones on, runs for 600 ns at a 1 ps step and stores only v(if_p) and v(if_n) from 500 ns on. The runs before commit 7403a20 ran for 400 ns and stored the window from 300 ns. Each side gives IIP3 = P_tone + (P_fundamental − P_IM3) / 2, and the lower of the two sides is the figure.
 
 ## Runs
 
@@ -77,16 +77,48 @@ At ff_cold `tools/two_tone.py` printed for the three folders of its runs (the tt
 
 ## Circuit of the linearity change
 
-After the linearity change of the design notes (Linearity), the runs below were made on the circuit of commit 741f0d7 with `signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/two_tone_final/low` and `signoff sim two_tone/ondrx24_two_tone.toml two_tone_high two_tone_single --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/two_tone_final/high_single`, beside a sign-off run on the same machine. For want of machine time before the record was closed, the runs at ss_cold and ss_hot, the high level and the first tone alone at tt, and the tight run at ff_cold were ended before they finished and gave no figure. The search set code 5 at ff_cold and code 7 at tt.
+After the linearity change of the design notes (Linearity) every corner was run with the window from 300 ns. ff_cold's runs at both levels and with the first tone alone, and tt's at -40 dBm, were made on commit 741f0d7 with `signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/two_tone_final/low` and `signoff sim two_tone/ondrx24_two_tone.toml two_tone_high two_tone_single --corner tt,ss_cold,ss_hot,ff_cold -j 8 --out build/two_tone_final/high_single`, beside a sign-off run, whose other runs were ended before they finished. All other runs of the table were made on commit 3d6b8e0, whose circuit and decks are those of 741f0d7, with eight runs side by side on the 8 cores and nothing else on the machine:
+
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_tight --corner ff_cold,ss_hot,ss_cold,tt -j 4 --out build/tt2/tight
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_low two_tone_high two_tone_single --corner ss_cold,ss_hot -j 3 --out build/tt2/ss
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_high two_tone_single --corner tt -j 1 --out build/tt2/tt
+
+A run at one tone level took 50 to 52 minutes of wall time and a tight run 101 to 104 minutes. The search set code 5 at ff_cold, 7 at tt and 10 at ss_cold and ss_hot.
 
 | corner | level per tone | fundamental (dBV) | IM3 at 190 and 220 MHz (dBV) | IIP3 | model's iip3_dbm |
 |---|---|---|---|---|---|
+| tt | -40 dBm | -36.21 | -102.81, -103.00 | -6.70 dBm | -6.80 dBm |
+| tt | -35 dBm | -31.24 | -86.96, -87.11 | -7.14 dBm | |
+| tt | -40 dBm, tight | -36.20 | -102.57, -102.90 | -6.82 dBm | |
+| tt | -40 dBm, first tone alone | -36.20 | -136.25, -136.15 at 190 and 210 MHz | | |
+| ss_cold | -40 dBm | -36.66 | -105.27, -105.28 | -5.72 dBm | -5.97 dBm |
+| ss_cold | -35 dBm | -31.68 | -88.79, -88.85 | -6.45 dBm | |
+| ss_cold | -40 dBm, tight | -36.64 | -104.64, -104.96 | -6.00 dBm | |
+| ss_cold | -40 dBm, first tone alone | -36.65 | -137.46, -137.90 at 190 and 210 MHz | | |
+| ss_hot | -40 dBm | -38.22 | -106.26, -107.11 | -5.98 dBm | -5.55 dBm |
+| ss_hot | -35 dBm | -33.24 | -91.23, -91.53 | -6.01 dBm | |
+| ss_hot | -40 dBm, tight | -38.23 | -105.77, -107.23 | -6.23 dBm | |
+| ss_hot | -40 dBm, first tone alone | -38.21 | -123.73, -123.91 at 190 and 210 MHz | | |
 | ff_cold | -40 dBm | -34.31 | -99.78, -99.83 | -7.27 dBm | -7.53 dBm |
 | ff_cold | -35 dBm | -29.34 | -83.77, -83.86 | -7.79 dBm | |
+| ff_cold | -40 dBm, tight | -34.30 | -99.81, -99.86 | -7.25 dBm | |
 | ff_cold | -40 dBm, first tone alone | -34.30 | -164.86, -164.86 at 190 and 210 MHz | | |
-| tt | -40 dBm | -36.21 | -102.81, -103.00 | -6.70 dBm | -6.80 dBm |
 
-The model's figures are those of the sign-off run on the same commit. The checks that could be made hold at ff_cold: the products lie 65.0 dB above the first tone's residue and rise 3.20 dB per dB from -40 to -35 dBm. The convergence check was not made on this circuit. On the circuit before the change the tight tolerances moved the products by 0.006 dB at ff_cold with the same window, step and settings. The IIP3 at ff_cold, the worst corner of the model, is -7.27 dBm at -40 dBm per tone and -7.79 dBm at -35 dBm, and at tt -6.70 dBm, each above -9 dBm. The model is 0.26 dB below the transistors at ff_cold and 0.10 dB below at tt, within 0.5 dB. These figures come from each run's own output, since `tools/two_tone.py` needs all four runs of a corner.
+The model's figures are those of the sign-off run on commit 4ec93b2, whose circuit is that of 741f0d7. `PYTHONPATH=. python3 tools/two_tone.py SPEC... --corners CORNER` over the folders of each corner's four runs gives the checks below.
+
+| check | tt | ss_cold | ss_hot | ff_cold | condition |
+|---|---|---|---|---|---|
+| settled: products over the first tone's residue | 33.1 dB | 32.2 dB | 16.6 dB, missed | 65.0 dB | at least 20 dB |
+| converged: shift of the products with the tight tolerances | 0.24 dB | 0.63 dB, missed | 0.49 dB, missed | 0.03 dB | less than 0.3 dB |
+| third order: slope of the products from -40 to -35 dBm | 3.18 | 3.30 | 3.12 | 3.20 | 3 ± 0.3 |
+
+At tt and ff_cold every check holds, so the IIP3 there is -6.70 and -7.27 dBm at -40 dBm per tone, above -9 dBm, and the model lies within 0.27 dB of it. The slope at ss_cold is 3.296 and holds by 0.004. At ss_cold the tight tolerances moved the lower product by 0.63 dB, and at ss_hot the window was not settled and the tolerances moved the lower product by 0.49 dB. Every figure at ss_cold and ss_hot, the tight runs included, lies between -6.45 and -5.72 dBm, above -9 dBm by more than 2.5 dB, but none of them is trusted by the three checks. The model lies 0.25 dB below the -40 dBm figure at ss_cold and 0.43 dB above it at ss_hot, and 0.68 dB above the tight figure at ss_hot.
+
+At ss_hot the residue is the gain still settling (design notes, Two-tone window at ss_hot), so the decks now store the window from 500 ns.
+
+### Window from 500 ns
+
+WINDOW500
 
 ## Short window
 
