@@ -66,9 +66,9 @@ doc/datasheet.md holds the results table, with the limit, the typical figure, th
 | SFDR in 300 MHz, stretch (model) | at least 45 dB | 50.59 dB | 50.18 dB (ss_hot) | 5.18 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -17.1 dBm | tt only | 4.9 dB | extracted |
 
-That run's macro configuration ended SIGNOFF FAIL on one item, row bias_startup at ss_cold, where the startup bench's load HBT stopped with 'timestep too small' once the node shunt was gone. The bench now integrates its fast ramp with Gear (design notes, Linearity), and a clean-clone run of `.ci/run` on commit 4ec93b2 ended SIGNOFF PASS for both configurations, with every row of the table above at the same figure. Both runs shared the machine with the transistor two-tones, so their wall times (82 and 42 minutes) say nothing of the sign-off's time on an idle machine, which was not measured after the change. `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
+That run's macro configuration ended SIGNOFF FAIL on one item, row bias_startup at ss_cold, where the startup bench's load HBT stopped with 'timestep too small' once the node shunt was gone. The bench now integrates its fast ramp with Gear (design notes, Linearity). Clean-clone runs of `.ci/run` on commits 4ec93b2 and 5f71286 ended SIGNOFF PASS for both configurations, with every row of the table above at the same figure. CI's run on commit 3d6b8e0 passed in 1780 s. The run on 5f71286 took 31.0 minutes beside two transistor two-tones, with 143.9 CPU-minutes of benches over 157 runs, the longest 466 s. `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
 
-Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -7.27 dBm at ff_cold, the model's worst corner, and -6.70 dBm at tt, within 0.26 dB of the model, where the circuit before the change gave -10.73 and -9.91 dBm. The runs at ss_cold and ss_hot and the tight-tolerance run were not finished on the present circuit, which signoff/pending lists. The open items of signoff/pending are printed by CI. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85, and the case at tt was not run again on the present circuit. The crossings of the specification's ranges (`make crossings`, doc/crossings.md) were met on the circuit before the change and not run again.
+Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -5.74 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. The circuit before the change gave -10.73 dBm at ff_cold. At ss_cold the tight-tolerance run moves the products by 0.56 dB, more than the 0.3 dB that the two-tone's convergence check allows, which signoff/pending lists. The open items of signoff/pending are printed by CI. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md).
 
 ### Layout
 

@@ -73,9 +73,18 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
 
-The three circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.45 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run shared the machine with the transistor two-tones, so its 82 minutes of wall time say nothing of the sign-off's time. A clean-clone run on commit 4ec93b2, with the startup bench's fix, ended SIGNOFF PASS for both configurations.
+The three circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.45 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run shared the machine with the transistor two-tones, so its 82 minutes of wall time say nothing of the sign-off's time. Clean-clone runs on commits 4ec93b2 and 5f71286, with the startup bench's fix, ended SIGNOFF PASS for both configurations with the same figures, and CI's run on commit 3d6b8e0 passed in 1780 s.
 
-The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives -7.27 dBm at ff_cold and -6.70 dBm at tt, within 0.26 dB of the model. Its runs at ss_cold and ss_hot and its tight-tolerance run were not finished on the present circuit (signoff/pending). Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85, and the case at tt was not run again on the present circuit. The crossings (`make crossings`, doc/crossings.md) were met on the circuit before the change and not run again.
+The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives the IIP3 below, each settled and at a slope of 3 within 0.3.
+
+| corner | transistors | model | model less transistors |
+|---|---|---|---|
+| tt | -6.70 dBm | -6.80 dBm | -0.10 dB |
+| ss_cold | -5.74 dBm | -5.97 dBm | -0.23 dB |
+| ss_hot | -5.87 dBm | -5.55 dBm | +0.32 dB |
+| ff_cold | -7.27 dBm | -7.53 dBm | -0.26 dB |
+
+At ss_cold the tight-tolerance run gives -5.99 dBm and moves the products by 0.56 dB, so the convergence check is missed there (signoff/pending). Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md).
 
 ## Curves
 

@@ -240,7 +240,7 @@ The input network barely moves it. The band centre of 25.8 GHz is kept, since it
 
 **Kept circuit on the transistor two-tone.** Attempt 2 with the ICR at 25.8 GHz and the DAC unit below, on commit 741f0d7, gives a transistor two-tone IIP3 of -7.27 dBm at ff_cold and -6.70 dBm at tt at -40 dBm per tone (doc/two_tone.md), against -10.73 and -9.91 dBm before the change, so -9 dBm is reached with the first attempt that kept the noise figure. On commit 3d6b8e0 the same window gives -5.72 dBm at ss_cold and -5.98 dBm at ss_hot (doc/two_tone.md).
 
-**Two-tone window at ss_hot.** With the window from 300 ns the first tone alone left -123.7 dBV in the bins at 190 and 210 MHz at ss_hot, only 16.6 dB under the products, against 20 dB required. The residue is not a drift of the DC, since a fit with a ramp and a parabola leaves it where it was, and it falls from ±10 to ±20 MHz about the tone. Fits of the tone's amplitude in 20 ns blocks of that record show the gain still falling, by 77, 66, 56 and 47 ppm a block, a time constant near 120 ns, and near 80 ns at tt and ss_cold. That is far longer than the thermal time constant of an npn13G2 unit in the kit's model (about 5 ns), so it is electrical, and the node was not found. The decks now store the 100 ns after the first 500 ns, four time constants at ss_hot.
+**Two-tone window at ss_hot.** With the window from 300 ns the first tone alone left -123.7 dBV in the bins at 190 and 210 MHz at ss_hot, only 16.6 dB under the products, against 20 dB required. The residue is not a drift of the DC, since a fit with a ramp and a parabola leaves it where it was, and it falls from ±10 to ±20 MHz about the tone. Fits of the tone's amplitude in 20 ns blocks of that record show the gain still falling, by 77, 66, 56 and 47 ppm a block, a time constant near 120 ns, and near 80 ns at tt and ss_cold. That is far longer than the thermal time constant of an npn13G2 unit in the kit's model (about 5 ns), so it is electrical, and the node was not found. The decks now store the 100 ns after the first 500 ns, four time constants at ss_hot. With that window (commit 7403a20) the residue at ss_hot is -137.9 dBV, 31.2 dB under the products, and the IIP3 there is -5.87 dBm (doc/two_tone.md).
 
 **DAC unit against the generator's mirror.** A DAC unit of 2.325 µm, 1.5 times the former one, gave 4.80 µA in place of 4.65 µA against the generator's 5 µm mirror, 3% less than 1.5 times the former unit's 3.30 µA. A reviewer who had no part in the change found that it moved every code's threshold up by 0.8 code, so that the code-15 trial at ss_hot with the reference at 1.15 was only 0.34% above the reference. With a unit of 2.4 µm the trim bench at the four corners and three skews gives codes 2 (ff_cold, 0.85) to 14 (ss_hot, 1.15) and errors within 3.7% (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
 

@@ -35,7 +35,7 @@ A bias that still moves inside the window leaks into every bin of the fit, and t
 
     make two-tone
 
-runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS), and then the tool. At the wall times of the results below, the four runs of a corner add up to about 4.3 hours of one core, and the tight run alone to 100 minutes. A single run is
+runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS), and then the tool. With the window from 500 ns and eight runs side by side on 8 cores, a run at one tone level takes about 62 minutes and the tight run about 130 minutes, so the four runs of a corner add up to about 5.3 hours of one core. A single run is
 
     signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt --out build/NAME
 
@@ -118,7 +118,44 @@ At ss_hot the residue is the gain still settling (design notes, Two-tone window 
 
 ### Window from 500 ns
 
-WINDOW500
+The runs below were made on commit 7403a20, whose decks store the window from 500 ns, with eight runs side by side on the 8 cores:
+
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_tight --corner ss_hot,ss_cold -j 2 --out build/tt3/tight
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_single two_tone_low two_tone_high --corner ss_hot,ss_cold -j 6 --out build/tt3/ss
+
+A run at one tone level took 62 to 63 minutes of wall time and a tight run 128 minutes, 45 minutes of it beside the crossings and a clean-clone CI run. The search set code 10 at both corners.
+
+| corner | level per tone | fundamental (dBV) | IM3 at 190 and 220 MHz (dBV) | IIP3 | model's iip3_dbm |
+|---|---|---|---|---|---|
+| ss_cold | -40 dBm | -36.66 | -105.22, -105.23 | -5.74 dBm | -5.97 dBm |
+| ss_cold | -35 dBm | -31.68 | -88.77, -88.85 | -6.46 dBm | |
+| ss_cold | -40 dBm, tight | -36.64 | -104.66, -104.77 | -5.99 dBm | |
+| ss_cold | -40 dBm, first tone alone | -36.65 | -158.47, -159.84 at 190 and 210 MHz | | |
+| ss_hot | -40 dBm | -38.22 | -106.48, -106.74 | -5.87 dBm | -5.55 dBm |
+| ss_hot | -35 dBm | -33.25 | -91.25, -91.39 | -6.00 dBm | |
+| ss_hot | -40 dBm, tight | -38.24 | -106.40, -106.80 | -5.92 dBm | |
+| ss_hot | -40 dBm, first tone alone | -38.22 | -137.91, -138.13 at 190 and 210 MHz | | |
+
+`PYTHONPATH=. python3 tools/two_tone.py build/tt3/ss/spec build/tt3/tight/spec --corners ss_cold ss_hot` printed the checks below.
+
+| check | ss_cold | ss_hot | condition |
+|---|---|---|---|
+| settled: products over the first tone's residue | 53.2 dB | 31.2 dB | at least 20 dB |
+| converged: shift of the products with the tight tolerances | 0.56 dB, missed | 0.08 dB | less than 0.3 dB |
+| third order: slope of the products from -40 to -35 dBm | 3.29 | 3.07 | 3 ± 0.3 |
+
+The later window settles both corners, and the first tone's residue at ss_hot falls by 14.2 dB, where 200 ns more at a time constant of 120 ns predict 14.5 dB. At ss_hot every check now holds, so the IIP3 there is -5.87 dBm at -40 dBm per tone, and the model lies 0.32 dB above it. At ss_cold the tight tolerances still move the lower product by 0.56 dB, with the window settled by 53 dB, so the figure there is not yet converged. Both of its runs at -40 dBm give -5.74 and -5.99 dBm, above -9 dBm by 3 dB, and the model lies 0.23 dB below the first and 0.02 dB above the second. A third step of the tolerances at ss_cold (reltol 1e-6, vntol 10 nV, abstol 0.01 pA, a 0.5 ps step) was not run, for want of the two hours or more that it takes.
+
+### Figures at each corner
+
+| corner | window from | IIP3 at -40 dBm per tone | model's iip3_dbm | model less transistors | checks |
+|---|---|---|---|---|---|
+| tt | 300 ns | -6.70 dBm | -6.80 dBm | -0.10 dB | all three hold |
+| ss_cold | 500 ns | -5.74 dBm | -5.97 dBm | -0.23 dB | converged missed (0.56 dB) |
+| ss_hot | 500 ns | -5.87 dBm | -5.55 dBm | +0.32 dB | all three hold |
+| ff_cold | 300 ns | -7.27 dBm | -7.53 dBm | -0.26 dB | all three hold |
+
+The lowest IIP3 on the transistors is -7.27 dBm at ff_cold, above -9 dBm by 1.73 dB, and the model is within 0.5 dB of the transistors at every corner. tt and ff_cold were settled by 33 and 65 dB with the earlier window and were not run again with the later one.
 
 ## Short window
 
