@@ -22,7 +22,7 @@ module model_tb #(
     parameter real   NoiseDensity = 1.6e-18,
     parameter real   LnaRatio = 8.0,
     parameter real   MsbResidual = 0.0,
-    parameter real   ReferenceCurrent = 0.435e-3,
+    parameter real   ReferenceCurrent = 0.0,
     parameter int    RunRf = 1
 );
 
@@ -69,6 +69,7 @@ module model_tb #(
     longint step_count;
 
     // trim code of the model's search
+    if (!(ReferenceCurrent > 0.0)) $fatal(1, "model_tb: ReferenceCurrent %g is not a current above zero", ReferenceCurrent);
     #1;
     code = chain[0].model.trim.search_code(ReferenceCurrent);
     $display("model_trim_code %0d", code);

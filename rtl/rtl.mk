@@ -26,8 +26,9 @@ $(RTL_BUILD)/unknown_outputs_reset_tb.vvp: $(FSM_TESTS)/unknown_outputs_fsm.sv $
 	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_fsm_reset_tb -o $@ $^
 
 # the self-checking bench around the model's trim loop
-$(RTL_BUILD)/fsm_bench.vvp: $(FSM_SOURCES) model/trim_loop.sv benches/fsm/fsm_bench.sv | $(RTL_BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s fsm_bench -o $@ $^
+$(RTL_BUILD)/fsm_bench.vvp: $(FSM_SOURCES) model/trim_loop.sv benches/fsm/fsm_bench.sv benches/common/reference.inc tools/reference.py | $(RTL_BUILD)
+	reference=$$($(PYTHON) tools/reference.py) || exit 1; \
+	$(IVERILOG) $(IVERILOG_FLAGS) -s fsm_bench -Pfsm_bench.NominalReference=$$reference -o $@ $(filter %.sv,$^)
 
 $(RTL_BUILD)/trim_fsm_cosim.vvp: $(FSM_SOURCES) rtl/trim_fsm_cosim.sv | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s trim_fsm_cosim -o $@ $^

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet_plots"
 sys.path.insert(0, str(ROOT / "tools"))
 from datasheet_plots import (  # noqa: E402
-    PlotError, band_errors, model_gain_at, nominal_reference_ma, read_values,
+    PlotError, band_errors, model_gain_at, read_values,
 )
 
 
@@ -72,23 +72,3 @@ def test_command_fails_on_a_missing_band_run(tmp_path):
     result = run(tmp_path, "model", "absent")
     assert result.returncode == 1
     assert "values.csv is missing" in result.stderr
-
-
-def test_reference_read_from_its_deck(tmp_path):
-    deck = tmp_path / "reference.inc"
-    deck.write_text("* nominal\n.param other=2m reference_nominal=0.87m\n")
-    assert nominal_reference_ma(deck) == pytest.approx(0.87)
-
-
-def test_reference_of_the_benches_is_positive():
-    assert 0.1 < nominal_reference_ma() < 2.0
-
-
-def test_reference_missing_or_garbled_fails(tmp_path):
-    deck = tmp_path / "reference.inc"
-    deck.write_text(".param reference=0.435m\n")
-    with pytest.raises(PlotError):
-        nominal_reference_ma(deck)
-    deck.write_text(".param reference_nominal=0.4x35m\n")
-    with pytest.raises(PlotError):
-        nominal_reference_ma(deck)

@@ -18,33 +18,16 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import spectrum, waveform  # noqa: E402
-from tools.merge_fingers import NetlistError, spice_number  # noqa: E402
+from tools.reference import ReferenceDeckError, nominal_reference  # noqa: E402
 
 CURVE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 BAND_GHZ = [21, 24, 27]
 ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-REFERENCE_DECK = ROOT / "benches" / "common" / "reference.inc"
 SIZE = (6.4, 3.6)
 
 
 class PlotError(Exception):
     pass
-
-
-def nominal_reference_ma(path=REFERENCE_DECK):
-    """The tester's nominal reference current that the benches sink."""
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] != [".param"]:
-            continue
-        for word in words[1:]:
-            name, _, text = word.partition("=")
-            if name == "reference_nominal":
-                try:
-                    return spice_number(text) * 1e3
-                except NetlistError as error:
-                    raise PlotError(f"{path}: {error}")
-    raise PlotError(f"{path} sets no reference_nominal")
 
 
 def read_values(run):
@@ -162,7 +145,7 @@ def plot_s11(run, out):
 def plot_trim(values, out):
     axes = new_axes()
     skews = [0.85, 1.0, 1.15]
-    reference_ma = nominal_reference_ma()
+    reference_ma = nominal_reference() * 1e3
     for corner in ALL_CORNERS:
         codes = [figure(values, "trim_range", f"{corner} iref_skew={skew}") for skew in skews]
         axes.plot([reference_ma * skew for skew in skews], codes, "o-", label=corner)
@@ -206,7 +189,7 @@ def main(argv=None):
             plot_s11(arguments.run, arguments.out)
             plot_trim(values, arguments.out)
             plot_noise(values, arguments.out)
-    except (PlotError, waveform.MeasureError) as error:
+    except (PlotError, ReferenceDeckError, waveform.MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

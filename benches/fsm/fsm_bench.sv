@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
-module fsm_bench;
+// The build sets NominalReference from the benches' reference deck.
+module fsm_bench #(parameter real NominalReference = 0.0);
 
   localparam real ClockPeriod = 20.0;
-  localparam real NominalReference = 0.435e-3;
   // a reference this far either side of a step's edge
   localparam real EdgeDistance = 1.0e-3;
   localparam int SearchCyclesMax = 200;
@@ -192,6 +192,7 @@ module fsm_bench;
     real above;
     int  result;
 
+    if (!(NominalReference > 0.0)) $fatal(1, "fsm_bench: NominalReference %g is not a current above zero", NominalReference);
     foreach (code_reached[code]) code_reached[code] = 0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
