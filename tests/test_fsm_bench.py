@@ -1,10 +1,14 @@
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from reference import nominal_reference  # noqa: E402
+
 WRAPPER = ROOT / "benches" / "fsm_bench.sh"
 TRIM_LOOP = ROOT / "model" / "trim_loop.sv"
 FAULT = ROOT / "tests" / "faults" / "fsm_kept_bit_inverted.patch"
@@ -43,9 +47,12 @@ def run(command, **kwargs):
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, **kwargs)
 
 
-def compile_bench(fsm, output):
+def compile_bench(fsm, output, reference=True):
     sources = [fsm, TRIM_LOOP, ROOT / "benches" / "fsm" / "fsm_bench.sv"]
-    result = run(["iverilog", "-g2012", "-s", "fsm_bench", "-o", str(output)] + [str(s) for s in sources])
+    command = ["iverilog", "-g2012", "-s", "fsm_bench", "-o", str(output)]
+    if reference:
+        command.append(f"-Pfsm_bench.NominalReference={nominal_reference():.12g}")
+    result = run(command + [str(s) for s in sources])
     assert result.returncode == 0, result.stderr
     return output
 
@@ -98,6 +105,13 @@ def test_loop_bad_table(tmp_path, text):
     result = loop_output(tmp_path, table)
     assert result.returncode != 0
     assert "codes" not in result.stdout
+
+
+def test_bench_without_the_nominal_reference_fails(tmp_path):
+    bare = compile_bench(ROOT / "rtl" / "trim_fsm.sv", tmp_path / "bare.vvp", reference=False)
+    result = run(["bash", str(WRAPPER), str(bare)])
+    assert result.returncode != 0
+    assert "NominalReference" in result.stderr + result.stdout
 
 
 def test_bench_passes_the_fsm_and_catches_the_fault(tmp_path):
