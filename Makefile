@@ -78,7 +78,8 @@ gain-band: rtl layout
 
 # the transistor two-tone on the extracted core at two levels, with the first
 # tone alone and tighter tolerances at the lower level, outside CI, the
-# corners side by side on one thread each
+# corners side by side on one thread each, then tolerances tighter again at the
+# corners where the tight run moved the products by 0.3 dB or more
 TWO_TONE_CONFIG ?= two_tone/ondrx24_two_tone.toml
 TWO_TONE_CORNERS ?= tt ss_cold ss_hot ff_cold
 TWO_TONE_BENCHES ?= two_tone_low two_tone_high two_tone_single two_tone_tight
@@ -87,7 +88,13 @@ two-tone: rtl layout
 	@mkdir -p build
 	signoff sim $(TWO_TONE_CONFIG) $(TWO_TONE_BENCHES) --corner $(subst $(eval) ,$(comma),$(TWO_TONE_CORNERS)) -j $(TWO_TONE_JOBS) --out build/two_tone > build/two_tone.log 2>&1; status=$$?; \
 	[ $$status = 0 ] || cat build/two_tone.log; \
-	PYTHONPATH=. $(PYTHON) tools/two_tone.py build/two_tone/spec --corners $(TWO_TONE_CORNERS) || status=1; exit $$status
+	specs=build/two_tone/spec; \
+	corners=$$(PYTHONPATH=. $(PYTHON) tools/two_tone.py $$specs --corners $(TWO_TONE_CORNERS) --unconverged) || status=1; \
+	if [ -n "$$corners" ]; then \
+		signoff sim $(TWO_TONE_CONFIG) two_tone_tighter --corner $$(echo $$corners | tr ' ' ,) -j $(TWO_TONE_JOBS) --out build/two_tone_tighter > build/two_tone_tighter.log 2>&1 || { status=1; cat build/two_tone_tighter.log; }; \
+		specs="$$specs build/two_tone_tighter/spec"; \
+	fi; \
+	PYTHONPATH=. $(PYTHON) tools/two_tone.py $$specs --corners $(TWO_TONE_CORNERS) || status=1; exit $$status
 
 # the datasheet's curves from the folder of the last sign-off run and of make gain-band
 datasheet-plots:

@@ -121,28 +121,32 @@ def tone_levels(time, value, tone_dbm, tone_count, tones=IF_TONES):
             ("iip3_dbm", iip3)] + window
 
 
-def corner_summary(low, high, single, tight):
+def corner_summary(low, high, single, tight, tighter=None):
     """IIP3 at two levels and the three checks on them, from the figures of each run.
 
     low and high are two-tone runs at two levels, single is the first tone alone at
-    the lower level and tight repeats the lower level with tighter tolerances. Each
-    check is printed with a pass figure of 1 or 0.
+    the lower level and tight repeats the lower level with tighter tolerances. Where
+    tight moved the products by 0.3 dB or more, tighter repeats it with tolerances
+    tighter again. The last step of the tolerances judges convergence, and the
+    converged IIP3 is that of the run before it. Each check is printed with a pass
+    figure of 1 or 0.
     """
     runs = {"low": low, "high": high, "single": single, "tight": tight}
-    needed = {"low": ("tone_dbm", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "window_start_ns"),
-              "high": ("tone_dbm", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "window_start_ns"),
-              "single": ("tone_dbm", "residue_lower_dbv", "residue_upper_dbv", "window_start_ns"),
-              "tight": ("tone_dbm", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "window_start_ns")}
-    for role, names in needed.items():
-        for name in names:
-            value = runs[role].get(name)
+    if tighter is not None:
+        runs["tighter"] = tighter
+    two_tone = ("tone_dbm", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "window_start_ns")
+    needed = {"low": two_tone, "high": two_tone, "tight": two_tone, "tighter": two_tone,
+              "single": ("tone_dbm", "residue_lower_dbv", "residue_upper_dbv", "window_start_ns")}
+    for role, run in runs.items():
+        for name in needed[role]:
+            value = run.get(name)
             if value is None or not math.isfinite(value):
                 raise MeasureError(f"the {role} run has no figure {name}")
     level = low["tone_dbm"]
     if not high["tone_dbm"] > level:
         raise MeasureError(f"the high level {high['tone_dbm']:g} dBm is not above the low {level:g} dBm")
-    for role in ("single", "tight"):
-        if runs[role]["tone_dbm"] != level:
+    for role in runs:
+        if role != "high" and runs[role]["tone_dbm"] != level:
             raise MeasureError(f"the {role} run is at {runs[role]['tone_dbm']:g} dBm, "
                                f"not at the low level {level:g} dBm")
     starts = {round(run["window_start_ns"], 1) for run in runs.values()}
@@ -156,7 +160,7 @@ def corner_summary(low, high, single, tight):
     residue = min(low[side] for side in sides) - max(single["residue_lower_dbv"],
                                                      single["residue_upper_dbv"])
     shift = max(abs(tight[side] - low[side]) for side in sides)
-    return [
+    summary = [
         ("tone_low_dbm", level),
         ("iip3_low_dbm", low["iip3_dbm"]),
         ("tone_high_dbm", high["tone_dbm"]),
@@ -169,7 +173,16 @@ def corner_summary(low, high, single, tight):
         ("settled_pass", float(residue >= SETTLED_MARGIN_DB)),
         ("iip3_tight_dbm", tight["iip3_dbm"]),
         ("tolerance_shift_db", shift),
-        ("converged_pass", float(shift < CONVERGED_SHIFT_DB)),
+    ]
+    converged = low
+    last_shift = shift
+    if tighter is not None:
+        last_shift = max(abs(tighter[side] - tight[side]) for side in sides)
+        converged = tight
+        summary += [("iip3_tighter_dbm", tighter["iip3_dbm"]), ("tighter_shift_db", last_shift)]
+    return summary + [
+        ("converged_pass", float(last_shift < CONVERGED_SHIFT_DB)),
+        ("iip3_converged_dbm", converged["iip3_dbm"]),
         ("im3_slope", slope),
         ("slope_pass", float(abs(slope - THIRD_ORDER_SLOPE) <= SLOPE_TOLERANCE)),
     ]

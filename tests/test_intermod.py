@@ -1,5 +1,6 @@
 import math
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -202,6 +203,52 @@ def test_a_shift_on_either_side_misses_convergence(tight):
     assert found["converged_pass"] == 0
 
 
+def ladder(tight, tighter):
+    return summary_with_third_step(two_tone_figures(-40, -110.0, -110.0, -9.0), tight, tighter)
+
+
+def summary_with_third_step(low, tight, tighter):
+    return dict(intermod.corner_summary(low, two_tone_figures(-35, -95.0, -95.0, -9.0),
+                                        single_figures(-40, -140.0, -140.0), tight, tighter))
+
+
+@pytest.mark.parametrize("tighter", [(-110.4, -110.5), (-110.6, -110.3)])
+def test_a_third_step_judges_convergence_and_gives_the_tight_figure(tighter):
+    found = ladder(two_tone_figures(-40, -110.5, -110.5, -9.25), two_tone_figures(-40, *tighter, -9.3))
+    assert found["tolerance_shift_db"] == pytest.approx(0.5)
+    assert found["tighter_shift_db"] == pytest.approx(0.2 if tighter[1] == -110.3 else 0.1)
+    assert found["converged_pass"] == 1
+    assert found["iip3_tight_dbm"] == -9.25
+    assert found["iip3_tighter_dbm"] == -9.3
+    assert found["iip3_converged_dbm"] == -9.25
+
+
+@pytest.mark.parametrize("tighter", [(-110.5, -110.1), (-110.1, -110.5)])
+def test_a_third_step_that_moves_misses_even_after_a_small_first(tighter):
+    found = ladder(two_tone_figures(-40, -110.1, -110.1, -9.05), two_tone_figures(-40, *tighter, -9.2))
+    assert found["tolerance_shift_db"] == pytest.approx(0.1)
+    assert found["tighter_shift_db"] == pytest.approx(0.4)
+    assert found["converged_pass"] == 0
+
+
+def test_without_a_third_step_the_low_figure_is_the_converged_one():
+    found = summary(two_tone_figures(-40, -110.0, -110.0, -9.0),
+                    two_tone_figures(-35, -95.0, -95.0, -9.0),
+                    single_figures(-40, -140.0, -140.0), two_tone_figures(-40, -110.1, -110.1, -9.05))
+    assert found["iip3_converged_dbm"] == -9.0
+    assert "tighter_shift_db" not in found
+
+
+@pytest.mark.parametrize("tighter", [
+    two_tone_figures(-35, -110.0, -110.0, -9.0),
+    dict(two_tone_figures(-40, -110.0, -110.0, -9.0), window_start_ns=500.0),
+    {"tone_dbm": -40, "im3_lower_dbv": -110.0, "iip3_dbm": -9.0, "window_start_ns": 300.0},
+])
+def test_a_third_step_at_another_level_or_window_or_without_a_side_fails(tighter):
+    with pytest.raises(MeasureError):
+        ladder(two_tone_figures(-40, -110.0, -110.0, -9.0), tighter)
+
+
 @pytest.mark.parametrize("change", [
     {"single": single_figures(-35, -140.0, -140.0)},
     {"tight": two_tone_figures(-35, -110.0, -110.0, -9.0)},
@@ -222,7 +269,7 @@ def test_a_summary_that_cannot_be_made_fails(change):
 # gathering tool
 
 
-def write_corner(spec, corner, skip=None, garble=None):
+def write_corner(spec, corner, skip=None, garble=None, tighter=None):
     posts = {
         "low": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110\nim3_upper_dbv = -111\n"
                "iip3_dbm = -9\nwindow_start_ns = 300\nwindow_ns = 100\n",
@@ -233,7 +280,10 @@ def write_corner(spec, corner, skip=None, garble=None):
         "tight": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110.1\nim3_upper_dbv = -111\n"
                  "iip3_dbm = -9.05\nwindow_start_ns = 300\nwindow_ns = 100\n",
     }
-    levels = {"low": -40, "high": -35, "single": -40, "tight": -40}
+    levels = {"low": -40, "high": -35, "single": -40, "tight": -40, "tighter": -40}
+    if tighter is not None:
+        posts["tighter"] = (f"first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = {tighter}\n"
+                            "im3_upper_dbv = -111\niip3_dbm = -9.1\nwindow_start_ns = 300\nwindow_ns = 100\n")
     for role, text in posts.items():
         folder = spec / f"two_tone_{role}" / corner
         folder.mkdir(parents=True)
@@ -294,3 +344,42 @@ def test_gathering_fails_on_a_run_found_twice(tmp_path):
     result = gather([tmp_path / "first", tmp_path / "second"], "tt")
     assert result.returncode != 0
     assert "not one" in result.stderr
+
+
+def write_unconverged_corner(spec, corner):
+    write_corner(spec, corner)
+    tight = spec / "two_tone_tight" / corner / "post.log"
+    tight.write_text(tight.read_text().replace("-110.1", "-110.6"))
+
+
+def test_gathering_lists_the_corners_that_need_a_third_step(tmp_path):
+    write_unconverged_corner(tmp_path, "ss_cold")
+    write_corner(tmp_path, "tt")
+    result = gather(tmp_path, "tt", "ss_cold", "--unconverged")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "ss_cold\n"
+
+
+def test_gathering_takes_the_third_step_from_another_folder(tmp_path):
+    write_unconverged_corner(tmp_path / "first", "ss_cold")
+    write_corner(tmp_path / "second", "ss_cold", tighter=-110.7)
+    for role in ("low", "high", "single", "tight"):
+        shutil.rmtree(tmp_path / "second" / f"two_tone_{role}")
+    specs = [tmp_path / "first", tmp_path / "second"]
+    result = gather(specs, "ss_cold")
+    assert result.returncode == 0, result.stderr
+    found = figures(result)
+    assert found["ss_cold.tolerance_shift_db"] == pytest.approx(0.6)
+    assert found["ss_cold.tighter_shift_db"] == pytest.approx(0.1)
+    assert found["ss_cold.converged_pass"] == 1
+    assert found["ss_cold.iip3_converged_dbm"] == pytest.approx(-9.05)
+    assert gather(specs, "ss_cold", "--unconverged").stdout == ""
+
+
+def test_gathering_fails_on_a_garbled_third_step(tmp_path):
+    write_corner(tmp_path, "ss_cold", tighter=-110.7)
+    log = tmp_path / "two_tone_tighter" / "ss_cold" / "post.log"
+    log.write_text(log.read_text().replace("-110.7", "-11o.7"))
+    result = gather(tmp_path, "ss_cold")
+    assert result.returncode != 0
+    assert figures_of(result.stdout)["corners_unread"] == 1

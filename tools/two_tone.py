@@ -6,6 +6,7 @@ from measure import intermod
 from measure.waveform import MeasureError
 
 ROLES = ("low", "high", "single", "tight")
+THIRD_STEP = "tighter"
 
 
 def run_figures(folder):
@@ -15,10 +16,13 @@ def run_figures(folder):
     return figures
 
 
-def run_folder(specs, role, corner):
-    """The one run of a role at a corner among the spec folders of several runs."""
+def run_folder(specs, role, corner, optional=False):
+    """The one run of a role at a corner among the spec folders of several runs, or None
+    for an optional role that none of them holds."""
     found = [spec / f"two_tone_{role}" / corner for spec in specs
              if (spec / f"two_tone_{role}" / corner).is_dir()]
+    if optional and not found:
+        return None
     if len(found) != 1:
         where = ", ".join(str(spec) for spec in specs)
         raise MeasureError(f"{len(found)} runs of two_tone_{role} in {where}, not one")
@@ -27,6 +31,9 @@ def run_folder(specs, role, corner):
 
 def corner_figures(specs, corner):
     runs = {role: run_figures(run_folder(specs, role, corner)) for role in ROLES}
+    third = run_folder(specs, THIRD_STEP, corner, optional=True)
+    if third is not None:
+        runs[THIRD_STEP] = run_figures(third)
     return intermod.corner_summary(**runs)
 
 
@@ -37,6 +44,9 @@ def main(argv=None):
     parser.add_argument("specs", type=pathlib.Path, nargs="+", metavar="SPEC",
                         help="the spec folders that signoff sim left, which hold each bench once")
     parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--unconverged", action="store_true",
+                        help=f"print only the corners whose tolerances have not converged and that "
+                        f"have no two_tone_{THIRD_STEP} run yet, one a line")
     arguments = parser.parse_args(argv)
     unread = 0
     missed = 0
@@ -47,12 +57,18 @@ def main(argv=None):
             print(f"two_tone: {corner}: {error}", file=sys.stderr)
             unread += 1
             continue
+        if arguments.unconverged:
+            found = dict(figures)
+            if found["converged_pass"] != 1 and "tighter_shift_db" not in found:
+                print(corner)
+            continue
         for name, value in figures:
             print(f"{corner}.{name} = {value:.6g}")
             if name.endswith("_pass") and value != 1:
                 missed += 1
-    print(f"checks_missed = {missed}")
-    print(f"corners_unread = {unread}")
+    if not arguments.unconverged:
+        print(f"checks_missed = {missed}")
+        print(f"corners_unread = {unread}")
     return 1 if unread else 0
 
 
