@@ -68,7 +68,7 @@ doc/datasheet.md holds the results table, with the limit, the typical figure, th
 
 That run's macro configuration ended SIGNOFF FAIL on one item, row bias_startup at ss_cold, where the startup bench's load HBT stopped with 'timestep too small' once the node shunt was gone. The bench now integrates its fast ramp with Gear (design notes, Linearity). Clean-clone runs of `.ci/run` on commits 4ec93b2 and 5f71286 ended SIGNOFF PASS for both configurations, with every row of the table above at the same figure. CI's run on commit 3d6b8e0 passed in 1780 s. The run on 5f71286 took 31.0 minutes beside two transistor two-tones, with 143.9 CPU-minutes of benches over 157 runs, the longest 466 s. `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
 
-Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -5.74 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. The circuit before the change gave -10.73 dBm at ff_cold. At ss_cold the tight-tolerance run moves the products by 0.56 dB, more than the 0.3 dB that the two-tone's convergence check allows, which signoff/pending lists. The open items of signoff/pending are printed by CI. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md).
+Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -5.74 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. The circuit before the change gave -10.73 dBm at ff_cold. At ss_cold a third step of the tolerances and the time step still moves the products by 0.48 dB, and the time step halved alone by 0.75 dB, more than the 0.3 dB that the two-tone's convergence check allows, which signoff/pending lists. Over those runs the IIP3 at ss_cold lies between -6.39 and -5.72 dBm. The open items of signoff/pending are printed by CI. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md).
 
 ### Layout
 

@@ -84,7 +84,7 @@ The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`
 | ss_hot | -5.87 dBm | -5.55 dBm | +0.32 dB |
 | ff_cold | -7.27 dBm | -7.53 dBm | -0.26 dB |
 
-At ss_cold the tight-tolerance run gives -5.99 dBm and moves the products by 0.56 dB, so the convergence check is missed there (signoff/pending). Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md).
+At ss_cold a third step of the tolerances and the time step still moves the products by 0.48 dB, and the time step halved alone by 0.75 dB, so the convergence check is missed there (signoff/pending). Over those runs the IIP3 at ss_cold lies between -6.39 and -5.72 dBm, and the model within 0.42 dB of each. Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md).
 
 ## Curves
 

@@ -14,15 +14,18 @@ Each corner takes four runs, each a deck of its own that sets the tone level, th
 | two_tone_high | 24.10 and 24.11 GHz | -35 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
 | two_tone_single | 24.10 GHz alone | -40 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
 | two_tone_tight | 24.10 and 24.11 GHz | -40 dBm | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps |
+| two_tone_tighter | 24.10 and 24.11 GHz | -40 dBm | 1e-6, 10 nV, 0.01 pA | 0.25 ps |
 
-The tones enter as a Norton current across the source's 50 Ω, whose own tone is turned off, which is the same source as two voltage tones in series behind 50 Ω. The tight run sets its tolerances after the search's last reset, because ngspice's `reset` returns the options of the control section to those of the deck.
+Where the tight run moves a product by 0.3 dB or more, two_tone_tighter takes the tolerances a step further, as the tight run did.
+
+The tones enter as a Norton current across the source's 50 Ω, whose own tone is turned off, which is the same source as two voltage tones in series behind 50 Ω. The tight and tighter runs set their tolerances after the search's last reset, because ngspice's `reset` returns the options of the control section to those of the deck.
 
 The IIP3 is trusted only where three checks hold at the corner.
 
 | check | run | condition |
 |---|---|---|
 | settled | two_tone_single against two_tone_low | the first tone alone leaves at least 20 dB less in the bins at 190 and 210 MHz than the lower of the two products |
-| converged | two_tone_tight against two_tone_low | each product moves less than 0.3 dB |
+| converged | the last step of the tolerances, two_tone_tight against two_tone_low or, where it ran, two_tone_tighter against two_tone_tight | each product moves less than 0.3 dB |
 | third order | two_tone_high against two_tone_low | each product rises 3 ± 0.3 dB per dB of input |
 
 A bias that still moves inside the window leaks into every bin of the fit, and the first tone alone shows how much lands 10 MHz either side of a tone, which is where the products of the two tones lie. The checks take the worse side of each pair.
@@ -31,11 +34,11 @@ A bias that still moves inside the window leaks into every bin of the fit, and t
 
 `python3 -m measure two_tone` fits the two IF tones and the two products together with DC by least squares (model/figures.py, tone_amplitudes and iip3_dbm) over the whole periods of the 10 MHz spacing that end at the record's end, and prints each bin in dBV of the differential IF, the IIP3 and the window. It reads the tone level and count from the deck's log (tone_dbm, tone_count). Before the fit the record is interpolated onto a uniform grid of its median step. In the runs below 0.3 to 1.5% of ngspice's 1 ps steps and 4.9% of its 0.5 ps steps were cut short, and on such uneven points a strong tone outside the fit's bins leaks into them. On the uniform grid over whole periods that tone falls out, and the measurement's tests hold a record with 20 mV of it and one step in twenty cut short to its known IIP3 within 0.02 dB. In the runs the LO's leakage at the differential IF is near -100 dBV, so both fits agree within 0.01 dB, and the grid guards against a circuit or corner with more leakage.
 
-`tools/two_tone.py` gathers the four runs of each corner from the spec folders of the runs and prints the IIP3 at both levels and the three checks as `CORNER.NAME = VALUE` lines, each check with a pass figure of 1 or 0, and the count of missed checks. It exits non-zero when a log, a record, a tone or a figure is missing, when a line is garbled, or when the runs do not share a window or a level.
+`tools/two_tone.py` gathers the four runs of each corner, and the tighter run where there is one, from the spec folders of the runs and prints the IIP3 at both levels and the three checks as `CORNER.NAME = VALUE` lines, each check with a pass figure of 1 or 0, and the count of missed checks. The converged IIP3 (iip3_converged_dbm) is that of the run before the last step of the tolerances. With `--unconverged` it prints only the corners that missed convergence and have no tighter run. It exits non-zero when a log, a record, a tone or a figure is missing, when a line is garbled, or when the runs do not share a window or a level.
 
     make two-tone
 
-runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS), and then the tool. With the window from 500 ns and eight runs side by side on 8 cores, a run at one tone level takes about 62 minutes and the tight run about 130 minutes, so the four runs of a corner add up to about 5.3 hours of one core. A single run is
+runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS). It then runs two_tone_tighter at the corners that the tool names with `--unconverged`, and the tool over both. With the window from 500 ns and eight runs side by side on 8 cores, a run at one tone level takes about 62 minutes and the tight run about 130 minutes, so the four runs of a corner add up to about 5.3 hours of one core. A single run is
 
     signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt --out build/NAME
 
@@ -144,14 +147,39 @@ A run at one tone level took 62 to 63 minutes of wall time and a tight run 128 m
 | converged: shift of the products with the tight tolerances | 0.56 dB, missed | 0.08 dB | less than 0.3 dB |
 | third order: slope of the products from -40 to -35 dBm | 3.29 | 3.07 | 3 ± 0.3 |
 
-The later window settles both corners, and the first tone's residue at ss_hot falls by 14.2 dB, where 200 ns more at a time constant of 120 ns predict 14.5 dB. At ss_hot every check now holds, so the IIP3 there is -5.87 dBm at -40 dBm per tone, and the model lies 0.32 dB above it. At ss_cold the tight tolerances still move the lower product by 0.56 dB, with the window settled by 53 dB, so the figure there is not yet converged. Both of its runs at -40 dBm give -5.74 and -5.99 dBm, above -9 dBm by 3 dB, and the model lies 0.23 dB below the first and 0.02 dB above the second. A third step of the tolerances at ss_cold (reltol 1e-6, vntol 10 nV, abstol 0.01 pA, a 0.5 ps step) was not run, for want of the two hours or more that it takes.
+The later window settles both corners, and the first tone's residue at ss_hot falls by 14.2 dB, where 200 ns more at a time constant of 120 ns predict 14.5 dB. At ss_hot every check now holds, so the IIP3 there is -5.87 dBm at -40 dBm per tone, and the model lies 0.32 dB above it. At ss_cold the tight tolerances still move the lower product by 0.56 dB, with the window settled by 53 dB, so the figure there is not yet converged. Both of its runs at -40 dBm give -5.74 and -5.99 dBm, above -9 dBm by 3 dB, and the model lies 0.23 dB below the first and 0.02 dB above the second. The runs below take the tolerances and the step further at ss_cold.
+
+### Third step at ss_cold
+
+The runs below were made at ss_cold on commit f495e7f, whose circuit and decks are those of 7403a20. Each is a deck of its own with the tolerances and the step of the table, around the common body, on a copy of the configuration, and the window from 300 ns is two_tone_window.inc with `let settle = 300e-9`. The run at 300 ns with reltol 1e-6 and a 0.25 ps step is the deck of two_tone_tighter with that window. They ran with five to six runs side by side on the 8 cores:
+
+    signoff sim COPY two_tone_tighter step_quarter tolerance_only high_tight --corner ss_cold -j 4 --out build/exp/run
+    signoff sim COPY tighter_quarter --corner ss_cold -j 1 --out build/exp/run5
+    signoff sim COPY step_only --corner ss_cold -j 1 --out build/exp/run7
+    signoff sim COPY uniform_1 uniform_0_5 --corner ss_cold -j 2 --out build/exp/run8
+
+two_tone_tighter was then the deck with a 0.5 ps step. The first rows of each window repeat the runs above. A step cut short is one more than 1% under the record's median step.
+
+| window from | reltol, vntol, abstol | step | steps cut short | IM3 at 190 and 220 MHz (dBV) | IIP3 | wall time |
+|---|---|---|---|---|---|---|
+| 300 ns | 1e-4, 1 µV, 1 pA | 1 ps | 1.8% | -105.27, -105.28 | -5.72 dBm | |
+| 300 ns | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps | 3.2% | -104.64, -104.96 | -6.00 dBm | |
+| 300 ns | 1e-5, 0.1 µV, 0.1 pA | 0.25 ps | none | -103.89, -104.55 | -6.39 dBm | 140 min |
+| 300 ns | 1e-6, 10 nV, 0.01 pA | 0.25 ps | 4.9% | -104.16, -104.84 | -6.25 dBm | 145 min |
+| 500 ns | 1e-4, 1 µV, 1 pA | 1 ps | 1.8% | -105.22, -105.23 | -5.74 dBm | |
+| 500 ns | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps | 3.2% | -104.66, -104.77 | -5.99 dBm | |
+| 500 ns | 1e-5, 0.1 µV, 0.1 pA | 1 ps | 45.8% | -102.28, -101.60 | -7.56 dBm | 79 min |
+| 500 ns | 1e-6, 10 nV, 0.01 pA | 0.5 ps | 49.2% | -106.49, -105.33 | -5.69 dBm | 153 min |
+| 500 ns, -35 dBm per tone | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps | 5.4% | -88.74, -88.83 | -6.47 dBm | 111 min |
+
+The fundamental lies at -36.65 ± 0.01 dBV in every run at -40 dBm per tone, so only the products move. With the window from 300 ns the tighter step moves the lower product by 0.48 dB from the tight run, against less than 0.3 dB, so the figure at ss_cold is still not converged. Halving the step at the tight tolerances moves it by 0.75 dB, and the tolerances a step tighter at 0.25 ps move it by 0.27 dB, so the step is what the products still follow. Where the tolerances are tighter than the step allows, ngspice's control of the truncation error cuts nearly half of the steps short, and the worse product moves by 3.6 dB up at the 1 ps step and by 1.8 dB down at the 0.5 ps step, against the run at the same step with tolerances ten times looser, so those two runs do not belong to the ladder. At -35 dBm per tone the tight tolerances move the products by 0.03 dB, and with them the slope from -40 dBm is 3.18 and 3.19 on the two sides. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm, above -9 dBm by 2.6 dB at least, and the model's -5.97 dBm lies within 0.42 dB of each.
 
 ### Figures at each corner
 
 | corner | window from | IIP3 at -40 dBm per tone | model's iip3_dbm | model less transistors | checks |
 |---|---|---|---|---|---|
 | tt | 300 ns | -6.70 dBm | -6.80 dBm | -0.10 dB | all three hold |
-| ss_cold | 500 ns | -5.74 dBm | -5.97 dBm | -0.23 dB | converged missed (0.56 dB) |
+| ss_cold | 500 ns | -5.74 dBm | -5.97 dBm | -0.23 dB | converged missed (0.56 dB, and 0.48 dB at the third step from 300 ns) |
 | ss_hot | 500 ns | -5.87 dBm | -5.55 dBm | +0.32 dB | all three hold |
 | ff_cold | 300 ns | -7.27 dBm | -7.53 dBm | -0.26 dB | all three hold |
 
