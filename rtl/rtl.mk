@@ -1,6 +1,7 @@
 RTL_BUILD ?= build/rtl
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 IVERILOG_FLAGS ?= -g2012 -Wall
 
 # The including Makefile keeps its own default goal.
