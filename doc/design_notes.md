@@ -242,7 +242,7 @@ The input network barely moves it. The band centre of 25.8 GHz is kept, since it
 
 **Two-tone window at ss_hot.** With the window from 300 ns the first tone alone left -123.7 dBV in the bins at 190 and 210 MHz at ss_hot, only 16.6 dB under the products, against 20 dB required. The residue is not a drift of the DC, since a fit with a ramp and a parabola leaves it where it was, and it falls from ±10 to ±20 MHz about the tone. Fits of the tone's amplitude in 20 ns blocks of that record show the gain still falling, by 77, 66, 56 and 47 ppm a block, a time constant near 120 ns, and near 80 ns at tt and ss_cold. That is far longer than the thermal time constant of an npn13G2 unit in the kit's model (about 5 ns), so it is electrical. A run of the first tone alone at ss_hot that stored the bias nodes over the whole 600 ns, at a 2 ps step, shows where it comes from (two_tone_single with the nodes saved, on a copy of the configuration, commit f495e7f). Averaged over 20 ns blocks, pbias starts 1.25 mV under its value at 600 ns and Q1's emitter 1.19 mV above it, and pbias, the emitter, the quad's gate bias, the collector and Q1's current all relax together with a time constant of 113 ns between 200 and 300 ns. That is the generator's loop restoring pbias, whose time constant is near 60 ns at tt and 150 ns at ss_hot (Trim too slow for the FSM on the extracted core). The decks now store the 100 ns after the first 500 ns, four time constants at ss_hot. With that window (commit 7403a20) the residue at ss_hot is -137.9 dBV, 31.2 dB under the products, and the IIP3 there is -5.87 dBm (doc/two_tone.md).
 
-**Two-tone convergence at ss_cold.** At ss_cold the transistor two-tone's products at -40 dBm per tone keep moving with the tolerances and the step, while at the other three corners the tight run moves them by 0.03 to 0.24 dB. Three attempts are recorded in doc/two_tone.md. With the window from 300 ns the tight run moved the lower product by 0.63 dB (build/tt2). With the window from 500 ns, which settled it by 53 dB, it moved by 0.56 dB (build/tt3). A third step from 300 ns, reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.25 ps step, moved it by 0.48 dB more, and the step halved alone by 0.75 dB (build/exp). The products do not shrink their moves by four for each halving of the step, as the trapezoidal rule's error would, and the first tone alone leaves only -158 dBV in their bins, so the error belongs to the two tones together. The cause is not found. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm at ss_cold, above -9 dBm by 2.6 dB, so signoff/pending keeps the check open with that range.
+**Two-tone convergence at ss_cold.** At ss_cold the transistor two-tone's products at -40 dBm per tone keep moving with the tolerances and the step, while at the other three corners the tight run moves them by 0.03 to 0.24 dB. Three attempts are recorded in doc/two_tone.md. With the window from 300 ns the tight run moved the lower product by 0.63 dB (build/tt2). With the window from 500 ns, which settled it by 53 dB, it moved by 0.56 dB (build/tt3). A third step from 300 ns, reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.25 ps step, moved it by 0.48 dB more, and the step halved alone by 0.75 dB (build/exp). The products do not shrink their moves by four for each halving of the step, as the trapezoidal rule's error would, and the first tone alone leaves only -158 dBV in their bins, so the error belongs to the two tones together. Runs at the tight tolerances with `trtol=1e6`, which leave every step at its largest, move the products by at most 0.20 dB from 1 to 0.5 ps and 0.24 dB from 0.5 to 0.25 ps (doc/two_tone.md, Third step at ss_cold), so the steps that ngspice's truncation control cuts short are the likely cause. The decks have not been changed to uniform steps. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm at ss_cold, above -9 dBm by 2.6 dB, so signoff/pending keeps the check open with that range.
 
 **DAC unit against the generator's mirror.** A DAC unit of 2.325 µm, 1.5 times the former one, gave 4.80 µA in place of 4.65 µA against the generator's 5 µm mirror, 3% less than 1.5 times the former unit's 3.30 µA. A reviewer who had no part in the change found that it moved every code's threshold up by 0.8 code, so that the code-15 trial at ss_hot with the reference at 1.15 was only 0.34% above the reference. With a unit of 2.4 µm the trim bench at the four corners and three skews gives codes 2 (ff_cold, 0.85) to 14 (ss_hot, 1.15) and errors within 3.7% (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
 

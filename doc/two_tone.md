@@ -172,6 +172,16 @@ two_tone_tighter was then the deck with a 0.5 ps step. The first rows of each wi
 | 500 ns | 1e-6, 10 nV, 0.01 pA | 0.5 ps | 49.2% | -106.49, -105.33 | -5.69 dBm | 153 min |
 | 500 ns, -35 dBm per tone | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps | 5.4% | -88.74, -88.83 | -6.47 dBm | 111 min |
 
+The uniform_1 and uniform_0_5 decks add `trtol=1e6` to the tight tolerances, so that the truncation error never cuts a step short, and step_only keeps the low run's tolerances at a 0.5 ps step. They finished after the runs above.
+
+| window from | reltol, vntol, abstol | step | steps cut short | IM3 at 190 and 220 MHz (dBV) | IIP3 | wall time |
+|---|---|---|---|---|---|---|
+| 300 ns | 1e-5, 0.1 µV, 0.1 pA, trtol 1e6 | 1 ps | none | -104.33, -104.43 | -6.16 dBm | 54 min |
+| 300 ns | 1e-5, 0.1 µV, 0.1 pA, trtol 1e6 | 0.5 ps | none | -104.13, -104.46 | -6.26 dBm | 92 min |
+| 500 ns | 1e-4, 1 µV, 1 pA | 0.5 ps | none | -104.16, -104.25 | -6.24 dBm | 120 min |
+
+With every step at its largest, halving the step from 1 to 0.5 ps moves the products by at most 0.20 dB, and from 0.5 ps to the 0.25 ps run above, which cut no step short either, by at most 0.24 dB. So the products converge with the step on a uniform grid, near -104.2 dBV and an IIP3 near -6.3 dBm. The steps that the truncation control cuts short are what moved them in the runs of the ladder. The decks of `make two-tone` keep that control, and no corner has yet been run with uniform steps at every level, so the check stays open.
+
 The fundamental lies at -36.65 ± 0.01 dBV in every run at -40 dBm per tone, so only the products move. With the window from 300 ns the tighter step moves the lower product by 0.48 dB from the tight run, against less than 0.3 dB, so the figure at ss_cold is still not converged. Halving the step at the tight tolerances moves it by 0.75 dB, and the tolerances a step tighter at 0.25 ps move it by 0.27 dB, so the step is what the products still follow. Where the tolerances are tighter than the step allows, ngspice's control of the truncation error cuts nearly half of the steps short, and the worse product moves by 3.6 dB up at the 1 ps step and by 1.8 dB down at the 0.5 ps step, against the run at the same step with tolerances ten times looser, so those two runs do not belong to the ladder. At -35 dBm per tone the tight tolerances move the products by 0.03 dB, and with them the slope from -40 dBm is 3.18 and 3.19 on the two sides. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm, above -9 dBm by 2.6 dB at least, and the model's -5.97 dBm lies within 0.42 dB of each.
 
 ### Figures at each corner
