@@ -77,12 +77,12 @@ gain-band: rtl layout
 	$(PYTHON) tools/datasheet_plots.py --only gain --model build/model --band build/gain_band --out doc
 
 # the transistor two-tone on the extracted core at two levels, with the first
-# tone alone and tighter tolerances at the lower level, outside CI, the
-# corners side by side on one thread each, then tolerances tighter again at the
-# corners where the tight run moved the products by 0.3 dB or more
+# tone alone and the step halved at the lower level, outside CI, the corners
+# side by side on one thread each, then the step quartered at the corners where
+# the half step moved the products by 0.3 dB or more, all on the same tolerances
 TWO_TONE_CONFIG ?= two_tone/ondrx24_two_tone.toml
 TWO_TONE_CORNERS ?= tt ss_cold ss_hot ff_cold
-TWO_TONE_BENCHES ?= two_tone_low two_tone_high two_tone_single two_tone_tight
+TWO_TONE_BENCHES ?= two_tone_low two_tone_high two_tone_single two_tone_half_step
 TWO_TONE_JOBS ?= $(words $(TWO_TONE_CORNERS))
 two-tone: rtl layout
 	@mkdir -p build
@@ -91,8 +91,8 @@ two-tone: rtl layout
 	specs=build/two_tone/spec; \
 	corners=$$(PYTHONPATH=. $(PYTHON) tools/two_tone.py $$specs --corners $(TWO_TONE_CORNERS) --unconverged) || status=1; \
 	if [ -n "$$corners" ]; then \
-		signoff sim $(TWO_TONE_CONFIG) two_tone_tighter --corner $$(echo $$corners | tr ' ' ,) -j $(TWO_TONE_JOBS) --out build/two_tone_tighter > build/two_tone_tighter.log 2>&1 || { status=1; cat build/two_tone_tighter.log; }; \
-		specs="$$specs build/two_tone_tighter/spec"; \
+		signoff sim $(TWO_TONE_CONFIG) two_tone_quarter_step --corner $$(echo $$corners | tr ' ' ,) -j $(TWO_TONE_JOBS) --out build/two_tone_quarter_step > build/two_tone_quarter_step.log 2>&1 || { status=1; cat build/two_tone_quarter_step.log; }; \
+		specs="$$specs build/two_tone_quarter_step/spec"; \
 	fi; \
 	PYTHONPATH=. $(PYTHON) tools/two_tone.py $$specs --corners $(TWO_TONE_CORNERS) || status=1; exit $$status
 

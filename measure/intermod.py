@@ -121,21 +121,22 @@ def tone_levels(time, value, tone_dbm, tone_count, tones=IF_TONES):
             ("iip3_dbm", iip3)] + window
 
 
-def corner_summary(low, high, single, tight, tighter=None):
+def corner_summary(low, high, single, half_step, quarter_step=None):
     """IIP3 at two levels and the three checks on them, from the figures of each run.
 
     low and high are two-tone runs at two levels, single is the first tone alone at
-    the lower level and tight repeats the lower level with tighter tolerances. Where
-    tight moved the products by 0.3 dB or more, tighter repeats it with tolerances
-    tighter again. The last step of the tolerances judges convergence, and the
-    converged IIP3 is that of the run before it. Each check is printed with a pass
-    figure of 1 or 0.
+    the lower level and half_step repeats the lower level at half the time step on
+    the same tolerances. Where half_step moved the products by 0.3 dB or more,
+    quarter_step repeats it at a quarter of the step. Convergence is judged by the
+    last halving of the step, half_step against low or quarter_step against
+    half_step, and the converged IIP3 is that of the run before it. Each check is
+    printed with a pass figure of 1 or 0.
     """
-    runs = {"low": low, "high": high, "single": single, "tight": tight}
-    if tighter is not None:
-        runs["tighter"] = tighter
+    runs = {"low": low, "high": high, "single": single, "half_step": half_step}
+    if quarter_step is not None:
+        runs["quarter_step"] = quarter_step
     two_tone = ("tone_dbm", "im3_lower_dbv", "im3_upper_dbv", "iip3_dbm", "window_start_ns")
-    needed = {"low": two_tone, "high": two_tone, "tight": two_tone, "tighter": two_tone,
+    needed = {"low": two_tone, "high": two_tone, "half_step": two_tone, "quarter_step": two_tone,
               "single": ("tone_dbm", "residue_lower_dbv", "residue_upper_dbv", "window_start_ns")}
     for role, run in runs.items():
         for name in needed[role]:
@@ -154,12 +155,12 @@ def corner_summary(low, high, single, tight, tighter=None):
         raise MeasureError(f"the runs' windows start at different times: {sorted(starts)} ns")
 
     sides = ("im3_lower_dbv", "im3_upper_dbv")
-    step = high["tone_dbm"] - level
-    slopes = [(high[side] - low[side]) / step for side in sides]
+    level_step = high["tone_dbm"] - level
+    slopes = [(high[side] - low[side]) / level_step for side in sides]
     slope = max(slopes, key=lambda value: abs(value - THIRD_ORDER_SLOPE))
     residue = min(low[side] for side in sides) - max(single["residue_lower_dbv"],
                                                      single["residue_upper_dbv"])
-    shift = max(abs(tight[side] - low[side]) for side in sides)
+    shift = max(abs(half_step[side] - low[side]) for side in sides)
     summary = [
         ("tone_low_dbm", level),
         ("iip3_low_dbm", low["iip3_dbm"]),
@@ -171,15 +172,16 @@ def corner_summary(low, high, single, tight, tighter=None):
         ("single_residue_dbv", max(single["residue_lower_dbv"], single["residue_upper_dbv"])),
         ("settled_margin_db", residue),
         ("settled_pass", float(residue >= SETTLED_MARGIN_DB)),
-        ("iip3_tight_dbm", tight["iip3_dbm"]),
-        ("tolerance_shift_db", shift),
+        ("iip3_half_step_dbm", half_step["iip3_dbm"]),
+        ("step_shift_db", shift),
     ]
     converged = low
     last_shift = shift
-    if tighter is not None:
-        last_shift = max(abs(tighter[side] - tight[side]) for side in sides)
-        converged = tight
-        summary += [("iip3_tighter_dbm", tighter["iip3_dbm"]), ("tighter_shift_db", last_shift)]
+    if quarter_step is not None:
+        last_shift = max(abs(quarter_step[side] - half_step[side]) for side in sides)
+        converged = half_step
+        summary += [("iip3_quarter_step_dbm", quarter_step["iip3_dbm"]),
+                    ("quarter_step_shift_db", last_shift)]
     return summary + [
         ("converged_pass", float(last_shift < CONVERGED_SHIFT_DB)),
         ("iip3_converged_dbm", converged["iip3_dbm"]),

@@ -150,8 +150,8 @@ def single_figures(tone_dbm, lower, upper):
             "window_start_ns": 300.0}
 
 
-def summary(low, high, single, tight):
-    return dict(intermod.corner_summary(low, high, single, tight))
+def summary(low, high, single, half_step):
+    return dict(intermod.corner_summary(low, high, single, half_step))
 
 
 def test_summary_of_a_settled_converged_third_order_corner():
@@ -168,7 +168,7 @@ def test_summary_of_a_settled_converged_third_order_corner():
     # the lower IM3 of the two against the higher residue of the two
     assert found["settled_margin_db"] == pytest.approx(24.0)
     assert found["settled_pass"] == 1
-    assert found["tolerance_shift_db"] == pytest.approx(0.2)
+    assert found["step_shift_db"] == pytest.approx(0.2)
     assert found["converged_pass"] == 1
 
 
@@ -194,40 +194,41 @@ def test_an_unsettled_residue_on_either_side_misses(residues):
     assert found["settled_pass"] == 0
 
 
-@pytest.mark.parametrize("tight", [(-110.5, -110.0), (-110.0, -109.5)])
-def test_a_shift_on_either_side_misses_convergence(tight):
+@pytest.mark.parametrize("half_step", [(-110.5, -110.0), (-110.0, -109.5)])
+def test_a_shift_on_either_side_misses_convergence(half_step):
     found = summary(two_tone_figures(-40, -110.0, -110.0, -9.0),
                     two_tone_figures(-35, -95.0, -95.0, -9.0),
-                    single_figures(-40, -140.0, -140.0), two_tone_figures(-40, *tight, -9.2))
-    assert found["tolerance_shift_db"] == pytest.approx(0.5)
+                    single_figures(-40, -140.0, -140.0), two_tone_figures(-40, *half_step, -9.2))
+    assert found["step_shift_db"] == pytest.approx(0.5)
     assert found["converged_pass"] == 0
 
 
-def ladder(tight, tighter):
-    return summary_with_third_step(two_tone_figures(-40, -110.0, -110.0, -9.0), tight, tighter)
+def ladder(half_step, quarter_step):
+    return dict(intermod.corner_summary(two_tone_figures(-40, -110.0, -110.0, -9.0),
+                                        two_tone_figures(-35, -95.0, -95.0, -9.0),
+                                        single_figures(-40, -140.0, -140.0),
+                                        half_step, quarter_step))
 
 
-def summary_with_third_step(low, tight, tighter):
-    return dict(intermod.corner_summary(low, two_tone_figures(-35, -95.0, -95.0, -9.0),
-                                        single_figures(-40, -140.0, -140.0), tight, tighter))
-
-
-@pytest.mark.parametrize("tighter", [(-110.4, -110.5), (-110.6, -110.3)])
-def test_a_third_step_judges_convergence_and_gives_the_tight_figure(tighter):
-    found = ladder(two_tone_figures(-40, -110.5, -110.5, -9.25), two_tone_figures(-40, *tighter, -9.3))
-    assert found["tolerance_shift_db"] == pytest.approx(0.5)
-    assert found["tighter_shift_db"] == pytest.approx(0.2 if tighter[1] == -110.3 else 0.1)
+@pytest.mark.parametrize("quarter_step", [(-110.4, -110.5), (-110.6, -110.3)])
+def test_a_third_step_judges_convergence_and_gives_the_half_step_figure(quarter_step):
+    found = ladder(two_tone_figures(-40, -110.5, -110.5, -9.25),
+                   two_tone_figures(-40, *quarter_step, -9.3))
+    assert found["step_shift_db"] == pytest.approx(0.5)
+    shift = 0.2 if quarter_step[1] == -110.3 else 0.1
+    assert found["quarter_step_shift_db"] == pytest.approx(shift)
     assert found["converged_pass"] == 1
-    assert found["iip3_tight_dbm"] == -9.25
-    assert found["iip3_tighter_dbm"] == -9.3
+    assert found["iip3_half_step_dbm"] == -9.25
+    assert found["iip3_quarter_step_dbm"] == -9.3
     assert found["iip3_converged_dbm"] == -9.25
 
 
-@pytest.mark.parametrize("tighter", [(-110.5, -110.1), (-110.1, -110.5)])
-def test_a_third_step_that_moves_misses_even_after_a_small_first(tighter):
-    found = ladder(two_tone_figures(-40, -110.1, -110.1, -9.05), two_tone_figures(-40, *tighter, -9.2))
-    assert found["tolerance_shift_db"] == pytest.approx(0.1)
-    assert found["tighter_shift_db"] == pytest.approx(0.4)
+@pytest.mark.parametrize("quarter_step", [(-110.5, -110.1), (-110.1, -110.5)])
+def test_a_third_step_that_moves_misses_even_after_a_small_first(quarter_step):
+    found = ladder(two_tone_figures(-40, -110.1, -110.1, -9.05),
+                   two_tone_figures(-40, *quarter_step, -9.2))
+    assert found["step_shift_db"] == pytest.approx(0.1)
+    assert found["quarter_step_shift_db"] == pytest.approx(0.4)
     assert found["converged_pass"] == 0
 
 
@@ -236,22 +237,22 @@ def test_without_a_third_step_the_low_figure_is_the_converged_one():
                     two_tone_figures(-35, -95.0, -95.0, -9.0),
                     single_figures(-40, -140.0, -140.0), two_tone_figures(-40, -110.1, -110.1, -9.05))
     assert found["iip3_converged_dbm"] == -9.0
-    assert "tighter_shift_db" not in found
+    assert "quarter_step_shift_db" not in found
 
 
-@pytest.mark.parametrize("tighter", [
+@pytest.mark.parametrize("quarter_step", [
     two_tone_figures(-35, -110.0, -110.0, -9.0),
     dict(two_tone_figures(-40, -110.0, -110.0, -9.0), window_start_ns=500.0),
     {"tone_dbm": -40, "im3_lower_dbv": -110.0, "iip3_dbm": -9.0, "window_start_ns": 300.0},
 ])
-def test_a_third_step_at_another_level_or_window_or_without_a_side_fails(tighter):
+def test_a_third_step_at_another_level_or_window_or_without_a_side_fails(quarter_step):
     with pytest.raises(MeasureError):
-        ladder(two_tone_figures(-40, -110.0, -110.0, -9.0), tighter)
+        ladder(two_tone_figures(-40, -110.0, -110.0, -9.0), quarter_step)
 
 
 @pytest.mark.parametrize("change", [
     {"single": single_figures(-35, -140.0, -140.0)},
-    {"tight": two_tone_figures(-35, -110.0, -110.0, -9.0)},
+    {"half_step": two_tone_figures(-35, -110.0, -110.0, -9.0)},
     {"high": two_tone_figures(-45, -95.0, -95.0, -9.0)},
     {"high": {"tone_dbm": -35, "im3_lower_dbv": -95.0, "iip3_dbm": -9.0, "window_start_ns": 300.0}},
     {"single": dict(single_figures(-40, -140.0, -140.0), window_start_ns=20.0)},
@@ -260,7 +261,7 @@ def test_a_summary_that_cannot_be_made_fails(change):
     runs = {"low": two_tone_figures(-40, -110.0, -110.0, -9.0),
             "high": two_tone_figures(-35, -95.0, -95.0, -9.0),
             "single": single_figures(-40, -140.0, -140.0),
-            "tight": two_tone_figures(-40, -110.0, -110.0, -9.0)}
+            "half_step": two_tone_figures(-40, -110.0, -110.0, -9.0)}
     runs.update(change)
     with pytest.raises(MeasureError):
         intermod.corner_summary(**runs)
@@ -269,7 +270,7 @@ def test_a_summary_that_cannot_be_made_fails(change):
 # gathering tool
 
 
-def write_corner(spec, corner, skip=None, garble=None, tighter=None):
+def write_corner(spec, corner, skip=None, garble=None, quarter_step=None):
     posts = {
         "low": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110\nim3_upper_dbv = -111\n"
                "iip3_dbm = -9\nwindow_start_ns = 300\nwindow_ns = 100\n",
@@ -277,13 +278,15 @@ def write_corner(spec, corner, skip=None, garble=None, tighter=None):
                 "iip3_dbm = -9\nwindow_start_ns = 300\nwindow_ns = 100\n",
         "single": "tone_dbv = -30\nresidue_lower_dbv = -140\nresidue_upper_dbv = -100\n"
                   "window_start_ns = 300\nwindow_ns = 100\n",
-        "tight": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110.1\nim3_upper_dbv = -111\n"
-                 "iip3_dbm = -9.05\nwindow_start_ns = 300\nwindow_ns = 100\n",
+        "half_step": "first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = -110.1\n"
+                     "im3_upper_dbv = -111\niip3_dbm = -9.05\nwindow_start_ns = 300\n"
+                     "window_ns = 100\n",
     }
-    levels = {"low": -40, "high": -35, "single": -40, "tight": -40, "tighter": -40}
-    if tighter is not None:
-        posts["tighter"] = (f"first_dbv = -30\nsecond_dbv = -30\nim3_lower_dbv = {tighter}\n"
-                            "im3_upper_dbv = -111\niip3_dbm = -9.1\nwindow_start_ns = 300\nwindow_ns = 100\n")
+    levels = {"low": -40, "high": -35, "single": -40, "half_step": -40, "quarter_step": -40}
+    if quarter_step is not None:
+        posts["quarter_step"] = (f"first_dbv = -30\nsecond_dbv = -30\n"
+                                 f"im3_lower_dbv = {quarter_step}\nim3_upper_dbv = -111\n"
+                                 "iip3_dbm = -9.1\nwindow_start_ns = 300\nwindow_ns = 100\n")
     for role, text in posts.items():
         folder = spec / f"two_tone_{role}" / corner
         folder.mkdir(parents=True)
@@ -319,7 +322,7 @@ def test_gathering_prints_each_corner(tmp_path):
     assert found["corners_unread"] == 0
 
 
-@pytest.mark.parametrize("skip, garble", [("high", None), (None, "tight")])
+@pytest.mark.parametrize("skip, garble", [("high", None), (None, "half_step")])
 def test_gathering_fails_on_a_missing_or_garbled_log(tmp_path, skip, garble):
     write_corner(tmp_path, "tt", skip=skip, garble=garble)
     write_corner(tmp_path, "ff_cold")
@@ -332,10 +335,10 @@ def test_gathering_fails_on_a_missing_or_garbled_log(tmp_path, skip, garble):
 def test_gathering_takes_each_run_from_one_of_several_folders(tmp_path):
     write_corner(tmp_path / "first", "tt")
     (tmp_path / "second").mkdir()
-    (tmp_path / "first" / "two_tone_tight").rename(tmp_path / "second" / "two_tone_tight")
+    (tmp_path / "first" / "two_tone_half_step").rename(tmp_path / "second" / "two_tone_half_step")
     result = gather([tmp_path / "first", tmp_path / "second"], "tt")
     assert result.returncode == 0, result.stderr
-    assert figures(result)["tt.tolerance_shift_db"] == pytest.approx(0.1)
+    assert figures(result)["tt.step_shift_db"] == pytest.approx(0.1)
 
 
 def test_gathering_fails_on_a_run_found_twice(tmp_path):
@@ -348,8 +351,8 @@ def test_gathering_fails_on_a_run_found_twice(tmp_path):
 
 def write_unconverged_corner(spec, corner):
     write_corner(spec, corner)
-    tight = spec / "two_tone_tight" / corner / "post.log"
-    tight.write_text(tight.read_text().replace("-110.1", "-110.6"))
+    half_step = spec / "two_tone_half_step" / corner / "post.log"
+    half_step.write_text(half_step.read_text().replace("-110.1", "-110.6"))
 
 
 def test_gathering_lists_the_corners_that_need_a_third_step(tmp_path):
@@ -362,23 +365,23 @@ def test_gathering_lists_the_corners_that_need_a_third_step(tmp_path):
 
 def test_gathering_takes_the_third_step_from_another_folder(tmp_path):
     write_unconverged_corner(tmp_path / "first", "ss_cold")
-    write_corner(tmp_path / "second", "ss_cold", tighter=-110.7)
-    for role in ("low", "high", "single", "tight"):
+    write_corner(tmp_path / "second", "ss_cold", quarter_step=-110.7)
+    for role in ("low", "high", "single", "half_step"):
         shutil.rmtree(tmp_path / "second" / f"two_tone_{role}")
     specs = [tmp_path / "first", tmp_path / "second"]
     result = gather(specs, "ss_cold")
     assert result.returncode == 0, result.stderr
     found = figures(result)
-    assert found["ss_cold.tolerance_shift_db"] == pytest.approx(0.6)
-    assert found["ss_cold.tighter_shift_db"] == pytest.approx(0.1)
+    assert found["ss_cold.step_shift_db"] == pytest.approx(0.6)
+    assert found["ss_cold.quarter_step_shift_db"] == pytest.approx(0.1)
     assert found["ss_cold.converged_pass"] == 1
     assert found["ss_cold.iip3_converged_dbm"] == pytest.approx(-9.05)
     assert gather(specs, "ss_cold", "--unconverged").stdout == ""
 
 
 def test_gathering_fails_on_a_garbled_third_step(tmp_path):
-    write_corner(tmp_path, "ss_cold", tighter=-110.7)
-    log = tmp_path / "two_tone_tighter" / "ss_cold" / "post.log"
+    write_corner(tmp_path, "ss_cold", quarter_step=-110.7)
+    log = tmp_path / "two_tone_quarter_step" / "ss_cold" / "post.log"
     log.write_text(log.read_text().replace("-110.7", "-11o.7"))
     result = gather(tmp_path, "ss_cold")
     assert result.returncode != 0

@@ -5,8 +5,8 @@ import sys
 from measure import intermod
 from measure.waveform import MeasureError
 
-ROLES = ("low", "high", "single", "tight")
-THIRD_STEP = "tighter"
+ROLES = ("low", "high", "single", "half_step")
+THIRD_STEP = "quarter_step"
 
 
 def run_figures(folder):
@@ -45,7 +45,7 @@ def main(argv=None):
                         help="the spec folders that signoff sim left, which hold each bench once")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--unconverged", action="store_true",
-                        help=f"print only the corners whose tolerances have not converged and that "
+                        help=f"print only the corners whose half step has not converged and that "
                         f"have no two_tone_{THIRD_STEP} run yet, one a line")
     arguments = parser.parse_args(argv)
     unread = 0
@@ -59,7 +59,7 @@ def main(argv=None):
             continue
         if arguments.unconverged:
             found = dict(figures)
-            if found["converged_pass"] != 1 and "tighter_shift_db" not in found:
+            if found["converged_pass"] != 1 and "quarter_step_shift_db" not in found:
                 print(corner)
             continue
         for name, value in figures:
