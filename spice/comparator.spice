@@ -60,13 +60,13 @@ xm_held_n_p_feedback held_n held held_n_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm_held_n_n_set held_n set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_held_n_n_feedback held_n held vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* SR latch cleared outside the search
+* Without it a drawn cell, which keeps no nodeset, would rest at the SR latch's
+* metastable point in mission mode and draw crossover current.
+xm_reset_held_n held_n replica_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ over twice the 0.9u that flips a held decision at ss, fully off in test mode
+
 * output inverter
 xm_out_p decision held_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_out_n decision held_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* power-up state
-* Without it the operating point leaves the SR latch at its metastable point,
-* where it draws crossover current in every transient started from there.
-.nodeset v(held)=0 v(held_n)=1.2
 
 .ends comparator
