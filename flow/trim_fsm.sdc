@@ -13,9 +13,9 @@ set_load 0.01 [all_outputs]
 # A fifth of the period is left outside on each side. compare comes from the
 # comparator's latch, which holds it for a whole cycle after strobe.
 # dac_code, half_on, replica_on and strobe drive the core beside the FSM, and
-# trim_code and trim_done leave the macro for the tester. rst_n and test_mode
-# are asynchronous and fuse_code is static, but they get the same budget so
-# that every port path stays timed.
+# trim_code and trim_done leave the macro for the tester. rst_n, standby and
+# test_mode are asynchronous and fuse_code is static, but they get the same
+# budget so that every port path stays timed.
 set io_delay [expr {0.2 * $clk_period}]
 set_input_delay -max $io_delay -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs

@@ -4,6 +4,7 @@ module trim_fsm (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_mode,
+    input  logic       standby,
     input  logic       compare,
     input  logic [3:0] fuse_code,
     output logic [3:0] dac_code,
@@ -18,6 +19,10 @@ module trim_fsm (
   // The DAC's sink closes with replica_on and moves pbias, so the MSB trial
   // waits until the bias generator has recovered.
   localparam int WakeCycles = 16;
+  // After standby the bias takes up to 2 us to wake, and a trial strobed on a
+  // bias still rising keeps every bit and ends near code 15, +32 to +36%,
+  // which a tester would fuse.
+  localparam int StandbyWakeCycles = 128;
 
   typedef enum logic [2:0] {
     Idle,
@@ -29,6 +34,11 @@ module trim_fsm (
 
   logic       reset_meta;
   logic       reset_n;
+  logic       sleep_n;
+  logic       awake_meta;
+  logic       awake;
+  logic [6:0] bias_count;
+  logic       bias_waking;
   logic       test_meta;
   logic       test_sync;
   state_t     state;
@@ -43,16 +53,42 @@ module trim_fsm (
     if (!rst_n) {reset_n, reset_meta} <= 2'b00;
     else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
-  // test_mode synchroniser
+  // standby synchroniser
+  // standby clears it at once, as rst_n does, and its release takes two clock
+  // edges. It takes rst_n as the reset synchroniser does, so after a reset
+  // both release on the same edge.
+  assign sleep_n = rst_n & ~standby;
+
+  always_ff @(posedge clk or negedge sleep_n)
+    if (!sleep_n) {awake, awake_meta} <= 2'b00;
+    else          {awake, awake_meta} <= {awake_meta, 1'b1};
+
+  // bias wake-up after standby
+  // awake low with reset_n high is a standby, however short, and the wait of
+  // StandbyWakeCycles counts from the edge that releases it. A reset alone
+  // leaves no wait.
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) {test_sync, test_meta} <= 2'b00;
-    else          {test_sync, test_meta} <= {test_meta, test_mode};
+    if (!reset_n) begin
+      bias_waking <= 1'b0;
+      bias_count  <= '0;
+    end else if (!awake) begin
+      bias_waking <= 1'b1;
+      bias_count  <= '0;
+    end else if (bias_waking) begin
+      bias_count <= bias_count + 7'd1;
+      if (bias_count == 7'(StandbyWakeCycles - 1)) bias_waking <= 1'b0;
+    end
+
+  // test_mode synchroniser
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) {test_sync, test_meta} <= 2'b00;
+    else        {test_sync, test_meta} <= {test_meta, test_mode};
 
   assign replica_on = test_sync;
 
   // successive approximation from the msb
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  always_ff @(posedge clk or negedge awake) begin
+    if (!awake) begin
       state        <= Idle;
       settle_count <= '0;
       wake_count   <= '0;
@@ -76,9 +112,10 @@ module trim_fsm (
       trim_done    <= 1'b0;
     end else begin
       case (state)
+        // The count stops at its end until the bias has woken from standby.
         Idle: begin
-          wake_count <= wake_count + 4'd1;
-          if (wake_count == 4'(WakeCycles - 1)) begin
+          if (wake_count != 4'(WakeCycles - 1)) wake_count <= wake_count + 4'd1;
+          else if (!bias_waking) begin
             state        <= Settle;
             settle_count <= '0;
             trial_bit    <= 2'd3;

@@ -2,14 +2,15 @@
 
 // ngspice's d_cosim maps its bit lists to these two vectors, msb first.
 module trim_fsm_cosim (
-    input  wire [7:0]  inputs,
+    input  wire [8:0]  inputs,
     output wire [11:0] outputs
 );
 
   trim_fsm fsm (
-      .clk       (inputs[7]),
-      .rst_n     (inputs[6]),
-      .test_mode (inputs[5]),
+      .clk       (inputs[8]),
+      .rst_n     (inputs[7]),
+      .test_mode (inputs[6]),
+      .standby   (inputs[5]),
       .compare   (inputs[4]),
       .fuse_code (inputs[3:0]),
       .dac_code  (outputs[11:8]),

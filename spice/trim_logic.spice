@@ -1,18 +1,18 @@
-.subckt trim_logic clk rst_n test_mode compare fuse_code3 fuse_code2 fuse_code1 fuse_code0
+.subckt trim_logic clk rst_n test_mode standby compare fuse_code3 fuse_code2 fuse_code1 fuse_code0
 + dac_code3 dac_code2 dac_code1 dac_code0 half_on replica_on strobe trim_code3 trim_code2 trim_code1 trim_code0 trim_done
 + vdd vss
 
 * input bridges
 * One threshold at half the nominal supply gives no unknown state, which the
 * FSM clock would take as an extra edge.
-ainputs [%vd(clk vss) %vd(rst_n vss) %vd(test_mode vss) %vd(compare vss)
+ainputs [%vd(clk vss) %vd(rst_n vss) %vd(test_mode vss) %vd(standby vss) %vd(compare vss)
 + %vd(fuse_code3 vss) %vd(fuse_code2 vss) %vd(fuse_code1 vss) %vd(fuse_code0 vss)]
-+ [clk_d rst_n_d test_mode_d compare_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d] trim_logic_input
++ [clk_d rst_n_d test_mode_d standby_d compare_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d] trim_logic_input
 .model trim_logic_input adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * FSM in Icarus
 * d_cosim takes one input and one output vector, msb first, in port order.
-afsm [clk_d rst_n_d test_mode_d compare_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d]
+afsm [clk_d rst_n_d test_mode_d standby_d compare_d fuse_code3_d fuse_code2_d fuse_code1_d fuse_code0_d]
 + [dac_code3_d dac_code2_d dac_code1_d dac_code0_d half_on_d replica_on_d strobe_d
 + trim_code3_d trim_code2_d trim_code1_d trim_code0_d trim_done_d] trim_logic_fsm
 .model trim_logic_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_fsm_cosim.vvp"] delay=100p

@@ -10,10 +10,13 @@ module fsm_bench #(parameter real NominalReference = 0.0);
   // two synchroniser flip-flops and the state register, and one cycle more
   localparam int LeaveCycles = 4;
   localparam int HoldCycles = 8;
+  // the wait from standby's release to the first trial
+  localparam int StandbyWakeCycles = 128;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       test_mode = 1'b0;
+  logic       standby = 1'b0;
   logic       compare;
   logic [3:0] fuse_code = 4'd0;
   logic [3:0] dac_code;
@@ -97,6 +100,12 @@ module fsm_bench #(parameter real NominalReference = 0.0);
         check(dac_code === fuse_code && half_on === 1'b1,
               $sformatf("cycle %0d, not searching: dac_code %b fuse_code %b half_on %b", cycle, dac_code,
                         fuse_code, half_on));
+      // standby turns the replica off at once and hands the DAC to fuse_code
+      if (standby === 1'b1)
+        check(dac_code === fuse_code && half_on === 1'b1 && replica_on === 1'b0 && trim_done === 1'b0 &&
+              strobe === 1'b0,
+              $sformatf("cycle %0d, standby: dac_code %b half_on %b replica_on %b trim_done %b strobe %b", cycle,
+                        dac_code, half_on, replica_on, trim_done, strobe));
       if (low_cycles >= LeaveCycles)
         check(dac_code === fuse_code && half_on === 1'b1 && replica_on === 1'b0 && trim_done === 1'b0 &&
               strobe === 1'b0,
@@ -186,6 +195,48 @@ module fsm_bench #(parameter real NominalReference = 0.0);
                     trial_count));
   endtask
 
+  // standby after a number of strobes, held or a pulse shorter than a cycle,
+  // then, with test_mode still high, a whole search after the bias's wake wait
+  task automatic standby_search(input int strobes, input bit pulse, input real reference);
+    int    start;
+    int    expected;
+    string where;
+    if (pulse) where = $sformatf("standby pulse after %0d strobes", strobes);
+    else where = $sformatf("standby held after %0d strobes", strobes);
+    reference_current = loop.threshold_reference(15) * 2.0;
+    plan_trials(reference_current);
+    #1 fuse_code = 4'(strobes + 9);
+    trial_count = 0;
+    @(negedge clk) test_mode = 1'b1;
+    start = cycle;
+    while (trial_count < strobes && cycle - start < SearchCyclesMax) @(negedge clk);
+    #3 standby = 1'b1;
+    if (pulse) #4 standby = 1'b0;
+    #1 check(dac_code === fuse_code && half_on === 1'b1 && replica_on === 1'b0 && strobe === 1'b0 &&
+             trim_done === 1'b0,
+             $sformatf("%s: dac_code %b half_on %b replica_on %b strobe %b trim_done %b", where, dac_code, half_on,
+                       replica_on, strobe, trim_done));
+    if (!pulse) begin
+      repeat (HoldCycles) @(negedge clk);
+      #3 standby = 1'b0;
+    end
+    start = cycle;
+    // a new search from the msb against another reference
+    expected = loop.search_code(reference);
+    reference_current = reference;
+    plan_trials(reference);
+    #1 fuse_code = 4'(15 - expected);
+    trial_count = 0;
+    while (trial_count == 0 && cycle - start < StandbyWakeCycles + SearchCyclesMax) @(negedge clk);
+    check(cycle - start > StandbyWakeCycles,
+          $sformatf("%s: first strobe %0d cycles after the release", where, cycle - start));
+    while (trim_done !== 1'b1 && cycle - start < StandbyWakeCycles + SearchCyclesMax) @(negedge clk);
+    check(trim_done === 1'b1 && trial_count == 4 && trim_code === 4'(expected),
+          $sformatf("%s: %.4f mA gave trim_done %b after %0d strobes, code %b, the model's code is %0d", where,
+                    reference * 1e3, trim_done, trial_count, trim_code, expected));
+    leave_test_mode();
+  endtask
+
   initial begin
     real reference;
     real below;
@@ -246,6 +297,13 @@ module fsm_bench #(parameter real NominalReference = 0.0);
     end
     abort_search(0, 15);
     expect_search(NominalReference, loop.search_code(NominalReference), "after a fall");
+
+    // standby mid-search, held and as a pulse, each followed by a search
+    for (int strobes = 0; strobes <= 4; strobes++) begin
+      standby_search(strobes, 1'b0, NominalReference * skews[strobes % 3]);
+      standby_search(strobes, 1'b1, NominalReference * skews[(strobes + 1) % 3]);
+    end
+    expect_search(NominalReference, loop.search_code(NominalReference), "after standby");
 
     foreach (code_reached[code])
       check(code_reached[code] > 0, $sformatf("code %0d never reached", code));

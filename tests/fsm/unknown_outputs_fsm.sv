@@ -6,6 +6,7 @@ module trim_fsm (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       test_mode,
+    input  logic       standby,
     input  logic       compare,
     input  logic [3:0] fuse_code,
     output logic [3:0] dac_code,

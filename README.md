@@ -42,6 +42,7 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 | if_p, if_n | out | IF, 0 V common mode |
 | iref | in | reference current I_REF (0.435 mA) sunk by the tester, open in mission mode |
 | clk, rst_n, test_mode | in | trim clock (50 MHz), reset, trim request |
+| standby | in | 1.2 V logic, high turns every bias of the macro off and stops the trim FSM at once, and on its fall the macro wakes on fuse_code, with a search under test_mode waiting 128 clock cycles (2.56 µs) from the release |
 | fuse_code[3:0] | in | fused code in mission mode |
 | quad_hold[1:0] | in | test only: 01 holds the lo_p gates on and the lo_n gates off, 10 the reverse, 11 turns all four off, 00 is normal operation |
 | trim_code[3:0], trim_done | out | search result and completion |

@@ -17,6 +17,7 @@ The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 62
 | clk | in | vdd logic | trim clock, 50 MHz |
 | rst_n | in | vdd logic | reset, asserted low asynchronously, released in two clock cycles |
 | test_mode | in | vdd logic | trim request, synchronised in two flip-flops |
+| standby | in | vdd logic | standby when high, which turns every bias off and stops the trim at once and is released through two flip-flops, after which a search under test_mode waits 128 cycles (2.56 µs) for the bias to wake |
 | fuse_code[3:0] | in | vdd logic | fused DAC code in mission mode |
 | quad_hold[1:0] | in | vdd logic | test only: 01 holds the lo_p gates on and the lo_n gates off, 10 the reverse, 11 turns all four off, 00 is normal operation |
 | trim_code[3:0] | out | vdd logic | code found by the search |
