@@ -35,9 +35,6 @@ xcomparator replica iref strobe replica_on decision vdd 0 comparator
 xload_p load decision vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload_n load decision 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* The latch starts opposite to the first case, so every case has to flip it.
-.ic v(xcomparator.held)={(1-first)/2*vdd} v(xcomparator.held_n)={(1+first)/2*vdd}
-
 .control
 set num_threads=1
 set high_ok = 1
@@ -76,7 +73,9 @@ foreach first 1 -1
     end
 
     * decision delay of a resolved near case
-    if resolved and ($case ne 3)
+    * The latch wakes cleared, so the first case flips it only for a high decision.
+    let flips = ($case gt 1) or ($first gt 0)
+    if resolved and ($case ne 3) and flips
       meas tran strobe_middle when v(strobe)=middle rise=$case
       meas tran decided when v(decision)=middle cross=1 from=$&strobe_start to=$&sample
       let case_delay = 1e9*(decided - strobe_middle)
