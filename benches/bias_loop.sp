@@ -4,7 +4,7 @@ bias_loop: loop gain of the vbe/r generator
 vsupply vdd 0 {vdd}
 
 * generator with its loop closed
-xbias pbias_closed vdd 0 vbe_bias
+xbias pbias_closed 0 vdd 0 vbe_bias
 xdac_closed dac_closed pbias_closed vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnext_closed next_closed pbias_closed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 vdac_closed dac_closed 0 0
@@ -12,7 +12,7 @@ vnext_closed next_closed 0 0
 cwire_closed pbias_closed 0 10f
 
 * the same generator opened between amplifier output and mirror gates
-xcore drive pbias vdd 0 vbe_bias_core
+xcore drive pbias 0 vdd 0 vbe_bias_core
 vprobe pbias drive dc 0 ac 0
 iprobe 0 pbias dc 0 ac 0
 xdac dac pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u

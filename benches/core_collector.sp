@@ -4,8 +4,8 @@ core_collector q1 collector current and capacitance of the drawn core, mission m
 
 * the core with its own generator at code 8, half unit on, replica off, LO and quad gates at rest
 vsupply vdd 0 {vdd}
-xbias pbias vdd 0 vbe_bias
-xcore collector rf_in emitter choke_end rf_p rf_n 0 0 0 0 if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
+xbias pbias 0 vdd 0 vbe_bias
+xcore collector rf_in emitter choke_end rf_p rf_n 0 0 0 0 if_p if_n pbias vdd 0 0 0 vdd 0 replica 0 vdd 0 ondrx24_core
 xchoke emitter choke_end emitter_choke
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p

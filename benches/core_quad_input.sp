@@ -5,9 +5,9 @@ core_quad_input held-on quad input capacitance of the drawn core at 24 ghz, whic
 
 * the core with the quad held through quad_hold 01 (lo_p gates on), LNA at code 8 in mission mode
 vsupply vdd 0 {vdd}
-xvbe pbias vdd 0 vbe_bias
-xbias pbias hold1 hold0 bias_p bias_n vdd 0 quad_bias
-xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
+xvbe pbias 0 vdd 0 vbe_bias
+xbias pbias hold1 hold0 bias_p bias_n 0 vdd 0 quad_bias
+xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica 0 vdd 0 ondrx24_core
 xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0

@@ -5,7 +5,7 @@ follower_loop: loop gain of the dac node follower that drives the base line
 .param code=8 replica=1
 
 vsupply vdd 0 {vdd}
-xbias pbias vdd 0 vbe_bias
+xbias pbias 0 vdd 0 vbe_bias
 
 * code and mode
 vcode3 code3 0 {vdd*floor(code/8)}
@@ -16,7 +16,7 @@ vhalf half_on 0 {vdd*(1-replica)}
 vreplica replica_on 0 {vdd*replica}
 
 * mirror opened between the dac node and the follower's gate
-xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate reference_base vdd 0 mirror_dac_core
+xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate reference_base 0 vdd 0 mirror_dac_core
 vprobe follower_gate reference dc 0 ac 0
 iprobe 0 follower_gate dc 0 ac 0
 

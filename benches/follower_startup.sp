@@ -6,7 +6,7 @@ follower_startup: lna current after fast and slow supply ramps, through the gene
 
 vramp supply 0 pwl(0 {start_level*vdd} {ramp} {vdd})
 rsupply supply vdd 10
-xbias pbias vdd 0 vbe_bias
+xbias pbias 0 vdd 0 vbe_bias
 
 * mission mode at code 8
 vcode3 code3 0 {vdd}
@@ -15,7 +15,7 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 vhalf half_on vdd 0
 vreplica replica_on 0 0
-xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base vdd 0 mirror_dac
+xmirror pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base 0 vdd 0 mirror_dac
 
 * q1 with its emitter network, source and collector feed
 xlna collector rf_in emitter choke_end base 0 lna

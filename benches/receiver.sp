@@ -6,8 +6,13 @@ receiver whole circuit trimmed by its fsm with rf off, fused in mission mode, th
 * tester timing
 * The search ends near 1.23 us. Mission mode then settles for 400 ns, since
 * the DAC's sink opens with test mode and moves pbias. Q1's current is averaged
-* over two clock periods, and the tone runs for 20 ns.
-.param release_at=1.28u current_from={release_at+400n} rf_start={current_from+40n} stop_at={rf_start+20n}
+* over two clock periods, and the tone runs for 20 ns. Where standby_fall is
+* above zero, standby is high from the start until then, test mode rises in
+* standby, and the search waits 128 cycles after the fall.
+.param standby_fall=0
+.param standby_level={standby_fall > 0 ? vdd : 0} standby_end={max(standby_fall, 1n)}
+.param release_at={1.28u + (standby_fall > 0 ? standby_fall + 2.56u : 0)}
+.param current_from={release_at+400n} rf_start={current_from+40n} stop_at={rf_start+20n}
 .csparam reference_current={reference}
 .csparam release_at={release_at}
 .csparam current_from={current_from}
@@ -22,8 +27,8 @@ iref iref 0 pwl(0 {reference} {release_at} {reference} {release_at+1n} 0)
 * The macro's two halves as the top joins them, with a zero-volt source in
 * the ICR's feed that gives Q1's collector current, which the top ties to vdd.
 xanalog rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision
-+ icr_supply vdd 0 ondrx24_analog
-xlogic clk rst_n test_mode decision fuse3 fuse2 fuse1 fuse0 code3 code2 code1 code0 half_on replica_on strobe
++ standby icr_supply vdd 0 ondrx24_analog
+xlogic clk rst_n test_mode standby decision fuse3 fuse2 fuse1 fuse0 code3 code2 code1 code0 half_on replica_on strobe
 + trim3 trim2 trim1 trim0 trim_done vdd 0 trim_logic
 vcollector_sense vdd icr_supply 0
 cload_p if_p 0 0.3p
@@ -41,6 +46,8 @@ vreset reset_source 0 pwl(0 0 40n 0 40.1n {vdd})
 rreset reset_source rst_n 200
 vtest test_source 0 pwl(0 0 80n 0 80.1n {vdd} {release_at} {vdd} {release_at+100p} 0)
 rtest test_source test_mode 200
+vstandby standby_source 0 pwl(0 {standby_level} {standby_end} {standby_level} {standby_end+100p} 0)
+rstandby standby_source standby 200
 vhold hold_source 0 0
 rhold1 hold_source hold1 200
 rhold0 hold_source hold0 200

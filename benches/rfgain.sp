@@ -5,8 +5,8 @@ rfgain rf gain at the quad input with the quad held on
 .param rf_ac=2 lo_amp=0
 
 * held-on quad alone, driven by a differential test current
-xprobe_vbe probe_pbias vdd 0 vbe_bias
-xprobe_bias probe_pbias probe_hold1 probe_hold0 probe_bias_p probe_bias_n vdd 0 quad_bias
+xprobe_vbe probe_pbias 0 vdd 0 vbe_bias
+xprobe_bias probe_pbias probe_hold1 probe_hold0 probe_bias_p probe_bias_n 0 vdd 0 quad_bias
 xprobe_quad probe_rf_p probe_rf_n 0 0 probe_bias_p probe_bias_n probe_mixer_p probe_mixer_n 0 quad
 xprobe_if probe_mixer_p probe_mixer_n probe_if_p probe_if_n 0 if_load
 cprobe_load_p probe_if_p 0 0.3p

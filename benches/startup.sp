@@ -4,7 +4,7 @@ startup: bias current after fast and slow supply ramps
 
 vramp supply 0 pwl(0 {start_level*vdd} {ramp} {vdd})
 rsupply supply vdd 10
-xbias pbias vdd 0 vbe_bias
+xbias pbias 0 vdd 0 vbe_bias
 
 * loads of the other blocks on pbias
 xdac dac pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u

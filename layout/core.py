@@ -642,7 +642,7 @@ def follower(core):
 
 def steering(core):
     """per code bit an inverter and the PMOS pair that steers the group to the DAC node or to the sink, all in one
-    well on vdd, then the inverters' NMOS and the sink switch."""
+    well on vdd, then the inverters' NMOS, the sink switch and the base line's standby switch."""
     bits = [(bit, micrometres(MIRROR, f"xon_{bit}", "w")) for bit in ("code3", "code2", "code1", "code0", "half_on")]
     pmos = [core.place("upper", core.tap("steer_tap_n", "vdd", "ntap1", 2.0))]
     for bit, width in bits:
@@ -660,6 +660,8 @@ def steering(core):
         core.place("upper", core.mos(f"{bit}_inverter_n", "nmos", f"{bit}_b", bit, "vss", w=0.5, l=0.13), gap=MOS_GAP)
     core.place("upper", core.mos("sink", "nmos", "sink", "replica_on", "vss", w=micrometres(MIRROR, "xmsink", "w"), l=0.13),
                gap=MOS_GAP)
+    core.place("upper", core.mos("base_off", "nmos", "reference_base", "standby", "vss", w=micrometres(MIRROR, "xbase_off", "w"),
+                                 l=0.13), gap=MOS_GAP)
 
 
 def replica_switch(core):

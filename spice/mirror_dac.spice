@@ -1,12 +1,12 @@
-.subckt mirror_dac pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base vdd vss
-xcore pbias code3 code2 code1 code0 half_on replica_on base replica reference reference reference_base vdd vss mirror_dac_core
+.subckt mirror_dac pbias code3 code2 code1 code0 half_on replica_on base replica reference reference_base standby vdd vss
+xcore pbias code3 code2 code1 code0 half_on replica_on base replica reference reference reference_base standby vdd vss mirror_dac_core
 .ends mirror_dac
 
 * The core keeps the DAC node apart from the follower's gate so that the loop
 * bench can open the loop there. The mirror above joins them and brings the
 * DAC node and the follower's output out, so that the level above can give
 * them nodesets that hold for the extracted core too.
-.subckt mirror_dac_core pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate reference_base vdd vss
+.subckt mirror_dac_core pbias code3 code2 code1 code0 half_on replica_on base replica reference follower_gate reference_base standby vdd vss
 * code inverses
 xinv_code3 code3_b code3 vdd vss inverter_dac
 xinv_code2 code2_b code2 vdd vss inverter_dac
@@ -75,6 +75,7 @@ xreref_11 reference_string_5 vss vss rppd w=4u l=4.63u
 * follower
 xmfollower vss follower_gate reference_base reference_base sg13_lv_pmos w=20u l=0.5u ng=4 as=4.5p ad=4.5p ps=29.8u pd=29.8u $ own well, near threshold at 20 uA
 xmpullup reference_base pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 20 uA, charges the 22 pF of the base line 50 mV within 60 ns of a code step
+xbase_off reference_base standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the base line in standby, when the follower alone would leave it near a threshold
 
 * base filter
 xrbase reference_base base vss rppd w=2u l=1.66u $ 250 ohm, so Q_rep's base current moves Q1 little between test and mission mode

@@ -1,4 +1,4 @@
-.subckt quad_bias pbias quad_hold1 quad_hold0 vg_p vg_n vdd vss
+.subckt quad_bias pbias quad_hold1 quad_hold0 vg_p vg_n standby vdd vss
 * replica of one quad finger
 xcopy_level replica_gate pbias vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a quarter of I_B into the replica
 xcopy_on on_level pbias vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a quarter of I_B for the on level
@@ -40,6 +40,10 @@ xselect_on_n_pmos select_n not_hold1 on_level vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xpass_n_nmos vg_n not_hold0 select_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpass_n_pmos vg_n hold0 select_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoff_n vg_n hold0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* standby
+xstandby_p vg_p standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xoff_p, the gates return to vss with no current left to hold them
+xstandby_n vg_n standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xstandby_p
 
 * output decoupling against lo feedthrough in the gate returns
 xc_p vg_p vss cap_cmim w=12u l=12u $ 220 fF, small enough for the hold return

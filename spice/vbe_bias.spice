@@ -1,5 +1,5 @@
-.subckt vbe_bias pbias vdd vss
-xcore pbias pbias vdd vss vbe_bias_core
+.subckt vbe_bias pbias standby vdd vss
+xcore pbias pbias standby vdd vss vbe_bias_core
 .ends vbe_bias
 
 * The core keeps the amplifier output apart from the mirror gates so that
@@ -9,7 +9,7 @@ xcore pbias pbias vdd vss vbe_bias_core
 * amplifier holds both branch nodes at one voltage and the two R_1 then carry
 * equal currents. The two shares cancel their drifts, the rppd's included,
 * so I_B moves only with the sheet resistance.
-.subckt vbe_bias_core drive pbias vdd vss
+.subckt vbe_bias_core drive pbias standby vdd vss
 * pmos mirror
 xmirror_resistor resistor pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 uA per branch, the density of every pbias copy
 xmirror_diode diode pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matched to xmirror_resistor
@@ -46,9 +46,17 @@ xc_compensation pbias vdd cap_cmim w=40u l=40u $ 2.4 pF on pbias, the dominant p
 * The generator can also rest with both nodes well below V_BE, where the two
 * R_1 carry all the current and the amplifier sees no difference. The kick
 * pulls pbias down until Q_a conducts, which an HBT of its size senses.
-xstart_pullup start vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 0.3/20, under 1 uA once running
+xstart_pullup start standby vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 0.3/20, under 1 uA once running, off in standby
 xstart_sense start diode vss vss npn13G2 Nx=1 $ draws as Q_a does, so the kick is off once Q_a conducts
 xstart_kick pbias start vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 0.3/2, a gentle pull so that the branches overshoot little
+
+* standby
+* In standby Q_a carries nothing, so the start-up would kick pbias down
+* against its pull-up. The hold keeps the kick off until standby falls.
+xstart_hold start standby vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ the smallest switch, the pull-up is off
+xstandby_inverter_p awake standby vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
+xstandby_inverter_n awake standby vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpbias_off pbias awake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes pbias to vdd, so every copy, the tail and the follower's pull-up carry nothing
 
 * wiring
 cwire_pbias pbias vss 5f

@@ -4,6 +4,7 @@
 * defaults, which a deck overrides after this file
 .param code3=0 code2=0 code1=0 code0=0 previous3=0 previous2=0 previous1=0 previous0=0
 .param half=0 replica=1 reference=1 hold1=0 hold0=0 strobe_at=1
+.param standby=0 standby_rise=1 standby_fall=2
 .param rf_ac=0 rf_on=1 rf_dbm=-40 rf_delay=0 lo_amp=0.4 lo_delay=0
 .param source_dtemp=0
 .param rf_frequency=24g lo_frequency=23.9g
@@ -19,7 +20,7 @@ iref iref 0 {reference_nominal*iref_skew*reference}
 vcollector_sense vdd icr_supply 0
 
 * device under test
-xdut rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision icr_supply vdd 0 ondrx24_analog
+xdut rf_in lo_p lo_n if_p if_n iref hold1 hold0 code3 code2 code1 code0 half_on replica_on strobe decision standby icr_supply vdd 0 ondrx24_analog
 cload_p if_p 0 0.3p
 cload_n if_n 0 0.3p
 cload_decision decision 0 5f
@@ -44,6 +45,10 @@ rreplica replica_on_source replica_on 200
 rhold1 hold1_source hold1 200
 rhold0 hold0_source hold0 200
 rstrobe strobe_source strobe 200
+
+* standby from the start where standby=1, or rising and falling at the given times
+vstandby standby_source 0 pwl(0 {standby*vdd} {standby_rise} {standby*vdd} {standby_rise+100p} {vdd} {standby_fall} {vdd} {standby_fall+100p} 0)
+rstandby standby_source standby 200
 
 * rf from 50 ohm
 vrf rf_source 0 dc 0 ac {rf_ac} sin(0 {rf_on*2*sqrt(0.1*10**(rf_dbm/10))} {rf_frequency} {rf_delay})

@@ -7,11 +7,11 @@ model quad_if the drawn core's quad and if load driven at the quad input from th
 
 * core with the LNA at code 8 in mission mode and the quad switched by the lo
 vsupply vdd 0 {vdd}
-xvbe pbias vdd 0 vbe_bias
-xbias pbias hold1 hold0 bias_p bias_n vdd 0 quad_bias
+xvbe pbias 0 vdd 0 vbe_bias
+xbias pbias hold1 hold0 bias_p bias_n 0 vdd 0 quad_bias
 vhold1 hold1 0 {hold1*vdd}
 vhold0 hold0 0 {hold0*vdd}
-xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica vdd 0 ondrx24_core
+xcore collector rf_in emitter choke_end rf_p rf_n lo_p lo_n bias_p bias_n if_p if_n pbias vdd 0 0 0 vdd 0 replica 0 vdd 0 ondrx24_core
 xchoke emitter choke_end emitter_choke
 rrf rf_in 0 50
 vcollector vdd collector 0
