@@ -41,7 +41,8 @@ trim-mismatch: rtl layout
 test: rtl unit-tests test-fsm
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
-	$(MAKE) --no-print-directory bench-times; exit $$status
+	$(MAKE) --no-print-directory bench-times; \
+	bash tools/stray_files.sh || status=1; exit $$status
 
 # the trimmed error at tt with mismatch of one kind of device at a time,
 # from the nominal deck of the trim-mismatch run
