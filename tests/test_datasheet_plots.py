@@ -72,3 +72,24 @@ def test_command_fails_on_a_missing_band_run(tmp_path):
     result = run(tmp_path, "model", "absent")
     assert result.returncode == 1
     assert "values.csv is missing" in result.stderr
+
+
+def run_wake(tmp_path, case):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "tools" / "datasheet_plots.py"), "--only", "wake",
+         "--run", str(CASES / case), "--out", str(tmp_path)],
+        capture_output=True, text=True,
+    )
+
+
+def test_command_draws_the_wake_up(tmp_path):
+    result = run_wake(tmp_path, "wake")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "datasheet_wake.png").stat().st_size > 0
+
+
+def test_wake_up_fails_on_a_missing_corner(tmp_path):
+    result = run_wake(tmp_path, "wake_without_ss_hot")
+    assert result.returncode == 1
+    assert "ss_hot/standby_wake.txt is missing" in result.stderr
+    assert not (tmp_path / "datasheet_wake.png").exists()

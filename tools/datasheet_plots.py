@@ -1,11 +1,13 @@
 """Draw the datasheet's curves from the folder of one sign-off run.
 
 python3 tools/datasheet_plots.py [--run build/signoff/ondrx24] [--band build/gain_band]
-    [--model RUN] [--only gain] [--out doc]
+    [--model RUN] [--only gain|table|wake] [--out doc]
 
 The gain curve takes the model's curve from the model bench of --model (the
 sign-off run by default) and the transistors' points from the gain_band bench
-of --band, and prints the model's error at each point as a table.
+of --band, and prints the model's error at each point as a table. The wake-up
+curve takes Q1's current from the standby bench of --run, which may be the
+folder of a signoff sim run of that bench alone.
 """
 
 import argparse
@@ -24,6 +26,9 @@ CURVE_CORNERS = ["tt", "ss_hot", "ff_cold"]
 BAND_GHZ = [21, 24, 27]
 ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SIZE = (6.4, 3.6)
+# standby's fall in benches/standby.sp
+STANDBY_FALL_S = 2.02e-6
+WAKE_BUDGET_US = 2.0
 
 
 class PlotError(Exception):
@@ -166,6 +171,19 @@ def plot_noise(values, out):
     save(axes, out / "datasheet_noise.png")
 
 
+def plot_wake(run, out):
+    axes = new_axes()
+    for corner in ALL_CORNERS:
+        data = waveform.read(bench_file(run, "standby", corner, "standby_wake.txt"))
+        after = data.scale >= STANDBY_FALL_S - 0.5e-6
+        current_ma = data.column("q1_current")[after] * 1e3
+        axes.plot((data.scale[after] - STANDBY_FALL_S) * 1e6, current_ma, label=corner)
+    axes.axvline(WAKE_BUDGET_US, color="k", linestyle="--", linewidth=0.8, label="wake-up budget")
+    axes.set_xlabel("time after standby falls (us)")
+    axes.set_ylabel("Q1 collector current (mA)")
+    save(axes, out / "datasheet_wake.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ondrx24", type=pathlib.Path)
@@ -173,11 +191,14 @@ def main(argv=None):
                         help="folder of the gain_band run (make gain-band)")
     parser.add_argument("--model", type=pathlib.Path,
                         help="folder of a model bench run (default --run)")
-    parser.add_argument("--only", choices=["gain", "table"],
-                        help="the gain curve alone, or its error table alone")
+    parser.add_argument("--only", choices=["gain", "table", "wake"],
+                        help="the gain curve alone, its error table alone, or the wake-up curve alone")
     parser.add_argument("--out", default="doc", type=pathlib.Path)
     arguments = parser.parse_args(argv)
     try:
+        if arguments.only == "wake":
+            plot_wake(arguments.run, arguments.out)
+            return 0
         model_run = arguments.model or arguments.run
         band_values = read_values(arguments.band)
         if arguments.only == "table":
@@ -189,6 +210,7 @@ def main(argv=None):
             plot_s11(arguments.run, arguments.out)
             plot_trim(values, arguments.out)
             plot_noise(values, arguments.out)
+            plot_wake(arguments.run, arguments.out)
     except (PlotError, ReferenceDeckError, waveform.MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
