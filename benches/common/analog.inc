@@ -6,12 +6,12 @@
 .param half=0 replica=1 reference=1 hold1=0 hold0=0 strobe_at=1
 .param standby=0 standby_rise=1 standby_fall=2
 .param rf_ac=0 rf_on=1 rf_dbm=-40 rf_delay=0 lo_amp=0.4 lo_delay=0
-.param source_dtemp=0
+.param source_dtemp=0 supply_ripple=0
 .param rf_frequency=24g lo_frequency=23.9g
 
-* supply and reference
+* supply with an optional 10 mhz ripple, and reference
 * The tester's reference sinks in test mode and the pin is open in mission mode.
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} sin({vdd} {supply_ripple} 10meg)
 iref iref 0 {reference_nominal*iref_skew*reference}
 
 * q1 collector current sense
