@@ -10,7 +10,7 @@ set wr_vecnames
 
 * standby from mission mode, then the wake, with the lo off
 save i(vsupply) i(vcollector_sense)
-tran 1n 8.02u 0 2n
+tran 1n 5.02u 0 2n
 let supply_current = -i(vsupply)
 meas tran standby_current avg supply_current from=1.92u to=2.02u
 let standby_current_ua = standby_current/1u
