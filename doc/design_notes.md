@@ -173,7 +173,7 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Unequal source impedances.** With the tester's capacitance on iref and none on the replica node, a disturbance common to both inputs became a differential error, and +0.5% of I_REF was misread. A static preamplifier with 0.6 pF on each output keeps the latch's kickback off the inputs. Its 22 kΩ loads give a gain of 5.4.
 
-**Latch at its metastable point.** The operating point left the SR latch balanced, drawing 53 µA. A `.nodeset` inside the subcircuit starts it cleared.
+**Latch at its metastable point.** The operating point left the SR latch balanced, drawing 53 µA. A `.nodeset` inside the subcircuit first started it cleared, but a drawn and extracted cell keeps no nodeset. A PMOS (2/0.13) now pulls held_n to vdd while replica_on is low, which clears the latch in mission mode and in standby and fights nothing, since strobe is low then. At 0.9 µm it was the narrowest that flipped a held decision at every corner. On a deck of the comparator alone with replica_on and strobe low and no nodeset, the operating point drew 0.91 nA at tt with the device and 47.3 µA without it, with both latch nodes at 0.65 V, and 112.6 µA at ff_cold. The comparator bench had started the latch opposite to its first case with an `.ic`, which the device now overrides, so the bench starts from the cleared latch and times the decision only in the cases that flip it. Row comparator_wake holds at every corner with the same decision delays as before (4.25 ns at tt, `signoff sim signoff/ondrx24.toml comparator --corner tt`).
 
 **Comparator on in mission mode.** The static preamplifier drew 36 µA with test_mode low, and the power bench left the tester's 0.29 mA sinking through R_C, so it read 1.25 mW. The preamplifier's tail now opens with replica_on, and every bench opens the iref pin in mission mode. Supply power at tt is 0.856 mW (bench power). The comparator bench raises replica_on at the start of each run and strobes 160 ns later, the FSM's first settling window, and the comparator resolves 0.5% of I_REF both ways from that strobe on at every corner.
 
