@@ -666,12 +666,13 @@ def steering(core):
 
 def replica_switch(core):
     """Q_rep's emitter switch beside the resistors that it closes, then the PMOS that holds the emitter at vdd
-    in mission mode, in a well of its own."""
+    in mission mode and its series switch that opens in standby, in a well of its own."""
     core.place("lower", core.mos("replica_switch", "nmos", "replica_source", "replica_on", "vss", w=480, l=0.13, ng=48))
     core.place("lower", core.tap("replica_tap", "vss"))
     core.skip("lower", 1.5)
     devices = [core.place("lower", core.tap("replica_hold_tap", "vdd", "ntap1", 2.0)),
-               core.place("lower", core.mos("replica_hold", "pmos", "replica_source", "replica_on", "vdd", w=1, l=0.13), gap=MOS_GAP)]
+               core.place("lower", core.mos("replica_hold", "pmos", "replica_source", "replica_on", "hold_feed", w=1, l=0.13), gap=MOS_GAP),
+               core.place("lower", core.mos("replica_hold_standby", "pmos", "hold_feed", "standby", "vdd", w=1, l=0.13), gap=MOS_GAP)]
     core.well("lower", devices)
     core.skip("lower", 2.0)
 

@@ -113,7 +113,11 @@ xmrep_switch replica_source replica_on vss vss sg13_lv_nmos w=480u l=0.13u ng=48
 * emitter hold in mission mode
 * With its switch open Q_rep's emitter would float and leave some mismatch
 * samples without a transient, so a PMOS holds it at vdd and Q_rep off.
-xmrep_hold replica_source replica_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, off in test mode
+xmrep_hold replica_source replica_on hold_feed vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, off in test mode
+* In standby the base line is at vss, and a held emitter would leak through
+* the open 480 um switch and reverse-bias Q_rep's emitter junction by the
+* whole supply, so the hold opens and the emitter falls to vss.
+xmrep_hold_standby hold_feed standby vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmrep_hold, in series with it
 
 * starting point
 * The follower loop has high gain, and an operating point started from zero
