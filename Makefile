@@ -3,7 +3,7 @@ CORE_CONFIG := signoff/ondrx24_core.toml
 PYTHON ?= python3
 comma := ,
 
-.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages gain-band two-tone layout layout-picture datasheet-plots clean
+.PHONY: all rtl receiver test unit-tests signoff bench-times trim-mismatch trim-contributors crossings compression-stages gain-band two-tone standby-mismatch layout layout-picture datasheet-plots clean
 all: rtl
 
 include rtl/rtl.mk
@@ -76,6 +76,14 @@ gain-band: rtl layout
 	signoff sim $(GAIN_BAND_CONFIG) gain_band --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 3 --out build/gain_band > build/gain_band.log 2>&1 || { cat build/gain_band.log; exit 1; }
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(GAIN_BAND_CORNERS)) --samples 0 -j 1 --out build/model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
 	$(PYTHON) tools/datasheet_plots.py --only gain --model build/model --band build/gain_band --out doc
+
+# the wake-up and the standby current over 100 mismatch samples at ss_hot,
+# outside CI
+STANDBY_CONFIG ?= standby/ondrx24_standby_mismatch.toml
+STANDBY_SAMPLES ?= 100
+standby-mismatch: rtl layout
+	@mkdir -p build
+	signoff sim $(STANDBY_CONFIG) standby --corner ss_hot --samples $(STANDBY_SAMPLES) --out build/standby_mismatch 2>&1 | tee build/standby_mismatch.log
 
 # the transistor two-tone on the extracted core at two levels, with the first
 # tone alone and the step halved at the lower level, outside CI, the corners
