@@ -183,7 +183,7 @@ The reviewer also found that a sink held near the DAC node's voltage does not he
 Review of revision 3
 --------------------
 
-Revision 3 of the plan goes beyond the specification with linearity proven on the transistors, a standby mode and the blocks outside the core drawn. A reviewer who had no part in it read the plan and the netlists. Rows 25 to 29 are its findings 11 to 15, and rows 30 to 32 are the repairs that came before the linearity work. The standby mode and the drawn blocks are not built yet, so rows 25 and 26 have no test in the project.
+Revision 3 of the plan goes beyond the specification with linearity proven on the transistors, a standby mode and the blocks outside the core drawn. A reviewer who had no part in it read the plan and the netlists. Rows 25 to 29 are its findings 11 to 15, and rows 30 to 32 are the repairs that came before the linearity work. The standby mode is built with its tests. The blocks outside the core are not drawn yet, so the drawn half of row 26 has no test in the project.
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +197,13 @@ Revision 3 of the plan goes beyond the specification with linearity proven on th
    * - 25
      - Standby falling while test_mode is high would restart the search on a bias that is still rising, so every bit is kept and the code ends near 15. A standby pulse shorter than a clock cycle would slip through the synchroniser.
      - High
-     - Standby enters the logic asynchronously, and with test_mode high a new search waits longer than the worst wake-up of the bias.
-     - Not built yet. The standby mode comes with its own rows and Icarus cases.
+     - Standby enters the logic asynchronously, and with test_mode high a new search waits 128 cycles (2.56 µs) after standby's release, longer than the worst wake-up of the bias (1.68 µs, row wake_current).
+     - Rows standby_trim_error and standby_trim_range, the receiver bench with test mode raised in standby and standby falling at 200 ns at ss_cold (code 10, 3.40%). With the wait cut to one cycle on a copy of the FSM the same case ends at code 15 and +23.5%, which fails both rows. ``make test-fsm`` holds standby rising mid-search, pulses of 0.5 to 12 ns, standby with test_mode high and reset during standby, and the reset test fails on any unknown output with standby at either level.
    * - 26
      - Drawn and extracted, the comparator and the generator lose their nodesets, and the comparator's latch would rest at its metastable point.
      - High
-     - A device clears the latch while replica_on is low, and the generator's branch nodes and pbias become ports with nodesets at the macro's level.
-     - Not built yet. The blocks outside the core are simulated as schematics, whose nodesets hold.
+     - A PMOS pulls held_n to vdd while replica_on is low and clears the latch, in place of its nodeset. The generator's branch nodes and pbias become ports with nodesets at the macro's level when the generator is drawn.
+     - The comparator with no nodeset draws 0.91 nA at tt from its operating point with replica_on low, and 47.3 µA without the device (design notes, Latch at its metastable point). Rows standby_current_tt, standby_current, power and comparator_wake. The generator is still simulated as a schematic, whose nodesets hold.
    * - 27
      - A change behind Q1 acts at every corner, and ss_hot's conversion gain leaves about 2.3 dB for it, worth about 0.6 dB of IIP3.
      - High
@@ -281,3 +281,65 @@ Two reviewers, each with no part in the change it read, worked through the propo
      - Row nf_dsb at ss_cold.
 
 On attempt 2 the second reviewer found the branch ratios following unit counts (Q1 to Q_ref 7.98 to 8.04 over the corners), the follower's phase margin at 83.6° or more, Q1's V_CE peak at -22 dBm at ff_cold at 1.48 V, the comparator resolving 0.5% of the 0.435 mA reference at every corner, and the supply power at tt within 1.3 mW. Neither reviewer ran a transistor two-tone, the 100-sample trim on the extracted core or the crossings.
+
+Standby mode and the repairs before it
+--------------------------------------
+
+The repairs came first. A reviewer who had no part in the standby mode then read its netlists, benches, rows, logic and planted fault, and ran benches of its own at single corners, and rows 42 to 47 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - A file holding a process id from a run stood at the project's root.
+     - Low
+     - The file is gone, and ``make test`` fails when a run leaves a file that git does not know outside build/ (tools/stray_files.sh).
+     - tests/test_stray_files.py. The clean-clone run on commit 26d9237 printed stray_files = 0.
+   * - 40
+     - At ss_cold the transistor two-tone's products moved by up to 3.6 dB where ngspice's truncation control cut steps short, so the convergence check was missed.
+     - Medium
+     - The two-tone decks take a uniform step (trtol 1e6) with the tight tolerances, and the check is the step halved on the same tolerances.
+     - ``make two-tone``'s benches at ss_cold, whose half step moves the products by 0.137 dB (doc/two_tone.md, Uniform step at ss_cold).
+   * - 41
+     - CI's run had reached the sign-off's 30-minute aim, and the standby mode adds rows.
+     - Medium
+     - The standby rows come from one short bench and one receiver case at each slow corner. No bench needed shortening.
+     - The clean-clone run on commit 9c85f7c took 14.0 minutes with one two-tone run beside it for 11 minutes (README, Results).
+   * - 42
+     - The PMOS that holds Q_rep's emitter at vdd in mission mode held it in standby too, with the base line at vss. It leaked 30 nA at tt through the open replica switch, 92% of the standby current, and held Q_rep's emitter junction reverse-biased by the whole supply.
+     - Medium
+     - A PMOS in series with the hold opens in standby (design notes, Replica's emitter held in standby).
+     - Rows standby_current_tt and standby_current (3.0 nA at tt). The core's drc and lvs.
+   * - 43
+     - After power-up the FSM waits only 16 cycles after test_mode, while the bias takes up to 1.51 µs to settle after a supply ramp, so a tester that raises test_mode at once would trim on a rising bias.
+     - Medium
+     - The trim procedure raises test_mode no earlier than 5 µs after vdd reaches its range. A wait after every reset would add 2.56 µs to each run of the receiver bench, and the fault lies in the tester's sequence.
+     - The datasheet's trim procedure, step 1. No run.
+   * - 44
+     - signoff would refuse the standby current at ss_cold, 0.3 nA, as a figure that seems to lack its unit's prefix.
+     - Low
+     - The standby bench lists standby_current_ua as printed.
+     - Row standby_current at ss_cold.
+   * - 45
+     - The trim after standby was held at ss_cold alone, while the bias wakes as slowly at ss_hot (1.68 against 1.66 µs).
+     - Low
+     - Rows standby_trim_error and standby_trim_range hold ss_cold and ss_hot.
+     - The receiver bench with test mode raised in standby at both corners.
+   * - 46
+     - On wake Q1's current overshoots by 12 to 21% for about 100 ns as the follower takes over the base line from the pull-up, which costs about 0.2 µs of the settling at the slow corners.
+     - Low
+     - None. The wake-up meets 2 µs at every corner, and the datasheet shows the curve.
+     - Row wake_current.
+   * - 47
+     - The standby current leaves out the FSM's standard cells, which the benches simulate in Icarus.
+     - Low
+     - None in the circuit. The datasheet's standby figures say that they are the analog supply's.
+     - No run.
+
+The reviewer also found right that the standby current holds from 2 to 12 µs in standby and when standby is held from the start, that every node has a defined level in standby except the DAC node, whose drift leaves the wake-up within 5 ns, that Q1's current after the wake equals its mission-mode value, that the gain comparison's two runs differ only in the wake, that the receiver's case fails both rows with the wait after standby cut to one cycle, that the planted fault reads 21.7 µA at tt, and that the comparator's clearing device clears a held decision at the fs, ss and sf process corners at -40 and 85 C. It did not run mismatch samples of the wake-up.

@@ -1,6 +1,6 @@
 # ondrx24
 
-ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
+ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. A standby input turns every bias off between a sensor's bursts, and the macro wakes on its fused code within 2 µs. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
 
 Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas. The core (LNA device, mirror and DAC, quad and IF load) is drawn by layout/core.py, and the whole macro simulates its extraction (Magic, capacitance only, parallel MOS fingers merged) with the coils reattached around it. The blocks outside the core (the bias generator, the quad bias and the comparator) are not drawn and carry estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal).
 
@@ -31,6 +31,7 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 | crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
 | gain_band/ | the configuration that adds the bench of the conversion gain at 21, 24 and 27 GHz, read only by `make gain-band` |
 | two_tone/ | the configuration of the transistor two-tone, read only by `make two-tone` (doc/two_tone.md) |
+| standby/ | the configuration of the wake-up and the standby current over 100 mismatch samples, read only by `make standby-mismatch` |
 | doc/ | the datasheet with its plots, the design review table, the design notes, the records of runs outside CI and the picture of the core |
 
 ## Ports
@@ -50,26 +51,35 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 
 ## Results
 
-doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit 741f0d7 run by `.ci/run`. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners.
+doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit 9c85f7c run by `.ci/run`. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.31 dB | 12.36 dB (ss_hot) | 4.36 dB | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.38 dB (ss_hot) | 4.38 dB | extracted |
-| RF gain droop, 21 to 27 GHz (rfgain) | at most 3 dB | 2.08 dB | 2.43 dB (ss_hot) | 0.57 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -18.4 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
-| DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.51 dB | 8.46 dB (ss_hot) | 0.54 dB | extracted |
-| IIP3 (model) | at least -12 dBm | -6.80 dBm | -7.53 dBm (ff_cold) | 4.47 dB | model |
-| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.18% | 3.79% (ss_cold, sample 8) | 4.21% | extracted |
+| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.32 dB | 12.37 dB (ss_hot) | 4.37 dB | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.40 dB (ss_hot) | 4.40 dB | extracted |
+| RF gain droop, 21 to 27 GHz (rfgain) | at most 3 dB | 2.06 dB | 2.41 dB (ss_hot) | 0.59 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -19.0 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
+| DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.50 dB | 8.44 dB (ss_hot) | 0.56 dB | extracted |
+| IIP3 (model) | at least -12 dBm | -6.81 dBm | -7.54 dBm (ff_cold) | 4.46 dB | model |
+| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.19% | 3.69% (ss_hot, reference at 1.15) | 4.31% | extracted |
 | supply power in mission mode (power) | at most 1.7 mW | 1.242 mW | tt only | 0.46 mW | extracted |
 | model against transistors, conversion gain (model) | at most 1 dB | 0.04 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
 | trim code, transistors against the model at 0.85 and 1.15 (model) | 0 codes | 0 | 0 | | model |
-| SFDR in 300 MHz, stretch (model) | at least 45 dB | 50.59 dB | 50.18 dB (ss_hot) | 5.18 dB | model |
+| SFDR in 300 MHz, stretch (model) | at least 45 dB | 50.60 dB | 50.19 dB (ss_hot) | 5.19 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -17.1 dBm | tt only | 4.9 dB | extracted |
 
-That run's macro configuration ended SIGNOFF FAIL on one item, row bias_startup at ss_cold, where the startup bench's load HBT stopped with 'timestep too small' once the node shunt was gone. The bench now integrates its fast ramp with Gear (design notes, Linearity). Clean-clone runs of `.ci/run` on commits 4ec93b2 and 5f71286 ended SIGNOFF PASS for both configurations, with every row of the table above at the same figure. CI's run on commit 3d6b8e0 passed in 1780 s. The run on 5f71286 took 31.0 minutes beside two transistor two-tones, with 143.9 CPU-minutes of benches over 157 runs, the longest 466 s. `make test` prints the time of each bench after the open items. The four planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic and fault_layout) are each caught in it.
+The standby mode brings rows of the project's own, from the same run (doc/datasheet.md, Standby).
 
-Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -5.74 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. The circuit before the change gave -10.73 dBm at ff_cold. At ss_cold a third step of the tolerances and the time step still moves the products by 0.48 dB, and the time step halved alone by 0.75 dB, more than the 0.3 dB that the two-tone's convergence check allows, which signoff/pending lists. Over those runs the IIP3 at ss_cold lies between -6.39 and -5.72 dBm. The open items of signoff/pending are printed by CI. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md).
+| figure (bench) | limit | typical | worst (corner) | source |
+|---|---|---|---|---|
+| supply current in standby (standby) | at most 1 µA at tt, 10 µA at every corner | 0.0030 µA | 0.0048 µA (ss_hot) | extracted |
+| Q1's current within 2% after standby falls (standby) | at most 2 µs, goal 1 µs | 1.29 µs | 1.68 µs (ss_hot), goal missed | extracted |
+| conversion gain 2 µs after standby falls, against mission mode (standby) | at most 0.5 dB | 0.0001 dB | 0.004 dB (ss_cold) | extracted |
+| LNA current after a search asked for in standby (receiver) | at most 8%, code 1 to 14 | | 3.40%, code 10 (ss_cold) | extracted |
+
+That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes, and 76.6 CPU-minutes of benches over 167 runs, the longest 223 s. A run on commit 26d9237, before the last standby repair, took 16.7 minutes beside one to two two-tone runs. `make test` prints the time of each bench after the open items and fails when a run leaves a file outside build/. The five planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic, fault_standby and fault_layout) are each caught in it.
+
+Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -6.18 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. Each corner is settled, converged and at a slope of 3 within 0.3. ss_cold was run on a uniform step, where halving the step moves the products by 0.137 dB, and the other corners keep the runs of the earlier decks. The circuit before the linearity change gave -10.73 dBm at ff_cold. signoff/pending, which CI prints, is empty. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md). Neither the 100-sample trim runs nor the crossings were run again on the circuit with the standby mode, whose added devices are off in mission mode.
 
 ### Layout
 
@@ -85,6 +95,6 @@ The tests build the FSM and the core's drawing, run the unit tests of the measur
 
     make test
 
-The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make two-tone`, `make gain-band`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
+The runs outside CI are `make trim-mismatch`, `make trim-contributors` (after it), `make crossings`, `make compression-stages`, `make two-tone`, `make standby-mismatch`, `make gain-band`, `make icr`, `make layout`, `make layout-picture` and `make datasheet-plots`.
 
 Both need the tool `signoff` on the PATH, with ngspice 45 (d_cosim), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, matplotlib and pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make datasheet-plots` draws the datasheet's curves from the folder of the last sign-off run and of `make gain-band`. `.ci/run` installs the Python packages and runs `make test`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A row of signoff/pending under a key NAME:CHECK:ITEM holds that configuration at SIGNOFF OPEN at best, and `make test` prints every row of the file.

@@ -17,7 +17,7 @@ The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 62
 | clk | in | vdd logic | trim clock, 50 MHz |
 | rst_n | in | vdd logic | reset, asserted low asynchronously, released in two clock cycles |
 | test_mode | in | vdd logic | trim request, synchronised in two flip-flops |
-| standby | in | vdd logic | standby when high, which turns every bias off and stops the trim at once and is released through two flip-flops, after which a search under test_mode waits 128 cycles (2.56 µs) for the bias to wake |
+| standby | in | vdd logic | standby when high, which turns every bias off and stops the trim at once and is released through two flip-flops, after which a search under test_mode waits 128 cycles (2.56 µs at 50 MHz) for the bias to wake. It has no pull inside and must be driven |
 | fuse_code[3:0] | in | vdd logic | fused DAC code in mission mode |
 | quad_hold[1:0] | in | vdd logic | test only: 01 holds the lo_p gates on and the lo_n gates off, 10 the reverse, 11 turns all four off, 00 is normal operation |
 | trim_code[3:0] | out | vdd logic | code found by the search |
@@ -40,22 +40,22 @@ Conversion gain is the differential IF voltage at 100 MHz over the incident RF v
 
 ## Results
 
-The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 741f0d7, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. In that run the startup bench stopped at ss_cold, and its row comes from `signoff sim signoff/ondrx24.toml startup --corner tt,ss_cold,ss_hot,ff_cold` on commit 4ec93b2, whose bench integrates that ramp with Gear. signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
+The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 9c85f7c, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.31 dB, code 7 | 12.36 dB (ss_hot) | 4.36 dB | extracted |
+| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.32 dB, code 7 | 12.37 dB (ss_hot) | 4.37 dB | extracted |
 | the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.25% | 3.40% (ss_cold) | 4.60% | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.38 dB (ss_hot) | 4.38 dB | extracted |
-| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.08 dB | 2.43 dB (ss_hot) | 0.57 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -18.4 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
-| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.51 dB | 8.46 dB (ss_hot) | 0.54 dB | extracted |
-| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -6.80 dBm | -7.53 dBm (ff_cold) | 4.47 dB | model |
-| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 50.59 dB | 50.18 dB (ss_hot) | 5.18 dB | model |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.40 dB (ss_hot) | 4.40 dB | extracted |
+| RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.06 dB | 2.41 dB (ss_hot) | 0.59 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -19.0 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
+| DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.50 dB | 8.44 dB (ss_hot) | 0.56 dB | extracted |
+| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -6.81 dBm | -7.54 dBm (ff_cold) | 4.46 dB | model |
+| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 50.60 dB | 50.19 dB (ss_hot) | 5.19 dB | model |
 | model conversion gain against the transistors (model) | at most 1 dB | 0.04 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
 | transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
-| LNA current error after trim (trim) | at most 8% | 0.18% | 3.37% (ss_cold) | 4.63% | extracted |
-| the same over 20 mismatch samples (trim) | at most 8% | | 3.79% (ss_cold, sample 8) | 4.21% | extracted |
+| LNA current error after trim (trim) | at most 8% | 0.19% | 3.37% (ss_cold) | 4.63% | extracted |
+| the same over 20 mismatch samples (trim) | at most 8% | | 3.60% (ss_cold, sample 11) | 4.40% | extracted |
 | the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.69% (ss_hot, 1.15) | 4.31% | extracted |
 | nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 11 | 2 (ff_cold, 0.85) and 14 (ss_hot, 1.15) | 1 and 0 codes | extracted |
 | LNA current error before trim at code 8, printed (trim) | none | 4.36% | 15.0% (ff_cold) | | extracted |
@@ -68,24 +68,29 @@ The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run
 | phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 85.0 deg | 84.0 deg (ss_hot) | 39.0 deg | schematic |
 | LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.19 µs | 1.51 µs (ss_cold) | 3.49 µs | schematic |
 | comparator resolves 0.5% of I_REF both ways 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | | schematic |
+| supply current in standby, from a transient entered from mission mode (standby, project row) | at most 1 µA at tt, 10 µA at every corner | 0.0030 µA | 0.0048 µA (ss_hot) | 0.997 µA at tt | extracted |
+| Q1's current within 2% of its settled value after standby falls (standby, project row) | at most 2 µs, goal 1 µs | 1.29 µs | 1.68 µs (ss_hot) | 0.32 µs, goal missed | extracted |
+| conversion gain 2 µs after standby falls against mission mode (standby, project row) | at most 0.5 dB | 0.0001 dB | 0.004 dB (ss_cold) | 0.50 dB | extracted |
+| LNA current after a search asked for in standby, standby falling at 200 ns (receiver, project rows) | at most 8%, code 1 to 14 | | 3.40%, code 10 (ss_cold), 3.11%, code 10 (ss_hot) | 4.60% | extracted |
+| swing of Q1's current under 20 mV of supply ripple at 10 MHz, printed (supply_ripple) | none | 0.87% | 1.26% (ss_cold) | | extracted |
 | failures of the FSM against the model's code table (fsm_bench) | 0 | 0 | | | logic |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | | logic |
 | router violations of the FSM at 50 MHz (flow) | 0 | 0 | | | flow |
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
-| FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.287 ns (slow), 0.088 ns (fast) | 0.088 ns | flow |
+| FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.309 ns (slow), 0.098 ns (fast) | 0.098 ns | flow |
 
-The three circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.45 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2198 failures in the FSM bench. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run shared the machine with the transistor two-tones, so its 82 minutes of wall time say nothing of the sign-off's time. Clean-clone runs on commits 4ec93b2 and 5f71286, with the startup bench's fix, ended SIGNOFF PASS for both configurations with the same figures, and CI's run on commit 3d6b8e0 passed in 1780 s.
+The four circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.46 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2701 failures in the FSM bench. The generator's start-up left in its mission-mode form (fault_standby) draws 21.7 µA in standby at tt. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes.
 
 The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives the IIP3 below, each settled and at a slope of 3 within 0.3.
 
 | corner | transistors | model | model less transistors |
 |---|---|---|---|
 | tt | -6.70 dBm | -6.80 dBm | -0.10 dB |
-| ss_cold | -5.74 dBm | -5.97 dBm | -0.23 dB |
+| ss_cold | -6.18 dBm | -5.97 dBm | +0.21 dB |
 | ss_hot | -5.87 dBm | -5.55 dBm | +0.32 dB |
 | ff_cold | -7.27 dBm | -7.53 dBm | -0.26 dB |
 
-At ss_cold a third step of the tolerances and the time step still moves the products by 0.48 dB, and the time step halved alone by 0.75 dB, so the convergence check is missed there (signoff/pending). Over those runs the IIP3 at ss_cold lies between -6.39 and -5.72 dBm, and the model within 0.42 dB of each. Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md).
+Each is also converged, with the products moving less than 0.3 dB at the last step of the check. ss_cold was run on a uniform step, where halving the step moves them by 0.137 dB, and the model's figure there is that of the sign-off run on commit 9c85f7c. The other corners keep the runs of the earlier decks, whose check tightened the tolerances. Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md). Neither the 100-sample trim runs nor the crossings were run again on the circuit with the standby mode, whose added devices are off in mission mode.
 
 ## Curves
 
@@ -119,16 +124,41 @@ The other plots come from the folder of the sign-off run named above, and S11 co
 
 ![DSB noise figure at 24 GHz](datasheet_noise.png)
 
+## Standby
+
+A presence sensor idles between bursts, so the macro has a standby mode. With standby high the generator's pbias is pulled to vdd, which turns off every copy of I_B, the generator's amplifier tail, the DAC and the follower's pull-up, and its start-up is held off. The base line and the quad gates are pulled to vss, so Q1, Q_ref and Q_rep carry nothing. The FSM drops replica_on and strobe at once, so the comparator and the replica are off, and a PMOS holds the comparator's latch cleared. The DAC keeps fuse_code. On standby's fall the generator's start-up and the follower bring Q1's current back, and the base line's 22 pF on the follower's 20 µA pull-up set most of the wake-up time.
+
+The standby bench enters standby from mission mode 20 ns into a transient, reads the supply current over the last 100 ns of 2 µs in standby, and takes Q1's current for 3 µs after the fall with the LO off. The conversion gain 2 µs after the fall is read against mission mode at the same instant, with the LO and the tone started 20 ns before that instant in both runs, because a transient with the LO running from the fall would take hours. The table gives the figures of the sign-off run on commit 9c85f7c. The standby current is that of the analog supply, since the benches simulate the FSM in Icarus and its standard cells' leakage is not in them.
+
+| corner | standby current | wake-up of Q1's current | gain 2 µs after the fall | trim after standby |
+|---|---|---|---|---|
+| tt | 0.0030 µA | 1.29 µs | 0.0001 dB | |
+| ss_cold | 0.0003 µA | 1.66 µs | 0.004 dB | code 10, 3.40% |
+| ss_hot | 0.0048 µA | 1.68 µs | 0.004 dB | code 10, 3.11% |
+| ff_cold | 0.0038 µA | 1.02 µs | 0.0006 dB | |
+
+![Q1's current after standby falls](datasheet_wake.png)
+
+Over 100 mismatch samples at ss_hot, the corner that wakes slowest (`make standby-mismatch` on commit 9c85f7c), the wake-up's mean + 3σ is 1.85 µs (mean 1.67 µs, σ 0.059 µs) and the standby current's is 0.005 µA. Q1's current overshoots to about 1.02 mA for some 100 ns as the follower takes over the base line from the pull-up. The 1 µs goal is missed at every corner. It would need about 1.7 times the pull-up's current at ss_cold, which was not tried, since the pull-up also sets the follower's loop and the supply rejection.
+
+The average supply power below counts the mission-mode power of 1.242 mW for each burst and for the wake-up of 1.29 µs before it, and 0.0036 µW in standby, at tt in a frame of 1 ms. The wake-up draws less than the mission-mode power, so these are upper bounds.
+
+| duty | average supply power |
+|---|---|
+| 1% | 14.0 µW |
+| 10% | 125.8 µW |
+| 100% | 1.242 mW |
+
 ## Trim procedure
 
 The trim sets the LNA current to twice the tester's reference. It runs once on the tester at any supply and temperature in range, and the code found is fused.
 
-1. Apply vdd, start the 50 MHz clock on clk, and hold test_mode low.
+1. Apply vdd, start the 50 MHz clock on clk, and hold test_mode and standby low. The bias settles within 5 µs of vdd reaching its range (rows bias_startup and follower_startup), and the FSM does not wait for it after a reset, so test_mode rises no earlier than 5 µs after vdd.
 2. Drive rst_n low for at least one clock cycle, then high. The FSM leaves reset two cycles later, and the DAC takes fuse_code.
 3. Sink 0.435 mA from iref, then raise test_mode. The replica and the comparator power up, and the FSM waits 16 cycles for the bias to recover before it tries the first bit.
-4. Wait for trim_done. The search takes four trials of ten cycles each, and trim_done rises within 61 cycles (1.22 µs) of test_mode's rise.
+4. Wait for trim_done. The search takes four trials of ten cycles each, and trim_done rises within 61 cycles (1.22 µs) of test_mode's rise, or within 171 cycles (3.42 µs) of standby's fall where test_mode rose in standby.
 5. Read trim_code[3:0] while trim_done is high. The FSM holds it for as long as test_mode stays high.
 6. Fuse the code and apply it on fuse_code[3:0].
 7. Lower test_mode and release iref, which must then be left open. The DAC takes fuse_code, and the replica and the comparator switch off. This is mission mode, and it needs no clock.
 
-If test_mode falls during a search, the DAC returns to fuse_code and trim_done stays low. Raising test_mode again starts a new search. The search's MSB trial steps the DAC from fuse_code to code 8, and the model's code table takes that step from code 0, so fuse_code stays at 0 until step 6.
+If test_mode falls during a search, the DAC returns to fuse_code and trim_done stays low. Raising test_mode again starts a new search. Standby high stops a search at once in the same way. When standby falls with test_mode high, the FSM waits 128 cycles (2.56 µs) after its release for the bias to wake before the first trial. A reset alone leaves no such wait, so after a standby that ends while rst_n is low the tester keeps test_mode low for 2.56 µs after standby's fall. The search's MSB trial steps the DAC from fuse_code to code 8, and the model's code table takes that step from code 0, so fuse_code stays at 0 until step 6.

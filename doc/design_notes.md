@@ -177,6 +177,16 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Comparator on in mission mode.** The static preamplifier drew 36 µA with test_mode low, and the power bench left the tester's 0.29 mA sinking through R_C, so it read 1.25 mW. The preamplifier's tail now opens with replica_on, and every bench opens the iref pin in mission mode. Supply power at tt is 0.856 mW (bench power). The comparator bench raises replica_on at the start of each run and strobes 160 ns later, the FSM's first settling window, and the comparator resolves 0.5% of I_REF both ways from that strobe on at every corner.
 
+## Standby
+
+**Start-up kicking in standby.** With pbias pulled to vdd, Q_a carries nothing, so the generator's start-up sees a dead generator and its kick pulls pbias down against the standby pull-up. A copy of the generator with the start-up left in its mission-mode form drew 21.7 µA in standby at tt (`signoff sim signoff/ondrx24.toml standby --corner tt` on a copy with tests/faults/standby_start_kept.patch applied). The start-up's pull-up now takes standby on its gate and an NMOS holds the start node low, and the standby current at tt fell to 0.033 µA. The patch stays as the planted fault fault_standby, caught by row standby_current_tt.
+
+**Search started on a waking bias.** The trim FSM at first waited 16 cycles after test_mode, which after standby strobes the first trial while the base line is still charging. On a copy of the FSM with the wait after standby cut to one cycle, the receiver bench with test mode raised in standby and standby falling at 200 ns ended at code 15 and +23.5% at ss_cold (`signoff sim signoff/ondrx24.toml receiver --corner ss_cold --at standby_fall=200n`), against code 10 and 3.40% with the wait of 128 cycles.
+
+**Pull-up against the wake-up.** With Q1 at 0.87 mA the wake-up is set by the base line's 22 pF on the follower's 20 µA pull-up, which leaves Q1 off for the first 0.7 to 1.3 µs after the fall. At that size Q1's current settles within 2% in 1.66 µs at ss_cold and 1.68 µs at ss_hot, inside the 2 µs budget, and the follower's phase margin stays at 84.0° or more. Under 20 mV of supply ripple at 10 MHz Q1's current swings by 0.87% at tt and 1.26% at ss_cold (bench supply_ripple). So the pull-up keeps its size, and the 1 µs goal is missed, which about 1.7 times its current at ss_cold would reach at a cost to both. All figures are from the sign-off run on commit 9c85f7c.
+
+**Replica's emitter held in standby.** A reviewer who had no part in the standby mode found that the PMOS that holds Q_rep's emitter at vdd in mission mode kept it there in standby, with the base line at vss. It leaked 30 nA at tt through the open 480 µm replica switch, 92% of the standby current, and 1.8 µA at ff and 85 C, and it held Q_rep's emitter junction reverse-biased by the whole supply for as long as standby lasts. A PMOS in series with the hold now opens in standby, and the emitter falls to vss through the switch. The standby current is now 3.0 nA at tt and 4.8 nA at ss_hot, against 32.6 and 40.6 nA, with the trim, the wake-up and the core's drc and lvs as they were (`signoff sim signoff/ondrx24.toml standby trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` and `signoff run signoff/ondrx24_core.toml`).
+
 ## Model
 
 **Model gain 1.4 dB low.** The ICR was fitted from the RF gain with the quad held on, where its input is a conductance, and the model at first kept that load. While it switches, the quad's input takes less conductance. The model bench measures the switching quad's input admittance on the core driven from 500 Ω (benches/model/quad_if.sp), and the model swaps the held admittance for it, which brings the model within 0.31 dB of the transistors at every corner (the sign-off run of the datasheet).
@@ -242,7 +252,7 @@ The input network barely moves it. The band centre of 25.8 GHz is kept, since it
 
 **Two-tone window at ss_hot.** With the window from 300 ns the first tone alone left -123.7 dBV in the bins at 190 and 210 MHz at ss_hot, only 16.6 dB under the products, against 20 dB required. The residue is not a drift of the DC, since a fit with a ramp and a parabola leaves it where it was, and it falls from ±10 to ±20 MHz about the tone. Fits of the tone's amplitude in 20 ns blocks of that record show the gain still falling, by 77, 66, 56 and 47 ppm a block, a time constant near 120 ns, and near 80 ns at tt and ss_cold. That is far longer than the thermal time constant of an npn13G2 unit in the kit's model (about 5 ns), so it is electrical. A run of the first tone alone at ss_hot that stored the bias nodes over the whole 600 ns, at a 2 ps step, shows where it comes from (two_tone_single with the nodes saved, on a copy of the configuration, commit f495e7f). Averaged over 20 ns blocks, pbias starts 1.25 mV under its value at 600 ns and Q1's emitter 1.19 mV above it, and pbias, the emitter, the quad's gate bias, the collector and Q1's current all relax together with a time constant of 113 ns between 200 and 300 ns. That is the generator's loop restoring pbias, whose time constant is near 60 ns at tt and 150 ns at ss_hot (Trim too slow for the FSM on the extracted core). The decks now store the 100 ns after the first 500 ns, four time constants at ss_hot. With that window (commit 7403a20) the residue at ss_hot is -137.9 dBV, 31.2 dB under the products, and the IIP3 there is -5.87 dBm (doc/two_tone.md).
 
-**Two-tone convergence at ss_cold.** At ss_cold the transistor two-tone's products at -40 dBm per tone keep moving with the tolerances and the step, while at the other three corners the tight run moves them by 0.03 to 0.24 dB. Three attempts are recorded in doc/two_tone.md. With the window from 300 ns the tight run moved the lower product by 0.63 dB (build/tt2). With the window from 500 ns, which settled it by 53 dB, it moved by 0.56 dB (build/tt3). A third step from 300 ns, reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.25 ps step, moved it by 0.48 dB more, and the step halved alone by 0.75 dB (build/exp). The products do not shrink their moves by four for each halving of the step, as the trapezoidal rule's error would, and the first tone alone leaves only -158 dBV in their bins, so the error belongs to the two tones together. Runs at the tight tolerances with `trtol=1e6`, which leave every step at its largest, move the products by at most 0.20 dB from 1 to 0.5 ps and 0.24 dB from 0.5 to 0.25 ps (doc/two_tone.md, Third step at ss_cold), so the steps that ngspice's truncation control cuts short are the likely cause. The decks have not been changed to uniform steps. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm at ss_cold, above -9 dBm by 2.6 dB, so signoff/pending keeps the check open with that range.
+**Two-tone convergence at ss_cold.** At ss_cold the transistor two-tone's products at -40 dBm per tone keep moving with the tolerances and the step, while at the other three corners the tight run moves them by 0.03 to 0.24 dB. Three attempts are recorded in doc/two_tone.md. With the window from 300 ns the tight run moved the lower product by 0.63 dB (build/tt2). With the window from 500 ns, which settled it by 53 dB, it moved by 0.56 dB (build/tt3). A third step from 300 ns, reltol 1e-6, vntol 10 nV, abstol 0.01 pA and a 0.25 ps step, moved it by 0.48 dB more, and the step halved alone by 0.75 dB (build/exp). The products do not shrink their moves by four for each halving of the step, as the trapezoidal rule's error would, and the first tone alone leaves only -158 dBV in their bins, so the error belongs to the two tones together. Runs at the tight tolerances with `trtol=1e6`, which leave every step at its largest, move the products by at most 0.20 dB from 1 to 0.5 ps and 0.24 dB from 0.5 to 0.25 ps (doc/two_tone.md, Third step at ss_cold), so the steps that ngspice's truncation control cuts short are the likely cause. The decks of `make two-tone` now take that uniform step, with the tight tolerances, and judge convergence by the step halved on the same tolerances. On them ss_cold's half step moves the products by 0.137 dB and every check holds, with an IIP3 of -6.18 dBm at -40 dBm per tone (doc/two_tone.md, Uniform step at ss_cold).
 
 **DAC unit against the generator's mirror.** A DAC unit of 2.325 µm, 1.5 times the former one, gave 4.80 µA in place of 4.65 µA against the generator's 5 µm mirror, 3% less than 1.5 times the former unit's 3.30 µA. A reviewer who had no part in the change found that it moved every code's threshold up by 0.8 code, so that the code-15 trial at ss_hot with the reference at 1.15 was only 0.34% above the reference. With a unit of 2.4 µm the trim bench at the four corners and three skews gives codes 2 (ff_cold, 0.85) to 14 (ss_hot, 1.15) and errors within 3.7% (`signoff sim signoff/ondrx24.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
 

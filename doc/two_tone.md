@@ -2,43 +2,43 @@
 
 The specification's IIP3 row is a model figure, whose third-order term is fitted from single-tone level runs. The two-tone below measures the IIP3 on the transistors, with the core simulated from its extraction and the coils, the generator, the quad bias and the comparator as in the sign-off run. It runs outside CI, because one run takes longer than the whole sign-off.
 
-Two tones of equal incident level at 24.10 and 24.11 GHz enter from the 50 Ω source of the bench, with the LO at 23.9 GHz and 0.4 V peak per side behind 50 Ω. The IF tones are at 200 and 210 MHz and the third-order products at 190 and 220 MHz, so every frequency of interest is a multiple of 10 MHz and one period of the record is exactly 100 ns. The macro is in mission mode at its fused code, after the operating-point search of the conversion-gain bench. The transient starts from the operating point with the LO and the tones on, runs for 600 ns at a 1 ps step and stores only v(if_p) and v(if_n) from 500 ns on. The runs before commit 7403a20 ran for 400 ns and stored the window from 300 ns. Each side gives IIP3 = P_tone + (P_fundamental − P_IM3) / 2, and the lower of the two sides is the figure.
+Two tones of equal incident level at 24.10 and 24.11 GHz enter from the 50 Ω source of the bench, with the LO at 23.9 GHz and 0.4 V peak per side behind 50 Ω. The IF tones are at 200 and 210 MHz and the third-order products at 190 and 220 MHz, so every frequency of interest is a multiple of 10 MHz and one period of the record is exactly 100 ns. The macro is in mission mode at its fused code, after the operating-point search of the conversion-gain bench. The transient starts from the operating point with the LO and the tones on, runs for 600 ns on a uniform step and stores only v(if_p) and v(if_n) from 500 ns on. The runs before commit 7403a20 ran for 400 ns and stored the window from 300 ns, and the runs before commit f028e13 let ngspice's truncation control shorten the step. Each side gives IIP3 = P_tone + (P_fundamental − P_IM3) / 2, and the lower of the two sides is the figure.
 
 ## Runs
 
-Each corner takes four runs, each a deck of its own that sets the tone level, the tone count and the tolerances around a common body (benches/common/two_tone.inc and two_tone_window.inc).
+Each corner takes four runs, each a deck of its own that sets the tone level, the tone count and the step around a common body (benches/common/two_tone.inc and two_tone_window.inc). Every run takes reltol 1e-5, vntol 0.1 µV, abstol 0.1 pA and trtol 1e6. The last lifts ngspice's control of the truncation error, so that every step is the deck's step, since the steps that this control cut short moved the products by up to 3.6 dB (Third step at ss_cold).
 
-| bench | tones | level per tone | reltol, vntol, abstol | step |
-|---|---|---|---|---|
-| two_tone_low | 24.10 and 24.11 GHz | -40 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
-| two_tone_high | 24.10 and 24.11 GHz | -35 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
-| two_tone_single | 24.10 GHz alone | -40 dBm | 1e-4, 1 µV, 1 pA | 1 ps |
-| two_tone_tight | 24.10 and 24.11 GHz | -40 dBm | 1e-5, 0.1 µV, 0.1 pA | 0.5 ps |
-| two_tone_tighter | 24.10 and 24.11 GHz | -40 dBm | 1e-6, 10 nV, 0.01 pA | 0.25 ps |
+| bench | tones | level per tone | step |
+|---|---|---|---|
+| two_tone_low | 24.10 and 24.11 GHz | -40 dBm | 1 ps |
+| two_tone_high | 24.10 and 24.11 GHz | -35 dBm | 1 ps |
+| two_tone_single | 24.10 GHz alone | -40 dBm | 1 ps |
+| two_tone_half_step | 24.10 and 24.11 GHz | -40 dBm | 0.5 ps |
+| two_tone_quarter_step | 24.10 and 24.11 GHz | -40 dBm | 0.25 ps |
 
-Where the tight run moves a product by 0.3 dB or more, two_tone_tighter takes the tolerances a step further, as the tight run did.
+Where the half step moves a product by 0.3 dB or more, two_tone_quarter_step halves the step again.
 
-The tones enter as a Norton current across the source's 50 Ω, whose own tone is turned off, which is the same source as two voltage tones in series behind 50 Ω. The tight and tighter runs set their tolerances after the search's last reset, because ngspice's `reset` returns the options of the control section to those of the deck.
+The tones enter as a Norton current across the source's 50 Ω, whose own tone is turned off, which is the same source as two voltage tones in series behind 50 Ω. The tolerances are set after the search's last reset, because ngspice's `reset` returns the options of the control section to those of the deck.
 
 The IIP3 is trusted only where three checks hold at the corner.
 
 | check | run | condition |
 |---|---|---|
 | settled | two_tone_single against two_tone_low | the first tone alone leaves at least 20 dB less in the bins at 190 and 210 MHz than the lower of the two products |
-| converged | the last step of the tolerances, two_tone_tight against two_tone_low or, where it ran, two_tone_tighter against two_tone_tight | each product moves less than 0.3 dB |
+| converged | the last halving of the step on the same tolerances, two_tone_half_step against two_tone_low or, where it ran, two_tone_quarter_step against two_tone_half_step | each product moves less than 0.3 dB |
 | third order | two_tone_high against two_tone_low | each product rises 3 ± 0.3 dB per dB of input |
 
 A bias that still moves inside the window leaks into every bin of the fit, and the first tone alone shows how much lands 10 MHz either side of a tone, which is where the products of the two tones lie. The checks take the worse side of each pair.
 
 ## Measurement
 
-`python3 -m measure two_tone` fits the two IF tones and the two products together with DC by least squares (model/figures.py, tone_amplitudes and iip3_dbm) over the whole periods of the 10 MHz spacing that end at the record's end, and prints each bin in dBV of the differential IF, the IIP3 and the window. It reads the tone level and count from the deck's log (tone_dbm, tone_count). Before the fit the record is interpolated onto a uniform grid of its median step. In the runs below 0.3 to 1.5% of ngspice's 1 ps steps and 4.9% of its 0.5 ps steps were cut short, and on such uneven points a strong tone outside the fit's bins leaks into them. On the uniform grid over whole periods that tone falls out, and the measurement's tests hold a record with 20 mV of it and one step in twenty cut short to its known IIP3 within 0.02 dB. In the runs the LO's leakage at the differential IF is near -100 dBV, so both fits agree within 0.01 dB, and the grid guards against a circuit or corner with more leakage.
+`python3 -m measure two_tone` fits the two IF tones and the two products together with DC by least squares (model/figures.py, tone_amplitudes and iip3_dbm) over the whole periods of the 10 MHz spacing that end at the record's end, and prints each bin in dBV of the differential IF, the IIP3 and the window. It reads the tone level and count from the deck's log (tone_dbm, tone_count). Before the fit the record is interpolated onto a uniform grid of its median step. In the runs with the truncation control 0.3 to 1.5% of ngspice's 1 ps steps and 4.9% of its 0.5 ps steps were cut short, and on such uneven points a strong tone outside the fit's bins leaks into them. On the uniform grid over whole periods that tone falls out, and the measurement's tests hold a record with 20 mV of it and one step in twenty cut short to its known IIP3 within 0.02 dB. In the runs the LO's leakage at the differential IF is near -100 dBV, so both fits agree within 0.01 dB, and the grid guards against a circuit or corner with more leakage.
 
-`tools/two_tone.py` gathers the four runs of each corner, and the tighter run where there is one, from the spec folders of the runs and prints the IIP3 at both levels and the three checks as `CORNER.NAME = VALUE` lines, each check with a pass figure of 1 or 0, and the count of missed checks. The converged IIP3 (iip3_converged_dbm) is that of the run before the last step of the tolerances. With `--unconverged` it prints only the corners that missed convergence and have no tighter run. It exits non-zero when a log, a record, a tone or a figure is missing, when a line is garbled, or when the runs do not share a window or a level.
+`tools/two_tone.py` gathers the four runs of each corner, and the quarter-step run where there is one, from the spec folders of the runs and prints the IIP3 at both levels and the three checks as `CORNER.NAME = VALUE` lines, each check with a pass figure of 1 or 0, and the count of missed checks. The converged IIP3 (iip3_converged_dbm) is that of the run before the last halving of the step. With `--unconverged` it prints only the corners that missed convergence and have no quarter-step run. The results before commit 7ee32de name the half-step run's figures by the tolerances (iip3_tight_dbm, tolerance_shift_db). It exits non-zero when a log, a record, a tone or a figure is missing, when a line is garbled, or when the runs do not share a window or a level.
 
     make two-tone
 
-runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS). It then runs two_tone_tighter at the corners that the tool names with `--unconverged`, and the tool over both. With the window from 500 ns and eight runs side by side on 8 cores, a run at one tone level takes about 62 minutes and the tight run about 130 minutes, so the four runs of a corner add up to about 5.3 hours of one core. A single run is
+runs the four benches at tt, ss_cold, ss_hot and ff_cold (TWO_TONE_CORNERS) from two_tone/ondrx24_two_tone.toml, which includes the project's configuration and raises each bench's time-out, as many runs side by side as there are corners, on one thread each (TWO_TONE_JOBS). It then runs two_tone_quarter_step at the corners that the tool names with `--unconverged`, and the tool over both. On the uniform step a run at one tone level took about 25 minutes at ss_cold the half-step run 57 minutes and the quarter-step run 115 minutes (Uniform step at ss_cold). A single run is
 
     signoff sim two_tone/ondrx24_two_tone.toml two_tone_low --corner tt --out build/NAME
 
@@ -184,16 +184,39 @@ With every step at its largest, halving the step from 1 to 0.5 ps moves the prod
 
 The fundamental lies at -36.65 ± 0.01 dBV in every run at -40 dBm per tone, so only the products move. With the window from 300 ns the tighter step moves the lower product by 0.48 dB from the tight run, against less than 0.3 dB, so the figure at ss_cold is still not converged. Halving the step at the tight tolerances moves it by 0.75 dB, and the tolerances a step tighter at 0.25 ps move it by 0.27 dB, so the step is what the products still follow. Where the tolerances are tighter than the step allows, ngspice's control of the truncation error cuts nearly half of the steps short, and the worse product moves by 3.6 dB up at the 1 ps step and by 1.8 dB down at the 0.5 ps step, against the run at the same step with tolerances ten times looser, so those two runs do not belong to the ladder. At -35 dBm per tone the tight tolerances move the products by 0.03 dB, and with them the slope from -40 dBm is 3.18 and 3.19 on the two sides. Every run of the ladder gives an IIP3 between -6.39 and -5.72 dBm, above -9 dBm by 2.6 dB at least, and the model's -5.97 dBm lies within 0.42 dB of each.
 
+### Uniform step at ss_cold
+
+The decks of commit f028e13 take every run on a uniform step with trtol 1e6 and the tight tolerances, and judge convergence by the step halved (Runs). ss_cold was run again with them, on the circuit of commit dd1f963, each run on one thread with one to eight other runs beside it on the 8 cores:
+
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_half_step two_tone_low two_tone_high two_tone_single --corner ss_cold -j 4 --out build/uniform
+    signoff sim two_tone/ondrx24_two_tone.toml two_tone_quarter_step --corner ss_cold -j 1 --out build/uniform_quarter
+
+The search set code 10. No step was cut short.
+
+| run | level per tone | step | fundamental (dBV) | IM3 at 190 and 220 MHz (dBV) | IIP3 | wall time |
+|---|---|---|---|---|---|---|
+| two_tone_low | -40 dBm | 1 ps | -36.66 | -104.29, -104.37 | -6.18 dBm | 28 min |
+| two_tone_high | -35 dBm | 1 ps | -31.68 | -88.86, -88.94 | -6.41 dBm | 29 min |
+| two_tone_single | -40 dBm, first tone alone | 1 ps | -36.65 | -167.13, -166.44 at 190 and 210 MHz | | 29 min |
+| two_tone_half_step | -40 dBm | 0.5 ps | -36.64 | -104.16, -104.28 | -6.24 dBm | 57 min |
+| two_tone_quarter_step | -40 dBm | 0.25 ps | -36.66 | -104.01, -104.21 | -6.32 dBm | 115 min |
+
+`PYTHONPATH=. python3 tools/two_tone.py build/uniform/spec --corners ss_cold` printed a settled margin of 62.1 dB, a shift of 0.137 dB with the half step and a slope of 3.09, so all three checks hold at ss_cold, and the IIP3 there is -6.18 dBm at -40 dBm per tone. The model's -5.97 dBm (sign-off run on commit 9c85f7c) lies 0.21 dB above it.
+
+The quarter-step run was made to see how the products follow the step, since `make two-tone` runs it only where the half step misses. With all three runs `tools/two_tone.py` prints a shift of 0.145 dB from the half step to the quarter step, so the check holds on the last halving too, and the IIP3 over the three steps lies between -6.32 and -6.18 dBm.
+
+The lower product moved by 0.13 dB from 1 to 0.5 ps and by 0.15 dB from 0.5 to 0.25 ps, and the upper by 0.09 and 0.07 dB, while the fundamental stayed within 0.02 dB. An error of the step under the trapezoidal rule would shrink by four at each halving, so what is left is not the step's truncation error. The runs cannot tell whether it comes from Newton's tolerances, whose error gathers over a number of steps that doubles at each halving, from the quad's switching, whose derivatives are not smooth, or from the interpolation onto the fit's grid, and they give no limit that the products tend to. Three things were not run: an eighth of the step (0.125 ps, about four hours), the uniform step with the tolerances ten times tighter again, which would show the tolerances' part, and Gear integration. What is left moves the products by 0.07 to 0.15 dB at each halving and the IIP3 by less than 0.1 dB, against 2.8 dB of margin to -9 dBm.
+
 ### Figures at each corner
 
 | corner | window from | IIP3 at -40 dBm per tone | model's iip3_dbm | model less transistors | checks |
 |---|---|---|---|---|---|
 | tt | 300 ns | -6.70 dBm | -6.80 dBm | -0.10 dB | all three hold |
-| ss_cold | 500 ns | -5.74 dBm | -5.97 dBm | -0.23 dB | converged missed (0.56 dB, and 0.48 dB at the third step from 300 ns) |
+| ss_cold | 500 ns, uniform step | -6.18 dBm | -5.97 dBm | +0.21 dB | all three hold |
 | ss_hot | 500 ns | -5.87 dBm | -5.55 dBm | +0.32 dB | all three hold |
 | ff_cold | 300 ns | -7.27 dBm | -7.53 dBm | -0.26 dB | all three hold |
 
-The lowest IIP3 on the transistors is -7.27 dBm at ff_cold, above -9 dBm by 1.73 dB, and the model is within 0.5 dB of the transistors at every corner. tt and ff_cold were settled by 33 and 65 dB with the earlier window and were not run again with the later one.
+The lowest IIP3 on the transistors is -7.27 dBm at ff_cold, above -9 dBm by 1.73 dB, and the model is within 0.5 dB of the transistors at every corner. tt and ff_cold were settled by 33 and 65 dB with the earlier window and were not run again with the later one. The figures at tt, ss_hot and ff_cold come from the decks that made them, with the truncation control on and the tight run's tolerances as its check, and were not run again on the uniform step. The model's figures at tt, ss_hot and ff_cold are those of the sign-off run on commit 4ec93b2.
 
 ## Short window
 
