@@ -171,16 +171,21 @@ module fsm_bench #(parameter real NominalReference = 0.0);
                                         result, expected));
   endtask
 
-  // fall of test_mode after a number of strobes, then a new search
-  task automatic abort_search(input int strobes, input int extra_cycles);
+  // a search against twice the top threshold, run until a number of strobes
+  task automatic search_to_strobes(input int strobes, input logic [3:0] fuse);
     int start;
     reference_current = loop.threshold_reference(15) * 2.0;
     plan_trials(reference_current);
-    #1 fuse_code = 4'(strobes + 4);
+    #1 fuse_code = fuse;
     trial_count = 0;
     @(negedge clk) test_mode = 1'b1;
     start = cycle;
     while (trial_count < strobes && cycle - start < SearchCyclesMax) @(negedge clk);
+  endtask
+
+  // fall of test_mode after a number of strobes, then a new search
+  task automatic abort_search(input int strobes, input int extra_cycles);
+    search_to_strobes(strobes, 4'(strobes + 4));
     repeat (extra_cycles) @(negedge clk);
     check(trim_done === 1'b0,
           $sformatf("fall after %0d strobes and %0d cycles: search already done", strobes, extra_cycles));
@@ -203,13 +208,7 @@ module fsm_bench #(parameter real NominalReference = 0.0);
     string where;
     if (pulse) where = $sformatf("standby pulse after %0d strobes", strobes);
     else where = $sformatf("standby held after %0d strobes", strobes);
-    reference_current = loop.threshold_reference(15) * 2.0;
-    plan_trials(reference_current);
-    #1 fuse_code = 4'(strobes + 9);
-    trial_count = 0;
-    @(negedge clk) test_mode = 1'b1;
-    start = cycle;
-    while (trial_count < strobes && cycle - start < SearchCyclesMax) @(negedge clk);
+    search_to_strobes(strobes, 4'(strobes + 9));
     #3 standby = 1'b1;
     if (pulse) #4 standby = 1'b0;
     #1 check(dac_code === fuse_code && half_on === 1'b1 && replica_on === 1'b0 && strobe === 1'b0 &&

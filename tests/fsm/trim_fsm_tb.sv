@@ -177,6 +177,19 @@ module trim_fsm_tb;
     check(edges == edges_then, $sformatf("%s: a clock edge came before the check", where));
   endtask
 
+  // outputs idle and no strobe for 2 * WakeCycles in standby, test_mode high
+  task automatic hold_in_standby(input string where);
+    strobe_count = 0;
+    repeat (2 * WakeCycles) begin
+      @(negedge clk);
+      if (dac_code !== fuse_code || half_on !== 1'b1 || replica_on !== 1'b0 || strobe_count != 0) begin
+        check(1'b0, $sformatf("%s: in standby dac_code %b half_on %b replica_on %b, %0d strobes", where, dac_code,
+                              half_on, replica_on, strobe_count));
+        break;
+      end
+    end
+  endtask
+
   // a search after standby's release with test_mode high
   // No trial before StandbyWakeCycles from the release, the cycle count at
   // start, then four trials to the expected code.
@@ -215,16 +228,7 @@ module trim_fsm_tb;
     @(negedge clk) test_mode = 1'b1;
     repeat (rise_cycle) @(negedge clk);
     @(posedge clk) #3 standby_rise(where);
-    // no strobe while standby holds, test_mode high
-    strobe_count = 0;
-    repeat (2 * WakeCycles) begin
-      @(negedge clk);
-      if (dac_code !== fuse_code || half_on !== 1'b1 || replica_on !== 1'b0 || strobe_count != 0) begin
-        check(1'b0, $sformatf("%s: in standby dac_code %b half_on %b replica_on %b, %0d strobes", where, dac_code,
-                              half_on, replica_on, strobe_count));
-        break;
-      end
-    end
+    hold_in_standby(where);
     standby = 1'b0;
     wake_search(replica_units(expected, 1'b1), expected, where, cycle);
     leave_test_mode($sformatf("%s, after the wake search", where));
@@ -286,14 +290,7 @@ module trim_fsm_tb;
     if (distance < 0) begin
       // raised during standby, the replica stays off
       test_mode = 1'b1;
-      repeat (2 * WakeCycles) begin
-        @(negedge clk);
-        if (replica_on !== 1'b0 || half_on !== 1'b1 || dac_code !== fuse_code) begin
-          check(1'b0, $sformatf("%s: in standby replica_on %b half_on %b dac_code %b", where, replica_on, half_on,
-                                dac_code));
-          break;
-        end
-      end
+      hold_in_standby(where);
       standby = 1'b0;
       wake_search(replica_units(expected, 1'b1), expected, where, cycle);
       leave_test_mode($sformatf("%s, after the search", where));
