@@ -77,7 +77,7 @@ The standby mode brings rows of the project's own, from the same run (doc/datash
 | conversion gain 2 µs after standby falls, against mission mode (standby) | at most 0.5 dB | 0.0001 dB | 0.004 dB (ss_cold) | extracted |
 | LNA current after a search asked for in standby (receiver) | at most 8%, code 1 to 14 | | 3.40%, code 10 (ss_cold) | extracted |
 
-That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes, and 76.6 CPU-minutes of benches over 167 runs, the longest 223 s. A run on commit 26d9237, before the last standby repair, took 16.7 minutes beside one to two two-tone runs. `make test` prints the time of each bench after the open items and fails when a run leaves a file outside build/. The five planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic, fault_standby and fault_layout) are each caught in it.
+That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes, and 76.6 CPU-minutes of benches over 167 runs, the longest 223 s. The last clean-clone run, on commit 37dfd52, which changes only the FSM's test benches, ended SIGNOFF PASS for both configurations in 13.1 minutes (783 s) on an idle machine, with 66.3 CPU-minutes of benches, the longest run 213 s. `make test` prints the time of each bench after the open items and fails when a run leaves a file outside build/. The five planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic, fault_standby and fault_layout) are each caught in it.
 
 Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -6.18 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. Each corner is settled, converged and at a slope of 3 within 0.3. ss_cold was run on a uniform step, where halving the step moves the products by 0.137 dB, and the other corners keep the runs of the earlier decks. The circuit before the linearity change gave -10.73 dBm at ff_cold. signoff/pending, which CI prints, holds one row, the wake-up goal of 1 µs, which is missed at every corner while the 2 µs limit holds. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md). Neither the 100-sample trim runs nor the crossings were run again on the circuit with the standby mode, whose added devices are off in mission mode.
 
