@@ -12,7 +12,8 @@ vnext_closed next_closed 0 0
 cwire_closed pbias_closed 0 10f
 
 * the same generator opened between amplifier output and mirror gates
-xcore drive pbias 0 vdd 0 vbe_bias_core
+xcore drive pbias diode resistor 0 vdd 0 vbe_bias_core
+.nodeset v(diode)=0.77 v(resistor)=0.77 v(pbias)={vdd-0.52} v(drive)={vdd-0.52} v(xcore.load)={vdd-0.52} v(xcore.tail)=0.45 v(xcore.start)=0
 vprobe pbias drive dc 0 ac 0
 iprobe 0 pbias dc 0 ac 0
 xdac dac pbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=36 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,5 +1,6 @@
 follower_loop: loop gain of the dac node follower that drives the base line
 .include ../spice/choke.spice
+.include ../spice/vbe_bias.spice
 .include ../spice/mirror_dac.spice
 .include ../spice/lna.spice
 .param code=8 replica=1

@@ -1,5 +1,6 @@
 follower_startup: lna current after fast and slow supply ramps, through the generator, dac and follower
 .include ../spice/choke.spice
+.include ../spice/vbe_bias.spice
 .include ../spice/mirror_dac.spice
 .include ../spice/lna.spice
 .param ramp=10n start_level=0

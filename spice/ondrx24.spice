@@ -1,5 +1,6 @@
 * The core (ondrx24_core) is a drawn cell, which the simulation gets from its
 * layout or its schematic.
+.include vbe_bias.spice
 .include trim_logic.spice
 .include icr.spice
 .include choke.spice

@@ -48,10 +48,4 @@ xstandby_n vg_n standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 * output decoupling against lo feedthrough in the gate returns
 xc_p vg_p vss cap_cmim w=12u l=12u $ 220 fF, small enough for the hold return
 xc_n vg_n vss cap_cmim w=12u l=12u $ as xc_p
-
-* wiring
-cwire_level vg_level vss 5f
-cwire_on on_level vss 5f
-cwire_p vg_p vss 10f
-cwire_n vg_n vss 10f
 .ends quad_bias

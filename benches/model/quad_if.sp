@@ -2,6 +2,7 @@ model quad_if the drawn core's quad and if load driven at the quad input from th
 .include model_header.spice
 .include model_cells.spice
 .include ../../spice/choke.spice
+.include ../../spice/vbe_bias.spice
 
 .param quad_emf=40m source_resistance=500 hold1=0 hold0=0
 
