@@ -7,7 +7,7 @@ LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOU
 layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice
 
 # the script reads the core's ports and unit counts from these netlists
-$(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
+$(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py layout/rows.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
 	$(LAYOUT_KLAYOUT) layout/core.py
 
 # The macro simulates Magic's extraction with its parallel MOS fingers merged,
