@@ -1,5 +1,6 @@
 CONFIG := signoff/ondrx24.toml
-CORE_CONFIG := signoff/ondrx24_core.toml
+# the drawn blocks, each signed off alone
+DRAWN_CONFIGS := signoff/ondrx24_core.toml signoff/vbe_bias_core.toml signoff/quad_bias.toml signoff/comparator.toml
 PYTHON ?= python3
 comma := ,
 
@@ -21,7 +22,7 @@ unit-tests:
 # signoff run leaves one report for each configuration
 signoff: rtl layout
 	signoff run $(CONFIG); status=$$?; \
-	signoff run $(CORE_CONFIG) || status=1; exit $$status
+	for config in $(DRAWN_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 bench-times:
 	$(PYTHON) tools/bench_times.py build/signoff/ondrx24

@@ -321,7 +321,8 @@ def test_parasitics_come_from_the_netlist_sources():
     for bench in ("core_collector.sp", "core_quad_input.sp"):
         text = (ROOT / "benches" / bench).read_text()
         assert re.search(r"^xcore .* ondrx24_core$", text, re.MULTILINE)
-    for block in ("lna.spice", "quad.spice", "ondrx24_core.spice"):
+    for block in ("lna.spice", "quad.spice", "ondrx24_core.spice", "vbe_bias_core.spice", "quad_bias.spice",
+                  "comparator.spice"):
         assert not re.search(r"^cwire", (ROOT / "spice" / block).read_text(), re.MULTILINE)
     core = (ROOT / "signoff" / "ondrx24_core.toml").read_text()
     assert 'layout = "build/layout/{cell}.gds"' in core
