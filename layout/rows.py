@@ -78,6 +78,81 @@ def resistor_nets(path, prefix):
     return nets
 
 
+class Instance:
+    """one device of a schematic: its nets in the netlist's order, its model and its parameters"""
+
+    def __init__(self, name, nets, model, parameters):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.parameters = parameters
+
+    def micrometres(self, key):
+        value = self.parameters.get(key, "")
+        if not value.endswith("u"):
+            raise LayoutError(f"{self.name} has no {key} in um")
+        return float(value[:-1])
+
+    def count(self, key, default=1):
+        return int(self.parameters.get(key, default))
+
+
+def subckt_devices(path, name):
+    """the instances of one subcircuit by name, so that a drawing can place each device as the schematic has it"""
+    lines, inside = [], False
+    with open(path) as netlist:
+        for line in netlist:
+            line = line.split("$")[0].rstrip()
+            words = line.split()
+            if words[:2] == [".subckt", name]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                break
+            elif inside and words and words[0].startswith("+"):
+                lines[-1] += " " + line.lstrip()[1:]
+            elif inside and words and not words[0].startswith("*"):
+                lines.append(line)
+    if not inside:
+        raise LayoutError(f"{path} has no subcircuit {name}")
+    devices = {}
+    for line in lines:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if len(positional) < 3:
+            raise LayoutError(f"{path}: cannot read the instance line '{line}'")
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        devices[words[0]] = Instance(words[0], positional[1:-1], positional[-1], parameters)
+    return devices
+
+
+class Schematic:
+    """the devices of a subcircuit, each of which the drawing takes once; check fails on any left over"""
+
+    def __init__(self, path, name):
+        self.path = path
+        self.devices = subckt_devices(path, name)
+        self.taken = set()
+
+    def take(self, name, model):
+        if name not in self.devices:
+            raise LayoutError(f"{self.path} has no instance {name}, which the drawing places")
+        if name in self.taken:
+            raise LayoutError(f"{name} is drawn twice")
+        device = self.devices[name]
+        if device.model != model:
+            raise LayoutError(f"{name} is a {device.model} in {self.path}, drawn as a {model}")
+        self.taken.add(name)
+        return device
+
+    def names(self, prefix):
+        return sorted(name for name in self.devices if name.startswith(prefix))
+
+    def check(self):
+        missing = [name for name in self.devices if name not in self.taken]
+        if missing:
+            raise LayoutError(f"devices of {self.path} that the drawing does not place: {' '.join(missing)}")
+
+
 def fit(length):
     """how many cuts fit across a wire of this width with the enclosure on both sides"""
     return max(1, int((length - 0.1 + VIA_SPACE) / (VIA_SIZE + VIA_SPACE)))
@@ -117,9 +192,10 @@ class Device:
         self.pins = pins
         for pin in pins:
             pin.point = frame * pin.point
-        self.shapes = [(layer, frame * box) for layer, box in shapes]
+        # a shape may name its net, which check_shorts then sees
+        self.shapes = [(layer, frame * box, *net) for layer, box, *net in shapes]
         box = frame * cell.dbbox()
-        for _, extra in self.shapes:
+        for _, extra, *_ in self.shapes:
             box += extra
         self.box = box
         # a metal of its own for the wires to the channel, in place of the row's
@@ -188,6 +264,9 @@ class RowLayout:
                 y, height = finger / 2, finger - 0.01
             else:
                 y, height = (finger - 0.15 if strip % 2 and drain_side == "far" else 0.15), 0.29
+                # a square pad on a strip under 0.4 um falls short of the 0.09 um2 of Metal1 that M1.d asks
+                if finger < 0.4:
+                    height = 0.32
             shapes.append(("metal1", pya.DBox(x - 0.145, y - height / 2, x + 0.145, y + height / 2)))
             if strip % 2:
                 pins.append(Pin(drain, x, y, "metal1", drain_side, height=height))
@@ -219,6 +298,64 @@ class RowLayout:
         else:
             pins = [Pin(bottom, 0.2, -0.28, "metal1"), Pin(top, w - 0.2, l + 0.28, "metal1", top_side)]
         return Device(name, cell, pins)
+
+    def resistor_array(self, name, pattern, chains, w, gap=0.6, dummy="vss"):
+        """rppd segments of width w side by side in the order of pattern, one letter a segment. chains maps a
+        letter to (l, first net, last net), and D is a dummy with both heads on the dummy net, as long as the
+        longer of its neighbours. A letter's segments run in series from left to right, joined alternately at
+        their far and their near heads, so that a chain of an even count has both ends at the near heads. The
+        first chain of several segments joins on Metal1 beyond the heads and the second on Metal2 over them,
+        which lets the two interleave. A chain of one segment has its last net at the far head."""
+        pitch = w + 0.4 + gap
+        lengths = [chains[letter][0] if letter != "D" else None for letter in pattern]
+        for index, letter in enumerate(pattern):
+            if letter == "D":
+                lengths[index] = max(length for length in lengths[max(index - 1, 0):index + 2] if length)
+        places = {}
+        for index, letter in enumerate(pattern):
+            places.setdefault(letter, []).append(index)
+        if set(places) - {"D"} != set(chains):
+            raise LayoutError(f"{name}: the pattern {pattern} and the chains {' '.join(chains)} differ")
+        joined = [letter for letter in chains if len(places[letter]) > 1]
+        if len(joined) > 2 or any(len(places[letter]) % 2 for letter in joined):
+            raise LayoutError(f"{name}: at most two chains of several segments interleave, each of an even count")
+        cell = self.layout.create_cell(name)
+        for index, length in enumerate(lengths):
+            segment = self.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u")
+            cell.insert(pya.DCellInstArray(segment.cell_index(), pya.DTrans(index * pitch, 0)))
+
+        def head(index, far):
+            return lengths[index] + 0.28 if far else -0.28
+
+        pins, shapes = [], []
+        for letter, indices in places.items():
+            if letter == "D" or len(indices) == 1:
+                for index in indices:
+                    first, last = (dummy, dummy) if letter == "D" else chains[letter][1:]
+                    x = index * pitch
+                    pins += [Pin(first, x + 0.2, head(index, False), "metal1"),
+                             Pin(last, x + w - 0.2, head(index, True), "metal1")]
+                continue
+            first, last = chains[letter][1:]
+            pins += [Pin(first, indices[0] * pitch + w / 2, head(indices[0], False), "metal1"),
+                     Pin(last, indices[-1] * pitch + w / 2, head(indices[-1], False), "metal1")]
+            for join, (left, right) in enumerate(zip(indices, indices[1:])):
+                net = f"{name}_{letter}{join}"
+                far = join % 2 == 0
+                y = head(left, far)
+                low, high = left * pitch + w / 2, right * pitch + w / 2
+                if letter == joined[0]:
+                    # beyond the heads, with a stub from each head
+                    outer = y + 0.52 if far else y - 0.52
+                    shapes.append(("metal1", pya.DBox(low - 0.15, outer - 0.15, high + 0.15, outer + 0.15), net))
+                    for x in (low, high):
+                        shapes.append(("metal1", pya.DBox(x - 0.15, min(y, outer), x + 0.15, max(y, outer)), net))
+                else:
+                    shapes.append(("metal2", pya.DBox(low - 0.2, y - 0.15, high + 0.2, y + 0.15), net))
+                    for x in (low, high):
+                        half = VIA_SIZE / 2
+                        shapes.append(("via1", pya.DBox(x - half, y - half, x + half, y + half)))
+        return Device(name, cell, pins, shapes)
 
     def capacitor(self, name, top, bottom, size):
         """cmim with its top plate brought out on TopMetal1 and both plates dropped to Metal5 below it."""
@@ -360,8 +497,8 @@ class RowLayout:
             for device in self.rows[row]:
                 place = self.row_transform(device)
                 self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DCplxTrans(place * device.frame)))
-                for layer, shape in device.shapes:
-                    self.box(layer, place * shape)
+                for layer, shape, *net in device.shapes:
+                    self.box(layer, place * shape, *net)
         for row, box in self.wells:
             self.box("nwell", self.well_box(row, box))
 

@@ -24,6 +24,21 @@ The receive core (the subcircuit ondrx24_core with the LNA, the mirror and DAC, 
 
 Tracks of the emitter branches are 1.5 µm wide and the supplies 2 µm, and the wide rppd heads and the long switch strips take arrays of cuts, because their wiring adds to the degeneration. Ports are labelled on their tracks with the names of the ondrx24_core subcircuit, which the script reads from its netlist.
 
+## vbe_bias_core
+
+The V_BE/R generator (the subcircuit vbe_bias_core) is drawn by vbe_bias_core.py in the same two rows. The upper row holds the HBTs as S D B B B B A B B B B D, with Q_a (A) in the middle of Q_b's eight units (B), a dummy (D) at each end and the start-up's sensing HBT (S) beyond one dummy, where it leaves the pair's centre alone. The amplifier's NMOS follow: the input pair as R D D R, each device's two fingers drawn apart and placed about one centre, then the tail's mirror side by side, the start-up's kick and hold and the standby inverter's NMOS. The lower row holds the 2.4 pF compensation capacitor, the PMOS in one well on vdd (the tail's copy beside the mirror pair, the load pair, the start-up's 20 µm pull-up between two well ties for LU.a, the standby inverter and the switch that takes pbias to vdd) and the resistor array D P D (A B B A) × 5 D Q D. Each R_1 is ten series segments of 45.4 µm, A for the diode's branch and B for the resistor's, so that the two share one centre. Each chain joins its segments at alternate heads, A on Metal1 beyond the heads and B on Metal2 over them, which lets the two interleave with both ends of each chain at the channel. R_0's two halves of 28.5 µm (P and Q) stand one each side of the array and join through the channel, and the dummies match the length of their longer neighbour.
+
+LVS merges the series segments into the schematic's single resistors. The rppd's bends were not used, since the kit's model adds about 1.26 µm of length for each bend (about 325 Ω at w = 1 µm) against the 35 Ω of each extra head of a segment, and a bent device would need the schematic to give the length of one stripe and the count of bends. The 18 extra heads of each R_1 lower I_B by about 0.5% against the schematic. The script reads every device's nets and sizes from the schematic by instance name, so a change of the schematic is drawn by `make layout`, and it stops with an error when the schematic holds a device that the drawing does not place, or the reverse.
+
+The configuration signoff/vbe_bias_core.toml checks the drawing alone. DRC finds no error, and the extraction matches the schematic. Its row is the current of the contract's copy (w = 10 µm, l = 1 µm) into a diode-connected HBT from an operating point of the generator with its starting point (bench bias_current). Its limits are the span of I_B that keeps the trimmed code within 1 to 14 with the reference at 0.85 and 1.15, and the configuration gives their derivation.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| copy of I_B, extracted (µA) | 19.27 | 17.19 | 17.65 | 21.14 | 16.7 to 23.4 |
+| copy of I_B, schematic (µA) | 19.37 | 17.28 | 17.72 | 21.27 | |
+
+The extraction holds 415 fF of wiring capacitance, of which 183 fF are the 26 resistor bodies, which Magic leaves as pieces of their own that load no net. Among the nets, pbias carries 37 fF beside its 2.4 pF, diode 36 fF and resistor 27 fF. The generator measures 148.1 µm by 71.3 µm (10,563 µm²).
+
 ## Commands
 
     make layout              # build/layout/ondrx24_core.gds and ondrx24_core.merged.spice
