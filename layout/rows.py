@@ -16,6 +16,8 @@ LAYERS = {
     "topvia1": (125, 0), "topmetal1": (126, 0),
     "metal3_pin": (30, 2), "metal3_text": (30, 25),
 }
+# the kit's drawing grid
+GRID = 0.005
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
@@ -93,8 +95,11 @@ class Instance:
             raise LayoutError(f"{self.name} has no {key} in um")
         return float(value[:-1])
 
-    def count(self, key, default=1):
-        return int(self.parameters.get(key, default))
+    def count(self, key):
+        value = self.parameters.get(key, "")
+        if not value.isdigit():
+            raise LayoutError(f"{self.name} has no whole {key}")
+        return int(value)
 
 
 def subckt_devices(path, name):
@@ -133,14 +138,14 @@ class Schematic:
         self.devices = subckt_devices(path, name)
         self.taken = set()
 
-    def take(self, name, model):
+    def take(self, name, *models):
         if name not in self.devices:
             raise LayoutError(f"{self.path} has no instance {name}, which the drawing places")
         if name in self.taken:
             raise LayoutError(f"{name} is drawn twice")
         device = self.devices[name]
-        if device.model != model:
-            raise LayoutError(f"{name} is a {device.model} in {self.path}, drawn as a {model}")
+        if device.model not in models:
+            raise LayoutError(f"{name} is a {device.model} in {self.path}, drawn as a {' or '.join(models)}")
         self.taken.add(name)
         return device
 

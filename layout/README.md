@@ -39,6 +39,18 @@ The configuration signoff/vbe_bias_core.toml checks the drawing alone. DRC finds
 
 The extraction holds 415 fF of wiring capacitance, of which 183 fF are the 26 resistor bodies, which Magic leaves as pieces of their own that load no net. Among the nets, pbias carries 37 fF beside its 2.4 pF, diode 36 fF and resistor 27 fF. The generator measures 148.1 µm by 71.3 µm (10,563 µm²).
 
+## quad_bias
+
+The quad bias (the subcircuit quad_bias) is drawn by quad_bias.py in the same two rows. The script places every device of the schematic by its instance name with the schematic's nets and sizes, and stops with an error when the schematic holds a device that it does not place, so that an edit of the schematic is drawn at the next `make layout`. The replica is one finger of 2 µm by 0.13 µm, upright in the upper row as the quad's fingers are, between two dummy fingers of its size whose terminals are all on vss, which LVS drops. The NMOS of the transmission gates, the pull-downs and the hold inverters follow it, and one well on vdd holds the two copy PMOS side by side and then the PMOS of the gates and inverters. The lower row holds r_drop, r_on and the four cmim. A resistor longer than 18 µm is drawn as an even number of equal segments in series with the generator's resistor array, joined on Metal1 beyond alternate heads, so that both its ends face the channel, and LVS merges the segments into one rppd. r_on is eight segments of 15.625 µm. The kit's rppd PCell with seven bends of 15.625 µm extracted as 134.52 µm against the schematic's 125 µm and failed LVS, so no bent PCell is used.
+
+The configuration signoff/quad_bias.toml checks the drawn block alone. DRC finds no error, LVS matches 33 devices and 8 ports, and the extraction adds 242.4 fF of wiring capacitance. Its row reads V_G above the threshold of a quad finger (a bench-side NMOS of 2 µm by 0.13 µm with drain and source at 0 V), in mission mode with pbias from a unit of the generator's mirror at its nominal 10 µA.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| V_G above a quad finger's threshold, extracted (mV) | 20.1 | 37.8 | 12.1 | 38.6 | 0 to 50 |
+
+The planted fault of the drop resistor typed as 85 µm is drawn as six segments of 14.165 µm, stays DRC-clean, and reads 139 to 192 mV below threshold at the four corners. The block measures 84.7 µm by 44.8 µm (3,796 µm²).
+
 ## Commands
 
     make layout              # build/layout/ondrx24_core.gds and ondrx24_core.merged.spice
