@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 # the kit's PCells load only with its technology folder on the path
 LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds
+layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds
 
 # the script reads the core's ports and unit counts from these netlists
 $(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py layout/rows.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
@@ -16,6 +16,9 @@ $(LAYOUT_BUILD)/vbe_bias_core.gds: layout/vbe_bias_core.py layout/rows.py spice/
 
 $(LAYOUT_BUILD)/quad_bias.gds: layout/quad_bias.py layout/rows.py spice/quad_bias.spice
 	$(LAYOUT_KLAYOUT) layout/quad_bias.py
+
+$(LAYOUT_BUILD)/comparator.gds: layout/comparator.py layout/rows.py spice/comparator.spice
+	$(LAYOUT_KLAYOUT) layout/comparator.py
 
 # The macro simulates Magic's extraction with its parallel MOS fingers merged,
 # which runs the trim bench about 1.7 times as fast and keeps every capacitor.

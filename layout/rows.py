@@ -139,12 +139,13 @@ class Schematic:
         self.taken = set()
 
     def take(self, name, *models):
+        """the device of that name, once, and of one of the models if any are given"""
         if name not in self.devices:
             raise LayoutError(f"{self.path} has no instance {name}, which the drawing places")
         if name in self.taken:
             raise LayoutError(f"{name} is drawn twice")
         device = self.devices[name]
-        if device.model not in models:
+        if models and device.model not in models:
             raise LayoutError(f"{name} is a {device.model} in {self.path}, drawn as a {' or '.join(models)}")
         self.taken.add(name)
         return device
@@ -214,7 +215,7 @@ class Device:
 class RowLayout:
     """two rows of devices facing one wiring channel, in which every net has a Metal3 track"""
 
-    def __init__(self, name, ports, branch_nets=(), centre_ports=(), rf_nets=()):
+    def __init__(self, name, ports, branch_nets=(), centre_ports=(), rf_nets=(), track_order=()):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -224,6 +225,9 @@ class RowLayout:
         self.centre_ports = set(centre_ports)
         # listed in the order of their tracks
         self.rf_nets = list(rf_nets)
+        # nets whose tracks follow the RF nets in this order, such as the two halves of a matched circuit
+        # nested about a net of their axis
+        self.track_order = list(track_order)
         self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.rows = {"upper": [], "lower": []}
         self.cursor = {"upper": 0.0, "lower": 0.0}
@@ -253,9 +257,10 @@ class RowLayout:
         return self.kit_cells[name]
 
     # devices
-    def mos(self, name, kind, drain, gate, source, w, l, ng=1, drain_side="channel"):
+    def mos(self, name, kind, drain, gate, source, w, l, ng=1, drain_side="channel", mirrored=False):
         """sg13_lv nmos or pmos, sources on the even strips, gate fingers joined by a poly bar above; drains
-        taken from the strips' far ends when they leave on the far side of the row."""
+        taken from the strips' far ends when they leave on the far side of the row. A mirrored one has its gate
+        contact on the left, as the image of an unmirrored twin across an axis of symmetry."""
         cell = self.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         finger = round(w / ng, 3)
         pitch = l + 0.38
@@ -283,7 +288,7 @@ class RowLayout:
         shapes.append(("contact", pya.DBox(contact.x - 0.08, contact.y - 0.08, contact.x + 0.08, contact.y + 0.08)))
         shapes.append(("metal1", pya.DBox(contact.x - 0.145, contact.y - 0.18, contact.x + 0.145, contact.y + 0.18)))
         pins.append(Pin(gate, contact.x, contact.y, "metal1"))
-        return Device(name, cell, pins, shapes)
+        return Device(name, cell, pins, shapes, frame=pya.DTrans(pya.DTrans.M90) if mirrored else pya.DTrans())
 
     def resistor(self, name, top, bottom, w, l, turned=False, top_side="channel"):
         """rppd, bottom head at y < 0 and top head above l; turned lays it along x. A wide one takes each head
@@ -593,7 +598,7 @@ class RowLayout:
             upper, lower = count.get(net, (0, 0))
             count[net] = (upper + (row == "upper"), lower + (row == "lower"))
         # the RF nets nearest to their devices, for the least capacitance at RF
-        first = self.rf_nets
+        first = self.rf_nets + self.track_order
         rest = sorted((net for net in count if net not in first), key=lambda net: (count[net][1] / sum(count[net]), net))
         return [net for net in first if net in count] + rest
 
