@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 # the kit's PCells load only with its technology folder on the path
 LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds
+layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/comparator.merged.spice
 
 # the script reads the core's ports and unit counts from these netlists
 $(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py layout/rows.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
@@ -28,7 +28,13 @@ $(LAYOUT_BUILD)/ondrx24_core.merged.spice: $(LAYOUT_BUILD)/ondrx24_core.gds tool
 	signoff extract signoff/ondrx24_core.toml ondrx24_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/ondrx24_core.spice --cell ondrx24_core --keep rf_p rf_n --out $@
 
+# the comparator's too, 39 devices in place of 111, which keeps the trim bench within 11% of its time with the
+# comparator's schematic
+$(LAYOUT_BUILD)/comparator.merged.spice: $(LAYOUT_BUILD)/comparator.gds tools/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) tools/merge_fingers.py build/extracted/comparator.spice --cell comparator --out $@
+
 layout-picture: doc/layout.png
 
-doc/layout.png: layout/picture.py $(LAYOUT_BUILD)/ondrx24_core.gds
+doc/layout.png: layout/picture.py $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds
 	$(LAYOUT_KLAYOUT) layout/picture.py

@@ -51,6 +51,30 @@ The configuration signoff/quad_bias.toml checks the drawn block alone. DRC finds
 
 The planted fault of the drop resistor typed as 85 µm is drawn as six segments of 14.165 µm, stays DRC-clean, and reads 139 to 192 mV below threshold at the four corners. The block measures 84.7 µm by 44.8 µm (3,796 µm²).
 
+## comparator
+
+The comparator (the subcircuit comparator) is drawn by comparator.py with the same two rows and channel as the core. The script takes every device's nets and sizes from the schematic by instance name, so an edit of spice/comparator.spice is drawn by `make layout`, and it stops with an error when the schematic holds a device that the drawing does not place or lacks one that it does. The preamplifier pair stands in the upper row in twelve segments of four fingers in the common centroid ABBA ABBA ABBA (A on replica, B on iref), the right half mirrored and a substrate tie after every two segments for LU.b. Across the channel and about the same centre stand the R_C units as replica, iref, replica between two narrow dummies, so each unit has the same poly neighbour on both sides, with the two preamplifier loads and then the two kickback capacitors mirrored outside them. The StrongARM and the NOR latch are mirrored about the tail, each set device the image of its clear twin, the NMOS in the upper row and the PMOS across the channel in one well. The output inverter and the latch's clearing PMOS stand at the left end, outside the mirrored part. The twins' tracks lie at equal distances either side of strobe's, so that each latch node couples to the same neighbours as its twin. The replica and iref tracks are 1.5 µm wide, since they carry the R_C currents to the sensing gates.
+
+| arrangement | row |
+|---|---|
+| tail resistor | lower, left end |
+| tail switch, then the preamplifier pair in ABBA ABBA ABBA | upper |
+| kickback capacitor, load, dummy, R_C replica, iref, replica, dummy, load, kickback capacitor | lower, centred under the pair |
+| output NMOS, NOR latch NMOS, buffer NMOS, latch NMOS, input pair, tail, mirrored | upper |
+| output PMOS, clearing PMOS, NOR latch PMOS, buffer PMOS, reset PMOS, latch PMOS, mirrored | lower, centred under the tail |
+
+The configuration signoff/comparator.toml checks the drawn comparator alone. DRC (the kit's KLayout deck) finds no error, Magic's extraction matches the schematic in netgen, and its row holds at every corner on the extracted netlist with capacitance only. The row asks for what the trim needs of the comparator (Design notes, Trim logic and comparator): woken by replica_on, it resolves 0.5% of I_REF both ways from the strobe 160 ns later, read 39 ns after each strobe. The decision delay of the bench's resolved cases is given beside it.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|
+| resolves 0.5% of I_REF both ways after a wake (wake_resolves) | 1 | 1 | 1 | 1 | at least 1 |
+| decision delay, extracted (ns) | 6.23 | 7.18 | 10.72 | 3.73 | |
+| decision delay, schematic (ns) | 4.25 | 4.63 | 7.02 | 2.60 | |
+
+The drawn comparator also resolves 0.2% of I_REF both ways at every corner, and at ss_hot it misses 0.15% in the high direction, where the schematic resolves 0.05%. Magic reports 1536 fF of wiring capacitance, about half of it on the floating nets of the rppd bodies. The planted fault fault_layout_comparator (tests/faults/layout_comparator_inputs_crossed.patch) wires each preamplifier segment's gate to the other input. Its drawing stays DRC-clean and the lvs check fails on it.
+
+The comparator measures 295.6 µm by 115.8 µm (34,239 µm²).
+
 ## Commands
 
     make layout              # build/layout/ondrx24_core.gds and ondrx24_core.merged.spice
