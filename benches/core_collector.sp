@@ -1,6 +1,7 @@
 core_collector q1 collector current and capacitance of the drawn core, mission mode at code 8
 .include ../spice/choke.spice
 .include ../spice/vbe_bias.spice
+.include ../spice/vbe_bias_core.spice
 
 * the core with its own generator at code 8, half unit on, replica off, LO and quad gates at rest
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 core_quad_input held-on quad input capacitance of the drawn core at 24 ghz, which the icr design takes as part of c2
 .include ../spice/choke.spice
 .include ../spice/vbe_bias.spice
+.include ../spice/vbe_bias_core.spice
 .include ../spice/quad_bias.spice
 
 * the core with the quad held through quad_hold 01 (lo_p gates on), LNA at code 8 in mission mode
