@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 # the kit's PCells load only with its technology folder on the path
 LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
-layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/comparator.merged.spice
+layout: $(LAYOUT_BUILD)/ondrx24_core.gds $(LAYOUT_BUILD)/ondrx24_core.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.gds $(LAYOUT_BUILD)/quad_bias.gds $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/comparator.merged.spice $(LAYOUT_BUILD)/vbe_bias_core.merged.spice $(LAYOUT_BUILD)/quad_bias.merged.spice
 
 # the script reads the core's ports and unit counts from these netlists
 $(LAYOUT_BUILD)/ondrx24_core.gds: layout/core.py layout/rows.py spice/ondrx24_core.spice spice/lna.spice spice/mirror_dac.spice
@@ -33,6 +33,15 @@ $(LAYOUT_BUILD)/ondrx24_core.merged.spice: $(LAYOUT_BUILD)/ondrx24_core.gds tool
 $(LAYOUT_BUILD)/comparator.merged.spice: $(LAYOUT_BUILD)/comparator.gds tools/merge_fingers.py
 	signoff extract signoff/comparator.toml comparator
 	$(PYTHON) tools/merge_fingers.py build/extracted/comparator.spice --cell comparator --out $@
+
+# The generator and the quad bias hold bias nets, and the coupling capacitors
+# between their own nets go to vss with their values kept on each net. With
+# Magic's couplings the generator tripled Sparse's factor time in a 20 ns
+# transient of the macro (13 to 42 s), and moving them changed the conversion
+# gain at tt by 0.0001 dB.
+$(LAYOUT_BUILD)/%.merged.spice: $(LAYOUT_BUILD)/%.gds tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice --cell $* --ground-coupling vss --out $@
 
 layout-picture: doc/layout.png
 

@@ -93,3 +93,40 @@ def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     status = merge_fingers.main([str(tmp_path / "none.spice"), "--cell", "core", "--out", str(tmp_path / "out")])
     assert status == 1
     assert "Error" in capsys.readouterr().err
+
+
+COUPLED = """* bias, extracted by Magic
+.subckt bias a b vdd vss
+X0 a b vss rppd l=4u w=1u b=0
+C0 a b 2f
+C1 b a 3e-15
+C2 a vdd 1f
+C3 b vss 0.5f
+.ends
+"""
+
+
+def capacitors(text):
+    lines = [line.split() for line in text.splitlines()]
+    return sorted((words[1], words[2], merge_fingers.spice_number(words[3])) for words in lines
+                  if words and words[0][0] == "C")
+
+
+def test_a_coupling_becomes_a_capacitor_to_ground_on_each_net():
+    text = merge_fingers.merge(COUPLED, "bias", ground="vss")
+    assert capacitors(text) == [("a", "vdd", pytest.approx(1e-15)), ("a", "vss", pytest.approx(5e-15)),
+                                ("b", "vss", pytest.approx(0.5e-15)), ("b", "vss", pytest.approx(5e-15))]
+    assert "supplies moved to vss" in text
+
+
+def test_couplings_stay_without_a_ground():
+    assert capacitors(merge_fingers.merge(COUPLED, "bias")) == capacitors(COUPLED)
+
+
+def test_garbled_capacitor_or_ground_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(COUPLED.replace("C0 a b 2f", "C0 a b"), "bias", ground="vss")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(COUPLED.replace("C0 a b 2f", "C0 a b twof"), "bias", ground="vss")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(COUPLED, "bias", ground="nokit_ground")

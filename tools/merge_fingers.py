@@ -73,7 +73,29 @@ def merge_subcircuit(lines, keep=()):
     return kept[:ends] + merged + kept[ends:]
 
 
-def merge(text, cell, keep=()):
+def ground_couplings(lines, ground, supplies):
+    """each capacitor between two nets that are not supplies becomes one of the same value from each net to
+    ground, which keeps every net's total and drops the coupling from the matrix"""
+    kept, grounded = [], collections.OrderedDict()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            if len(words) != 4:
+                raise NetlistError(f"unread capacitor line: {line.strip()}")
+            first, second, value = words[1], words[2], spice_number(words[3])
+            if first not in supplies and second not in supplies:
+                for net in (first, second):
+                    grounded[net] = grounded.get(net, 0.0) + value
+                continue
+        kept.append(line)
+    ends = next((index for index, line in enumerate(kept) if line.lower().startswith(".ends")), None)
+    if ends is None:
+        raise NetlistError("subcircuit without .ends")
+    added = [f"Cground{index} {net} {ground} {value:.6g}\n" for index, (net, value) in enumerate(grounded.items())]
+    return kept[:ends] + added + kept[ends:]
+
+
+def merge(text, cell, keep=(), ground=None, supplies=("vdd", "vss")):
     lines = text.splitlines(keepends=True)
     start = next((index for index, line in enumerate(lines)
                   if line.split()[:2] == [".subckt", cell]), None)
@@ -84,6 +106,11 @@ def merge(text, cell, keep=()):
         raise NetlistError(f"subcircuit {cell} without .ends")
     body = merge_subcircuit(lines[start:end + 1], keep)
     note = f"* {cell} as Magic extracted it, with parallel MOS fingers merged by tools/merge_fingers.py\n"
+    if ground is not None:
+        if ground not in supplies:
+            raise NetlistError(f"the ground net {ground} is not among the supplies {' '.join(supplies)}")
+        body = ground_couplings(body, ground, supplies)
+        note += f"* and the capacitors between two of its nets other than the supplies moved to {ground}\n"
     return "".join([note] + lines[:start] + body + lines[end + 1:])
 
 
@@ -94,10 +121,14 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--keep", nargs="*", default=[], metavar="NET",
                         help="nets whose fingers stay as extracted")
+    parser.add_argument("--ground-coupling", metavar="NET",
+                        help="move each capacitor between two nets that are not supplies to this supply")
+    parser.add_argument("--supplies", nargs="+", default=["vdd", "vss"], metavar="NET")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.netlist) as source:
-            text = merge(source.read(), arguments.cell, arguments.keep)
+            text = merge(source.read(), arguments.cell, arguments.keep, arguments.ground_coupling,
+                         tuple(arguments.supplies))
     except (OSError, NetlistError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
