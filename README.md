@@ -2,7 +2,7 @@
 
 ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. It takes the antenna signal from a 50 Ω port and delivers a differential IF at 100 MHz for a 23.9 GHz LO. A common-base HBT LNA, coupled to rf_in through an on-chip capacitor, feeds a pair of inductively coupled resonators (ICR) that act as interstage match, band filter and balun at once, and a passive nMOS quad moves the signal to an rppd and cmim IF load. A bias generator that sums V_BE/R and delta-V_BE/R sets I_B with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror whose DAC node drives the base line through a PMOS follower. A production trim compares a replica of the LNA current with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM in SystemVerilog searches the DAC code and holds it for fusing. A standby input turns every bias off between a sensor's bursts, and the macro wakes on its fused code within 2 µs. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
 
-Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas. The core (LNA device, mirror and DAC, quad and IF load) is drawn by layout/core.py, and the whole macro simulates its extraction (Magic, capacitance only, parallel MOS fingers merged) with the coils reattached around it. The blocks outside the core (the bias generator, the quad bias and the comparator) are not drawn and carry estimated wire loads. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal).
+Every analog block is a hand-written SPICE subcircuit of npn13G2, sg13_lv MOS, rppd and cap_cmim, with junction areas. Every one of them is drawn, the core (LNA device, mirror and DAC, quad and IF load) by layout/core.py and the V_BE/R generator, the quad bias and the comparator by scripts of their own, and the whole macro simulates their extractions (Magic, capacitance only, parallel MOS fingers merged) with the coils reattached around them. The coils are the project's lumped model (series L and R with Q = 10 at 24 GHz and 5 fF per terminal).
 
 A real-number SystemVerilog model (model/) covers the conversion gain against RF frequency, the chain's third-order term, the noise as an input-referred density and the trim loop. Its command bench fits it at each corner from block simulations of the extracted core and compares it with the transistors. The FSM has a self-checking bench around the model's trim loop and goes through the kit's OpenROAD flow at 50 MHz. doc/datasheet.md is the reference manual, with the trim procedure for the tester.
 
@@ -19,20 +19,20 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 
 | path | content |
 |---|---|
-| spice/ | one block a file: lna, icr, quad, if_load, vbe_bias, quad_bias, mirror_dac, comparator, trim_logic (the FSM through d_cosim), the coil model coils.spice, ondrx24_core and the top ondrx24 |
+| spice/ | one block a file: lna, icr, quad, if_load, vbe_bias_core with vbe_bias (its starting point), quad_bias, mirror_dac, comparator, trim_logic (the FSM through d_cosim), the coil model coils.spice, ondrx24_core and the top ondrx24 |
 | rtl/trim_fsm.sv | the trim FSM, with a co-simulation wrapper for ngspice |
 | model/ | the real-number SystemVerilog model (the RF chain in ondrx24_model.sv, the trim loop in trim_loop.sv), its bench top and the fit from block simulations |
 | flow/ | the FSM's configuration, constraints and timing script for the kit's OpenROAD flow, run by flow/flow.sh |
 | design/icr.py | the ICR design flow with lossy coils, which reproduces spice/icr.spice from the extracted core's collector and quad benches (`make icr`) |
-| layout/ | the core's drawing script, its picture script and a short reference |
+| layout/ | the drawing scripts of the core, the generator, the quad bias and the comparator, their shared two-row drawing (rows.py), the picture script and a short reference |
 | benches/ | plain ngspice decks, one for each figure that the transistors give, the model's command bench with its block decks (benches/model/), and the FSM's self-checking bench around the model's trim loop (benches/fsm/) |
-| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted core's MOS fingers, the reading of the flow's reports, the compression of each stage of the chain, the two-tone's IIP3 and the datasheet's plots |
-| signoff/ | the configurations of the macro (models) and the drawn core (analog), the locked limits and the open items (signoff/pending) |
+| measure/, tools/ | the measurements that the benches' post scripts run, the bench times, the statistics of the trim over mismatch, the merging of the extracted blocks' MOS fingers, the reading of the flow's reports, the compression of each stage of the chain, the two-tone's IIP3 and the datasheet's plots |
+| signoff/ | the configurations of the macro (models) and of each drawn block (analog) with the corners that the latter share, the locked limits and the open items (signoff/pending) |
 | crossings/ | the configuration that adds the crossing corners, read only by `make crossings` |
 | gain_band/ | the configuration that adds the bench of the conversion gain at 21, 24 and 27 GHz, read only by `make gain-band` |
 | two_tone/ | the configuration of the transistor two-tone, read only by `make two-tone` (doc/two_tone.md) |
 | standby/ | the configuration of the wake-up and the standby current over 100 mismatch samples, read only by `make standby-mismatch` |
-| doc/ | the datasheet with its plots, the design review table, the design notes, the records of runs outside CI and the picture of the core |
+| doc/ | the datasheet with its plots, the design review table, the design notes, the records of runs outside CI and the picture of the drawn blocks |
 
 ## Ports
 
@@ -83,7 +83,16 @@ Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 
 
 ### Layout
 
-The core is 629 by 147 µm, with Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid and the IF load matched (doc/layout.png). `signoff run signoff/ondrx24_core.toml` passes drc, lvs, pex and the core's own row (Q1's collector capacitance with its wiring, at most 35 fF), and the planted layout fault fault_layout (the gates of two quad devices swapped between the LO phases) fails lvs. `make layout` also writes the netlist that the macro simulates, Magic's extraction with the parallel MOS fingers merged outside the quad (layout/README.md).
+Every analog block is drawn and signed off alone in a configuration of its own (layout/README.md, doc/layout.png).
+
+| block | size | matching | own row |
+|---|---|---|---|
+| core | 630.9 by 147.9 µm | Q1, Q_rep and Q_ref in one common-centroid array with dummies, the R_E units of each branch interdigitated, the DAC's units and the quad in common centroid, the IF load matched | Q1's collector capacitance with its wiring, at most 35 fF |
+| V_BE/R generator | 148.1 by 71.3 µm | the 1 : 8 pair in common centroid with dummies, the two R_1 interdigitated in ten segments each, the amplifier's input pair in common centroid | the contract's copy of I_B, 16.7 to 23.4 µA |
+| quad bias | 84.7 by 44.8 µm | the replica as one finger of the quad's size and orientation between dummies | V_G above a quad finger's threshold, 0 to 50 mV |
+| comparator | 295.6 by 115.8 µm | the StrongARM and the NOR latch mirrored about the tail, the preamplifier pair in common centroid, the R_C units interdigitated between dummies | resolves 0.5% of I_REF both ways after a wake |
+
+Each configuration passes drc, lvs, pex and its own row. Its planted layout fault fails lvs in the core's (fault_layout, the gates of two quad devices swapped between the LO phases) and in the comparator's (fault_layout_comparator, the preamplifier's inputs crossed). The drawings of the generator, the quad bias and the comparator take every device from the schematic, so the planted circuit faults, which patch schematics, act through the drawings. `make layout` also writes the netlists that the macro simulates, Magic's extractions with the parallel MOS fingers merged outside the quad and, in the generator and the quad bias, the coupling between their own nets moved to vss.
 
 ## Commands
 
@@ -91,7 +100,7 @@ The main job runs the whole circuit at the typical corner: the FSM trims the LNA
 
     make receiver
 
-The tests build the FSM and the core's drawing, run the unit tests of the measurements and the design scripts, run the FSM's Icarus benches, run `signoff run` on both configurations in signoff/, and print the open items and the time of each bench.
+The tests build the FSM and the four drawings, run the unit tests of the measurements, the design scripts and the drawings' reading of their schematics, run the FSM's Icarus benches, run `signoff run` on the five configurations in signoff/, and print the open items and the time of each bench.
 
     make test
 

@@ -187,6 +187,20 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Replica's emitter held in standby.** A reviewer who had no part in the standby mode found that the PMOS that holds Q_rep's emitter at vdd in mission mode kept it there in standby, with the base line at vss. It leaked 30 nA at tt through the open 480 µm replica switch, 92% of the standby current, and 1.8 µA at ff and 85 C, and it held Q_rep's emitter junction reverse-biased by the whole supply for as long as standby lasts. A PMOS in series with the hold now opens in standby, and the emitter falls to vss through the switch. The standby current is now 3.0 nA at tt and 4.8 nA at ss_hot, against 32.6 and 40.6 nA, with the trim, the wake-up and the core's drc and lvs as they were (`signoff sim signoff/ondrx24.toml standby trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` and `signoff run signoff/ondrx24_core.toml`).
 
+## Drawn blocks
+
+**Generator's starting point once drawn.** An extracted cell keeps none of its nodesets, so the generator's drawn part is the subcircuit vbe_bias_core with its branch nodes diode and resistor as ports, and its starting point sits one level above it in vbe_bias, which joins the amplifier's output to pbias and which the macro and the block benches instantiate. Magic's extraction keeps the schematic's net names, so the nodesets on the amplifier's inner nets load, tail and start still reach them. The drawn generator found its operating point at tt and ff_cold in bias_loop and startup (`signoff sim signoff/ondrx24.toml bias_loop startup --corner tt,ff_cold`).
+
+**Resistors too long for a row.** The two R_1 of 454 µm and r_on of 125 µm are drawn as equal rppd segments in series, which LVS merges. The kit's rppd PCell with seven bends of 15.625 µm extracted as 134.52 µm against the schematic's 125 µm and failed LVS, and the kit's model adds about 1.26 µm of length for each bend. Segments 0.4 µm apart broke pSD.b and EXTB.b, and segments of 14.167 µm put shapes off the 5 nm grid, while a last segment that took the remainder broke Sal.d at the step between heads. The segments now stand at the generator's pitch with equal lengths on the grid, within 0.1% of the schematic's total. The 18 extra heads of each R_1 lower I_B by about 0.5%, to 19.27 µA against 19.37 µA at tt in the contract's copy (bench bias_current).
+
+**Metal pads on narrow fingers.** A square Metal1 pad on a 0.3 µm finger gave 0.085 µm² against the 0.09 µm² of M1.d. rows.py now draws it 0.32 µm tall. The start-up's 20 µm pull-up stood too far from a well tie for LU.a and now sits between two ties.
+
+**Comparator's latch nodes unequal.** The first drawing of the comparator took the channel's default track order and missed its own row at ss_hot, where every case at +0.5% of I_REF read low. In the extraction drain_set carried 14.17 fF against drain_clear's 12.60 fF, latch_set coupled 4.32 fF to strobe against latch_clear's 1.80 fF, and the set buffer's output ran across the whole StrongARM to the NOR latch. The NOR latch is now split into its two halves at the two ends of the mirrored StrongARM, and the twins' tracks lie at equal distances either side of strobe's. The drain nodes then carry 22.98 and 22.29 fF and the latch nodes 41.02 and 40.99 fF, and the row holds at every corner (`signoff run signoff/comparator.toml`). The drawn comparator resolves 0.2% of I_REF both ways at every corner, and at ss_hot it misses 0.15% in the high direction, where the schematic resolves 0.05%. So the drawing leaves a systematic offset of about 0.15 to 0.2% against the 0.6% that the error budget of the plan's review gives the comparator (Design review, Review of revision 2, finding 9).
+
+**Sign-off time with the blocks drawn.** With the three blocks drawn and simulated from Magic's extraction, `make signoff` took 25.9 minutes here against 14.0 minutes before, and its benches 141.9 CPU-minutes against 76.6. A 20 ns transient of the conversion gain bench at tt ran the same 20,014 time points and 62,350 Newton iterations with and without the drawn generator, but Sparse's factorisation took 41.9 s against 13.3 s, from the fill that the generator's coupling capacitors bring into the macro's matrix (`rusage all` in a copy of benches/cg.sp). KLU factorised the same matrix in 4.3 s and ran the bench in 61 s against 116 s, but the operating points of rfgain, two of the trim's 20 mismatch samples and the model's trim runs at the skewed references then failed with 'timestep too small', so the solver stays Sparse. The macro now simulates the generator and the quad bias with each capacitor between two of their own nets moved to vss with its value kept on both nets (tools/merge_fingers.py --ground-coupling), which cut the bench at tt from 116 s to 73 s and moved its conversion gain by 0.0001 dB. The comparator keeps its couplings, since the balance of its latch nodes depends on them.
+
+**Replica of the quad bias against one finger.** A 100-sample run of the quad bias bench at tt on the drawn block read a sigma of 10.4 mV in V_G less a bench-side finger's threshold, from -10.6 to +46.0 mV, against the row's window of 0 to 50 mV. It compares the replica of one 2 µm finger with one other finger, while each quad phase is 20 µm of gate, so the replica's own share is about 7 mV. The replica is not enlarged here, and no row judges this spread.
+
 ## Model
 
 **Model gain 1.4 dB low.** The ICR was fitted from the RF gain with the quad held on, where its input is a conductance, and the model at first kept that load. While it switches, the quad's input takes less conductance. The model bench measures the switching quad's input admittance on the core driven from 500 Ω (benches/model/quad_if.sp), and the model swaps the held admittance for it, which brings the model within 0.31 dB of the transistors at every corner (the sign-off run of the datasheet).

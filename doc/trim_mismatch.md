@@ -8,7 +8,17 @@ runs the three cases one after the other with `signoff sim signoff/ondrx24.toml 
 
 ## Results
 
-After the linearity change of the design notes (Linearity), which moved Q1 and the mirror to 1.5 times their current density and the reference to 0.435 mA, the three cases were run again with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j N`, the two ends of the range on commit 341e1f7 with 8 jobs and tt on commit 3d6b8e0 with 4 jobs, and every sample completed without the node shunt. The circuit is the same on both commits. The target is met in all three cases.
+With every block drawn, the three cases ran on commit c52fc57 with `make trim-mismatch`, which simulates the core, the generator, the quad bias and the comparator from their extractions as the sign-off run does. Every sample completed, and the target is met in all three cases.
+
+| case | mean | sigma | worst | mean + 3σ |
+|---|---|---|---|---|
+| tt, reference 1.0 | +0.41% | 2.12% | +5.35% | 6.78% |
+| ss_hot, reference 1.15 | +2.19% | 1.59% | +6.07% | 6.97% |
+| ff_cold, reference 0.85 | -0.27% | 2.10% | -5.20% | 6.57% |
+
+Against the same cases with the three blocks as schematics, below, the mean + 3σ grew by 0.60% at tt, 0.31% at ss_hot and 0.45% at ff_cold. At tt the mean moved by +0.40% and the sigma by +0.06%. The drawn blocks change the draw of every sample, so single samples do not compare between the two runs.
+
+The runs below were made with the generator, the quad bias and the comparator as schematics. After the linearity change of the design notes (Linearity), which moved Q1 and the mirror to 1.5 times their current density and the reference to 0.435 mA, the three cases were run again with `signoff sim signoff/ondrx24.toml trim --corner CORNER --at iref_skew=SKEW --samples 100 -j N`, the two ends of the range on commit 341e1f7 with 8 jobs and tt on commit 3d6b8e0 with 4 jobs, and every sample completed without the node shunt. The circuit is the same on both commits. The target is met in all three cases.
 
 | case | mean | sigma | worst | mean + 3σ |
 |---|---|---|---|---|
