@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import GRID, MOS_GAP, LayoutError, RowLayout, Schematic, subckt_ports  # noqa: E402
+from rows import MOS_GAP, LayoutError, RowLayout, Schematic, segment_length, subckt_ports  # noqa: E402
 
 OUTPUT = "build/layout/quad_bias.gds"
 SCHEMATIC = "spice/quad_bias.spice"
@@ -44,9 +44,8 @@ class Block(RowLayout):
             return self.place("lower", self.resistor(name, top, bottom, w=width, l=length))
         # an even count puts both heads on the channel side
         segments = int(2 * -(-length // (2 * SEGMENT_LENGTH)))
-        # Equal segments on the kit's grid, since a step between neighbours' heads breaks Sal.d. LVS merges
-        # them into one device, and the rounding leaves the total within a few nm of the schematic's.
-        segment = round(round(length / segments / GRID) * GRID, 3)
+        # LVS merges the segments into one device, and the rounding leaves the total within a few nm
+        segment = segment_length(length, segments)
         return self.place("lower", self.resistor_array(name, "A" * segments, {"A": (segment, bottom, top)}, width))
 
     def capacitor_from(self, name):

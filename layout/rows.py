@@ -159,6 +159,12 @@ class Schematic:
             raise LayoutError(f"devices of {self.path} that the drawing does not place: {' '.join(missing)}")
 
 
+def segment_length(length, count):
+    """each of count equal segments of length, on the kit's grid, since a step between neighbouring rppd heads
+    breaks Sal.d"""
+    return round(round(length / count / GRID) * GRID, 3)
+
+
 def fit(length):
     """how many cuts fit across a wire of this width with the enclosure on both sides"""
     return max(1, int((length - 0.1 + VIA_SPACE) / (VIA_SIZE + VIA_SPACE)))

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import LayoutError, MOS_GAP, RowLayout, Schematic, subckt_ports  # noqa: E402
+from rows import LayoutError, MOS_GAP, RowLayout, Schematic, segment_length, subckt_ports  # noqa: E402
 
 OUTPUT = "build/layout/vbe_bias_core.gds"
 SCHEMATIC = "spice/vbe_bias_core.spice"
@@ -11,8 +11,6 @@ CELL = "vbe_bias_core"
 
 # each R_1 stands as ten segments, so that the two interleave within the height of the compensation capacitor
 R1_SEGMENTS = 10
-# the manufacturing grid, to which segment lengths are rounded
-GRID = 0.005
 
 PORTS = subckt_ports(SCHEMATIC, CELL)
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -30,10 +28,6 @@ def mos(block, schematic, name, model, label=None, fingers=None):
     if fingers is not None:
         return block.mos(label, kind, drain, gate, source, w=round(width / count, 3), l=length)
     return block.mos(label or name, kind, drain, gate, source, w=width, l=length, ng=count)
-
-
-def segment(length, count):
-    return round(length / count / GRID) * GRID
 
 
 # blocks
@@ -115,8 +109,9 @@ def resistors(block, schematic):
     for device in (*r1.values(), r0):
         if device.nets[2] != "vss":
             raise LayoutError(f"{device.name} has its body on {device.nets[2]}")
-    chains = {letter: (segment(device.micrometres("l"), R1_SEGMENTS), *device.nets[:2]) for letter, device in r1.items()}
-    half = segment(r0.micrometres("l"), 2)
+    chains = {letter: (segment_length(device.micrometres("l"), R1_SEGMENTS), *device.nets[:2])
+              for letter, device in r1.items()}
+    half = segment_length(r0.micrometres("l"), 2)
     chains["P"] = (half, r0.nets[0], "r0_middle")
     chains["Q"] = (half, "r0_middle", r0.nets[1])
     pattern = "DPD" + "ABBA" * (R1_SEGMENTS // 2) + "DQD"

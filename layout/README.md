@@ -79,7 +79,7 @@ The configuration signoff/quad_bias.toml checks the drawn block alone. DRC finds
 |---|---|---|---|---|---|
 | V_G above a quad finger's threshold, extracted (mV) | 20.1 | 37.8 | 12.1 | 38.6 | 0 to 50 |
 
-The planted fault of the drop resistor typed as 85 µm is drawn as six segments of 14.165 µm, stays DRC-clean, and reads 139 to 192 mV below threshold at the four corners.
+The planted fault fault_drop_length (tests/faults/quad_bias_drop_length.patch, the drop resistor typed as 85 µm) is drawn as six segments of 14.165 µm, stays DRC-clean, and reads 139 to 192 mV below threshold at the four corners, which fails the row.
 
 ## Comparator
 
