@@ -183,7 +183,7 @@ The reviewer also found that a sink held near the DAC node's voltage does not he
 Review of revision 3
 --------------------
 
-Revision 3 of the plan goes beyond the specification with linearity proven on the transistors, a standby mode and the blocks outside the core drawn. A reviewer who had no part in it read the plan and the netlists. Rows 25 to 29 are its findings 11 to 15, and rows 30 to 32 are the repairs that came before the linearity work. The standby mode is built with its tests. The blocks outside the core are not drawn yet, so the drawn half of row 26 has no test in the project.
+Revision 3 of the plan goes beyond the specification with linearity proven on the transistors, a standby mode and the blocks outside the core drawn. A reviewer who had no part in it read the plan and the netlists. Rows 25 to 29 are its findings 11 to 15, and rows 30 to 32 are the repairs that came before the linearity work. The standby mode is built with its tests, and the blocks outside the core are drawn, so row 26 is tested on the drawn comparator and generator.
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +197,13 @@ Revision 3 of the plan goes beyond the specification with linearity proven on th
    * - 25
      - Standby falling while test_mode is high would restart the search on a bias that is still rising, so every bit is kept and the code ends near 15. A standby pulse shorter than a clock cycle would slip through the synchroniser.
      - High
-     - Standby enters the logic asynchronously, and with test_mode high a new search waits 128 cycles (2.56 µs) after standby's release, longer than the worst wake-up of the bias (1.68 µs, row wake_current).
-     - Rows standby_trim_error and standby_trim_range, the receiver bench with test mode raised in standby and standby falling at 200 ns at ss_cold (code 10, 3.40%). With the wait cut to one cycle on a copy of the FSM the same case ends at code 15 and +23.5%, which fails both rows. ``make test-fsm`` holds standby rising mid-search, pulses of 0.5 to 12 ns, standby with test_mode high and reset during standby, and the reset test fails on any unknown output with standby at either level.
+     - Standby enters the logic asynchronously, and with test_mode high a new search waits 128 cycles (2.56 µs) after standby's release, longer than the worst wake-up of the bias (1.78 µs at ss_hot with the blocks drawn, row wake_current).
+     - Rows standby_trim_error and standby_trim_range, the receiver bench with test mode raised in standby and standby falling at 200 ns at ss_cold (code 10, 2.89% with the blocks drawn). With the wait cut to one cycle on a copy of the FSM the same case ends at code 15 and +23.5%, which fails both rows. ``make test-fsm`` holds standby rising mid-search, pulses of 0.5 to 12 ns, standby with test_mode high and reset during standby, and the reset test fails on any unknown output with standby at either level.
    * - 26
      - Drawn and extracted, the comparator and the generator lose their nodesets, and the comparator's latch would rest at its metastable point.
      - High
-     - A PMOS pulls held_n to vdd while replica_on is low and clears the latch, in place of its nodeset. The generator's branch nodes and pbias become ports with nodesets at the macro's level when the generator is drawn.
-     - The comparator with no nodeset draws 0.91 nA at tt from its operating point with replica_on low, and 47.3 µA without the device (design notes, Latch at its metastable point). Rows standby_current_tt, standby_current, power and comparator_wake. The generator is still simulated as a schematic, whose nodesets hold.
+     - A PMOS pulls held_n to vdd while replica_on is low and clears the latch, in place of its nodeset. The generator's drawn part (vbe_bias_core) has its branch nodes as ports, and the level above it (vbe_bias), which the macro and the block benches instantiate, holds the nodesets of the branch nodes, pbias and the amplifier's inner nets.
+     - The comparator with no nodeset draws 0.91 nA at tt from its operating point with replica_on low, and 47.3 µA without the device (design notes, Latch at its metastable point). With the drawn comparator and generator simulated from their extractions, which keep no nodeset, the sign-off run meets rows standby_current_tt, standby_current, power and comparator_wake at every corner where they apply, and rows bias_stability, bias_startup and the generator's own bias_current find the generator's operating point at every corner. On the clean-clone run of commit 10fbac0 the standby current is 0.0035 µA at tt and 0.0055 µA at ss_hot, the worst corner.
    * - 27
      - A change behind Q1 acts at every corner, and ss_hot's conversion gain leaves about 2.3 dB for it, worth about 0.6 dB of IIP3.
      - High

@@ -51,35 +51,35 @@ A real-number SystemVerilog model (model/) covers the conversion gain against RF
 
 ## Results
 
-doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit 9c85f7c run by `.ci/run`. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners.
+doc/datasheet.md holds the results table, with the limit, the typical figure, the worst corner, the margin and the source (extracted, schematic, model, logic or flow) of every row, from `signoff run signoff/ondrx24.toml` inside `make test` in a fresh clone of commit 10fbac0 run by `.ci/run`, with every block simulated from its drawing. The table below follows it for the rows of the specification. Every row of the locked limits is built and met at the four corners.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.32 dB | 12.37 dB (ss_hot) | 4.37 dB | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.40 dB (ss_hot) | 4.40 dB | extracted |
+| whole circuit trimmed by its FSM, conversion gain (receiver) | at least 8 dB | 14.31 dB | 12.36 dB (ss_hot) | 4.36 dB | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.33 dB | 12.39 dB (ss_hot) | 4.39 dB | extracted |
 | RF gain droop, 21 to 27 GHz (rfgain) | at most 3 dB | 2.06 dB | 2.41 dB (ss_hot) | 0.59 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -19.0 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -18.9 dB | -15.4 dB (ff_cold) | 7.4 dB | extracted |
 | DSB noise figure at 24 GHz (noise) | at most 9 dB | 6.50 dB | 8.44 dB (ss_hot) | 0.56 dB | extracted |
-| IIP3 (model) | at least -12 dBm | -6.81 dBm | -7.54 dBm (ff_cold) | 4.46 dB | model |
-| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.19% | 3.69% (ss_hot, reference at 1.15) | 4.31% | extracted |
-| supply power in mission mode (power) | at most 1.7 mW | 1.242 mW | tt only | 0.46 mW | extracted |
-| model against transistors, conversion gain (model) | at most 1 dB | 0.04 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
+| IIP3 (model) | at least -12 dBm | -6.82 dBm | -7.56 dBm (ff_cold) | 4.44 dB | model |
+| LNA current error after trim, nominal, 20 samples and skewed (trim) | at most 8% | 0.70% | 4.82% (ss_hot, sample 8) | 3.18% | extracted |
+| supply power in mission mode (power) | at most 1.7 mW | 1.235 mW | tt only | 0.46 mW | extracted |
+| model against transistors, conversion gain (model) | at most 1 dB | 0.05 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
 | trim code, transistors against the model at 0.85 and 1.15 (model) | 0 codes | 0 | 0 | | model |
-| SFDR in 300 MHz, stretch (model) | at least 45 dB | 50.60 dB | 50.19 dB (ss_hot) | 5.19 dB | model |
+| SFDR in 300 MHz, stretch (model) | at least 45 dB | 50.58 dB | 50.17 dB (ss_hot) | 5.17 dB | model |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -17.1 dBm | tt only | 4.9 dB | extracted |
 
 The standby mode brings rows of the project's own, from the same run (doc/datasheet.md, Standby).
 
 | figure (bench) | limit | typical | worst (corner) | source |
 |---|---|---|---|---|
-| supply current in standby (standby) | at most 1 µA at tt, 10 µA at every corner | 0.0030 µA | 0.0048 µA (ss_hot) | extracted |
-| Q1's current within 2% after standby falls (standby) | at most 2 µs, goal 1 µs | 1.29 µs | 1.68 µs (ss_hot), goal missed | extracted |
-| conversion gain 2 µs after standby falls, against mission mode (standby) | at most 0.5 dB | 0.0001 dB | 0.004 dB (ss_cold) | extracted |
-| LNA current after a search asked for in standby (receiver) | at most 8%, code 1 to 14 | | 3.40%, code 10 (ss_cold) | extracted |
+| supply current in standby (standby) | at most 1 µA at tt, 10 µA at every corner | 0.0035 µA | 0.0055 µA (ss_hot) | extracted |
+| Q1's current within 2% after standby falls (standby) | at most 2 µs, goal 1 µs | 1.36 µs | 1.78 µs (ss_hot), goal missed | extracted |
+| conversion gain 2 µs after standby falls, against mission mode (standby) | at most 0.5 dB | 0.0001 dB | 0.010 dB (ss_hot) | extracted |
+| LNA current after a search asked for in standby (receiver) | at most 8%, code 1 to 14 | | 2.89%, code 10 (ss_cold) | extracted |
 
-That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes, and 76.6 CPU-minutes of benches over 167 runs, the longest 223 s. The last clean-clone run, on commit 37dfd52, which changes only the FSM's test benches, ended SIGNOFF PASS for both configurations in 13.1 minutes (783 s) on an idle machine, with 66.3 CPU-minutes of benches, the longest run 213 s. `make test` prints the time of each bench after the open items and fails when a run leaves a file outside build/. The five planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic, fault_standby and fault_layout) are each caught in it.
+That run ended SIGNOFF PASS for all five configurations, and the whole `.ci/run` took 16.6 minutes on an idle machine, with 79.5 CPU-minutes of benches over 167 runs, the longest 256 s. `make test` prints the time of each bench after the open items and fails when a run leaves a file outside build/. The seven planted faults (fault_circuit_trim, fault_circuit_gain, fault_logic, fault_standby, fault_layout, fault_layout_comparator and fault_drop_length) are each caught in it, the circuit faults through the drawings of the blocks that they patch.
 
-Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -6.18 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. Each corner is settled, converged and at a slope of 3 within 0.3. ss_cold was run on a uniform step, where halving the step moves the products by 0.137 dB, and the other corners keep the runs of the earlier decks. The circuit before the linearity change gave -10.73 dBm at ff_cold. signoff/pending, which CI prints, holds one row, the wake-up goal of 1 µs, which is missed at every corner while the 2 µs limit holds. Over 100 mismatch samples outside CI (`make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md). Neither the 100-sample trim runs nor the crossings were run again on the circuit with the standby mode, whose added devices are off in mission mode.
+Q1 carries 0.87 mA, 1.5 times its former current, and the tester's reference is 0.435 mA. On the transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone the IIP3 is -6.70 dBm at tt, -6.18 dBm at ss_cold, -5.87 dBm at ss_hot and -7.27 dBm at ff_cold, the lowest, and the model lies within 0.32 dB of each. Each corner is settled, converged and at a slope of 3 within 0.3. ss_cold was run on a uniform step, where halving the step moves the products by 0.137 dB, and the other corners keep the runs of the earlier decks. The circuit before the linearity change gave -10.73 dBm at ff_cold. signoff/pending, which CI prints, holds one row, the wake-up goal of 1 µs, which is missed at every corner while the 2 µs limit holds. Over 100 mismatch samples outside CI with every block drawn (`make trim-mismatch` on commit c52fc57, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.78% at tt, 6.97% at ss_hot with the reference at 1.15 and 6.57% at ff_cold with the reference at 0.85. Every row was met at the crossings of the specification's ranges (`make crossings`, doc/crossings.md) on the circuit before the standby mode and with the generator, the quad bias and the comparator as schematics, and the crossings and the two-tone were not run again since.
 
 ### Layout
 

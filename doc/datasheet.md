@@ -2,9 +2,9 @@
 
 ondrx24 is the I-path receive macro of a 24 GHz short-range radar sensor on IHP SG13G2 at 1.2 V. The 50 Ω antenna signal enters a common-base HBT LNA through an on-chip capacitor. A pair of inductively coupled resonators (ICR) carries the collector current to a passive nMOS quad and turns it differential, and the quad delivers a differential IF into an rppd and cmim load. A V_BE/R generator with a delta-V_BE/R share sets the bias with near-zero drift, and a 4-bit current-steering DAC sets the LNA current through a degenerated HBT mirror. For production trim a replica of the LNA is compared with the tester's reference current on a StrongARM comparator, and a successive-approximation FSM searches the DAC code and holds it for fusing. The ICR follows "A 1.2-V 5.2-mW 20-30-GHz Wideband Receiver Front-End in 0.18-um CMOS" (Li, Kuo and Kuo), Sections II and III.
 
-![drawn core](layout.png)
+![drawn blocks](layout.png)
 
-The core (LNA device, mirror and DAC, quad and IF load) is drawn and measures 629 by 147 µm. The coils are lumped models with a Q of 10 at 24 GHz outside the core, and the bias generator, the quad bias and the comparator are simulated as schematics.
+Every analog block is drawn. The picture shows the core (LNA device, mirror and DAC, quad and IF load, 630.9 by 147.9 µm) above, and below it from the left the V_BE/R generator (148.1 by 71.3 µm), the quad bias (84.7 by 44.8 µm) and the comparator (295.6 by 115.8 µm). The coils are lumped models with a Q of 10 at 24 GHz outside the core.
 
 ## Ports
 
@@ -40,46 +40,46 @@ Conversion gain is the differential IF voltage at 100 MHz over the incident RF v
 
 ## Results
 
-The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 9c85f7c, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is the drawn core from Magic's extraction (capacitance only) with the coils reattached and the bias generator, quad bias and comparator as schematics. Schematic is a bench of blocks outside the core or of the mirror and LNA from their netlists. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit. signoff's own table words the extracted rows as met on the schematic because the blocks outside the core are not drawn.
+The figures come from `signoff run signoff/ondrx24.toml` inside `make test`, run by `.ci/run` in a fresh clone of commit 10fbac0, over the four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with wcs passives and HBTs at the slow corners and bcs at the fast one. The source column says what was simulated. Extracted is every drawn block from Magic's extraction (capacitance only) with the coils reattached, or a bench of the drawn generator or comparator alone. Schematic is a bench of the mirror and the LNA from their netlists around the drawn generator. Model is the real-number model fitted at the same corner, logic is an Icarus bench and flow is the OpenROAD run. The margin is the distance of the worst corner from the limit.
 
 | figure (bench) | limit | typical | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.32 dB, code 7 | 12.37 dB (ss_hot) | 4.37 dB | extracted |
-| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.25% | 3.40% (ss_cold) | 4.60% | extracted |
-| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.34 dB | 12.40 dB (ss_hot) | 4.40 dB | extracted |
+| whole circuit trimmed by its FSM, conversion gain at 24.0 GHz (receiver) | at least 8 dB | 14.31 dB, code 7 | 12.36 dB (ss_hot) | 4.36 dB | extracted |
+| the same, LNA current after the tester fuses the code (receiver, project row) | at most 8% | 0.77% | 2.89% (ss_cold) | 5.11% | extracted |
+| conversion gain at 24.0 GHz after trim (cg) | at least 8 dB | 14.33 dB | 12.39 dB (ss_hot) | 4.39 dB | extracted |
 | RF gain droop at the quad input, 21 to 27 GHz (rfgain) | at most 3 dB | 2.06 dB | 2.41 dB (ss_hot) | 0.59 dB | extracted |
-| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -19.0 dB | -15.3 dB (ff_cold) | 7.3 dB | extracted |
+| highest S11, 21 to 27 GHz (s11) | at most -8 dB | -18.9 dB | -15.4 dB (ff_cold) | 7.4 dB | extracted |
 | DSB noise figure at 24 GHz, estimate from .noise (noise) | at most 9 dB | 6.50 dB | 8.44 dB (ss_hot) | 0.56 dB | extracted |
-| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -6.81 dBm | -7.54 dBm (ff_cold) | 4.46 dB | model |
-| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 50.60 dB | 50.19 dB (ss_hot) | 5.19 dB | model |
-| model conversion gain against the transistors (model) | at most 1 dB | 0.04 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
+| IIP3, tones at 24.10 and 24.11 GHz (model) | at least -12 dBm | -6.82 dBm | -7.56 dBm (ff_cold) | 4.44 dB | model |
+| SFDR in a 300 MHz IF bandwidth, stretch (model) | at least 45 dB | 50.58 dB | 50.17 dB (ss_hot) | 5.17 dB | model |
+| model conversion gain against the transistors (model) | at most 1 dB | 0.05 dB | 0.23 dB (ff_cold) | 0.77 dB | model |
 | transistor trim code less the model's, reference at 0.85 and 1.15 (model) | 0 codes | 0 | 0 (every corner) | | model |
-| LNA current error after trim (trim) | at most 8% | 0.19% | 3.37% (ss_cold) | 4.63% | extracted |
-| the same over 20 mismatch samples (trim) | at most 8% | | 3.60% (ss_cold, sample 11) | 4.40% | extracted |
-| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.69% (ss_hot, 1.15) | 4.31% | extracted |
+| LNA current error after trim (trim) | at most 8% | 0.70% | 2.86% (ss_cold) | 5.14% | extracted |
+| the same over 20 mismatch samples (trim) | at most 8% | | 4.82% (ss_hot, sample 8) | 3.18% | extracted |
+| the same with the reference at 0.85 and 1.15 (trim) | at most 8% | | 3.24% (ss_hot, 1.15) | 4.76% | extracted |
 | nominal trimmed code, reference at 0.85, 1.0 and 1.15 (trim, project row) | 1 to 14 | 4, 7, 11 | 2 (ff_cold, 0.85) and 14 (ss_hot, 1.15) | 1 and 0 codes | extracted |
-| LNA current error before trim at code 8, printed (trim) | none | 4.36% | 15.0% (ff_cold) | | extracted |
-| supply power in mission mode, iref open (power) | at most 1.7 mW | 1.242 mW | tt only | 0.46 mW | extracted |
-| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.289 V | 0.085 V (ss_cold) | 0.085 V | extracted |
+| LNA current error before trim at code 8, printed (trim) | none | 3.82% | 14.3% (ff_cold) | | extracted |
+| supply power in mission mode, iref open (power) | at most 1.7 mW | 1.235 mW | tt only | 0.46 mW | extracted |
+| Q1 base-collector reverse bias at DC (headroom) | at least 0 V | 0.290 V | 0.086 V (ss_cold) | 0.086 V | extracted |
 | Q1 collector-emitter peak at -22 dBm (headroom) | at most 1.6 V | 1.27 V | 1.48 V (ff_cold) | 0.12 V | extracted |
 | input 1 dB compression, stretch (p1db) | at least -22 dBm | -17.1 dBm | tt only | 4.9 dB | extracted |
-| phase margin of the generator loop (bias_loop) | at least 45 deg | 89.6 deg | 87.5 deg (ff_cold) | 42.5 deg | schematic |
-| bias settling after a supply ramp (startup) | at most 5 µs | 0.26 µs | 0.48 µs (ss_hot) | 4.5 µs | schematic |
-| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 85.0 deg | 84.0 deg (ss_hot) | 39.0 deg | schematic |
-| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.19 µs | 1.51 µs (ss_cold) | 3.49 µs | schematic |
-| comparator resolves 0.5% of I_REF both ways 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | | schematic |
-| supply current in standby, from a transient entered from mission mode (standby, project row) | at most 1 µA at tt, 10 µA at every corner | 0.0030 µA | 0.0048 µA (ss_hot) | 0.997 µA at tt | extracted |
-| Q1's current within 2% of its settled value after standby falls (standby, project row) | at most 2 µs, goal 1 µs | 1.29 µs | 1.68 µs (ss_hot) | 0.32 µs, goal missed | extracted |
-| conversion gain 2 µs after standby falls against mission mode (standby, project row) | at most 0.5 dB | 0.0001 dB | 0.004 dB (ss_cold) | 0.50 dB | extracted |
-| LNA current after a search asked for in standby, standby falling at 200 ns (receiver, project rows) | at most 8%, code 1 to 14 | | 3.40%, code 10 (ss_cold), 3.11%, code 10 (ss_hot) | 4.60% | extracted |
-| swing of Q1's current under 20 mV of supply ripple at 10 MHz, printed (supply_ripple) | none | 0.87% | 1.26% (ss_cold) | | extracted |
+| phase margin of the generator loop (bias_loop) | at least 45 deg | 88.7 deg | 86.3 deg (ff_cold) | 41.3 deg | extracted |
+| bias settling after a supply ramp (startup) | at most 5 µs | 0.37 µs | 0.51 µs (ss_cold) | 4.5 µs | extracted |
+| phase margin of the follower loop, test and mission mode (follower_loop, project row) | at least 45 deg | 84.9 deg | 83.9 deg (ss_hot) | 38.9 deg | schematic |
+| LNA current settling after a supply ramp (follower_startup, project row) | at most 5 µs | 1.25 µs | 1.59 µs (ss_hot) | 3.41 µs | schematic |
+| comparator resolves 0.5% of I_REF both ways 160 ns after waking (comparator, project row) | 1 | 1 | 1 (every corner) | | extracted |
+| supply current in standby, from a transient entered from mission mode (standby, project row) | at most 1 µA at tt, 10 µA at every corner | 0.0035 µA | 0.0055 µA (ss_hot) | 0.996 µA at tt | extracted |
+| Q1's current within 2% of its settled value after standby falls (standby, project row) | at most 2 µs, goal 1 µs | 1.36 µs | 1.78 µs (ss_hot) | 0.22 µs, goal missed | extracted |
+| conversion gain 2 µs after standby falls against mission mode (standby, project row) | at most 0.5 dB | 0.0001 dB | 0.010 dB (ss_hot) | 0.49 dB | extracted |
+| LNA current after a search asked for in standby, standby falling at 200 ns (receiver, project rows) | at most 8%, code 1 to 14 | | 2.89%, code 10 (ss_cold), 2.66%, code 10 (ss_hot) | 5.11% | extracted |
+| swing of Q1's current under 20 mV of supply ripple at 10 MHz, printed (supply_ripple) | none | 0.97% | 1.38% (ss_cold) | | extracted |
 | failures of the FSM against the model's code table (fsm_bench) | 0 | 0 | | | logic |
 | unknown FSM outputs after reset (fsm_reset) | 0 | 0 | | | logic |
 | router violations of the FSM at 50 MHz (flow) | 0 | 0 | | | flow |
 | FSM setup slack with a 5% derate (flow) | at least 0 ns | | 11.36 ns (slow), 11.62 ns (fast) | 11.36 ns | flow |
 | FSM hold slack with a 5% derate (flow) | at least 0 ns | | 0.309 ns (slow), 0.098 ns (fast) | 0.098 ns | flow |
 
-The four circuit and logic faults are caught in the same run. The comparator's output inverted (fault_circuit_trim) reads a trim error of 49.2% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.46 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2701 failures in the FSM bench. The generator's start-up left in its mission-mode form (fault_standby) draws 21.7 µA in standby at tt. Two quad gates swapped between the LO phases in the drawing (fault_layout) fail the core's LVS in the core's configuration. That run ended SIGNOFF PASS for both configurations in 14.0 minutes of wall time, with one transistor two-tone run beside it for its first 11 minutes.
+The four circuit and logic faults are caught in the same run, each through the drawn block that it patches where it is a circuit fault. The comparator's output inverted (fault_circuit_trim) reads a trim error of 48.3% at ff_cold. The quad bias's drop resistor typed ten times too long (fault_circuit_gain) takes the model's IIP3 to -12.57 dBm at ff_cold. The FSM keeping the bit of the wrong comparator polarity (fault_logic) gives 2701 failures in the FSM bench. The generator's start-up left on in standby with its hold's gate on vss (fault_standby) draws 21.7 µA in standby at tt. The drawn blocks' configurations catch theirs in the same `make test`. Two quad gates swapped between the LO phases in the core's drawing (fault_layout) and the preamplifier's inputs crossed in the comparator's (fault_layout_comparator) fail LVS, and the quad bias's drop resistor typed ten times too long (fault_drop_length) takes V_G 139 to 192 mV below a quad finger's threshold. That run ended SIGNOFF PASS for all five configurations, and the whole `.ci/run` took 16.6 minutes on an idle machine with 79.5 CPU-minutes of benches over 167 runs, the longest 256 s.
 
 The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`, doc/two_tone.md) at -40 dBm per tone gives the IIP3 below, each settled and at a slope of 3 within 0.3.
 
@@ -90,7 +90,7 @@ The runs outside CI are recorded apart. The transistor two-tone (`make two-tone`
 | ss_hot | -5.87 dBm | -5.55 dBm | +0.32 dB |
 | ff_cold | -7.27 dBm | -7.53 dBm | -0.26 dB |
 
-Each is also converged, with the products moving less than 0.3 dB at the last step of the check. ss_cold was run on a uniform step, where halving the step moves them by 0.137 dB, and the model's figure there is that of the sign-off run on commit 9c85f7c. The other corners keep the runs of the earlier decks, whose check tightened the tolerances. Over 100 mismatch samples (the cases of `make trim-mismatch`, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.18% at tt, 6.66% at ss_hot with the reference at 1.15 and 6.12% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md). Neither the 100-sample trim runs nor the crossings were run again on the circuit with the standby mode, whose added devices are off in mission mode.
+Each is also converged, with the products moving less than 0.3 dB at the last step of the check. ss_cold was run on a uniform step, where halving the step moves them by 0.137 dB, and the model's figure there is that of the sign-off run on commit 9c85f7c. The other corners keep the runs of the earlier decks, whose check tightened the tolerances. Over 100 mismatch samples with every block drawn (the cases of `make trim-mismatch` on commit c52fc57, doc/trim_mismatch.md) the trimmed error's mean + 3σ is 6.78% at tt, 6.97% at ss_hot with the reference at 1.15 and 6.57% at ff_cold with the reference at 0.85. Every row was met at the four crossings (`make crossings`, doc/crossings.md), on the circuit before the standby mode and with the generator, the quad bias and the comparator as schematics, and the crossings were not run again since. The two-tone runs above and the gain curve below were also made with those three blocks as schematics.
 
 ## Curves
 
@@ -128,18 +128,18 @@ The other plots come from the folder of the sign-off run named above, and S11 co
 
 A presence sensor idles between bursts, so the macro has a standby mode. With standby high the generator's pbias is pulled to vdd, which turns off every copy of I_B, the generator's amplifier tail, the DAC and the follower's pull-up, and its start-up is held off. The base line and the quad gates are pulled to vss, so Q1, Q_ref and Q_rep carry nothing. The FSM drops replica_on and strobe at once, so the comparator and the replica are off, and a PMOS holds the comparator's latch cleared. The DAC keeps fuse_code. On standby's fall the generator's start-up and the follower bring Q1's current back, and the base line's 22 pF on the follower's 20 µA pull-up set most of the wake-up time.
 
-The standby bench enters standby from mission mode 20 ns into a transient, reads the supply current over the last 100 ns of 2 µs in standby, and takes Q1's current for 3 µs after the fall with the LO off. The conversion gain 2 µs after the fall is read against mission mode at the same instant, with the LO and the tone started 20 ns before that instant in both runs, because a transient with the LO running from the fall would take hours. The table gives the figures of the sign-off run on commit 9c85f7c. The standby current is that of the analog supply, since the benches simulate the FSM in Icarus and its standard cells' leakage is not in them.
+The standby bench enters standby from mission mode 20 ns into a transient, reads the supply current over the last 100 ns of 2 µs in standby, and takes Q1's current for 3 µs after the fall with the LO off. The conversion gain 2 µs after the fall is read against mission mode at the same instant, with the LO and the tone started 20 ns before that instant in both runs, because a transient with the LO running from the fall would take hours. The table gives the figures of the sign-off run on commit 10fbac0. The standby current is that of the analog supply, since the benches simulate the FSM in Icarus and its standard cells' leakage is not in them.
 
 | corner | standby current | wake-up of Q1's current | gain 2 µs after the fall | trim after standby |
 |---|---|---|---|---|
-| tt | 0.0030 µA | 1.29 µs | 0.0001 dB | |
-| ss_cold | 0.0003 µA | 1.66 µs | 0.004 dB | code 10, 3.40% |
-| ss_hot | 0.0048 µA | 1.68 µs | 0.004 dB | code 10, 3.11% |
-| ff_cold | 0.0038 µA | 1.02 µs | 0.0006 dB | |
+| tt | 0.0035 µA | 1.36 µs | 0.0001 dB | |
+| ss_cold | 0.0006 µA | 1.72 µs | 0.002 dB | code 10, 2.89% |
+| ss_hot | 0.0055 µA | 1.78 µs | 0.010 dB | code 10, 2.66% |
+| ff_cold | 0.0039 µA | 1.06 µs | 0.001 dB | |
 
 ![Q1's current after standby falls](datasheet_wake.png)
 
-Over 100 mismatch samples at ss_hot, the corner that wakes slowest (`make standby-mismatch` on commit 9c85f7c), the wake-up's mean + 3σ is 1.85 µs (mean 1.67 µs, σ 0.059 µs) and the standby current's is 0.005 µA. Q1's current overshoots to about 1.02 mA for some 100 ns as the follower takes over the base line from the pull-up. The 1 µs goal is missed at every corner. It would need about 1.7 times the pull-up's current at ss_cold, which was not tried, since the pull-up also sets the follower's loop and the supply rejection.
+Over 100 mismatch samples at ss_hot, the corner that wakes slowest, with every block drawn (`make standby-mismatch` on commit 10fbac0), the wake-up's mean + 3σ is 1.96 µs (mean 1.78 µs, σ 0.060 µs, slowest sample 1.94 µs) and the standby current's is 0.006 µA. The drawn generator moved the mean from 1.67 µs on the schematics (the same run on commit 9c85f7c), so the 2 µs limit now holds at 3σ with 0.04 µs to spare, and the FSM's wait of 2.56 µs after standby with 0.60 µs. Q1's current overshoots to about 1.02 mA for some 100 ns as the follower takes over the base line from the pull-up. The 1 µs goal is missed at every corner. It would need about 1.7 times the pull-up's current at ss_cold, which was not tried, since the pull-up also sets the follower's loop and the supply rejection.
 
 The average supply power below counts the mission-mode power of 1.242 mW for each burst and for the wake-up of 1.29 µs before it, and 0.0036 µW in standby, at tt in a frame of 1 ms. The wake-up draws less than the mission-mode power, so these are upper bounds.
 

@@ -197,7 +197,9 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Comparator's latch nodes unequal.** The first drawing of the comparator took the channel's default track order and missed its own row at ss_hot, where every case at +0.5% of I_REF read low. In the extraction drain_set carried 14.17 fF against drain_clear's 12.60 fF, latch_set coupled 4.32 fF to strobe against latch_clear's 1.80 fF, and the set buffer's output ran across the whole StrongARM to the NOR latch. The NOR latch is now split into its two halves at the two ends of the mirrored StrongARM, and the twins' tracks lie at equal distances either side of strobe's. The drain nodes then carry 22.98 and 22.29 fF and the latch nodes 41.02 and 40.99 fF, and the row holds at every corner (`signoff run signoff/comparator.toml`). The drawn comparator resolves 0.2% of I_REF both ways at every corner, and at ss_hot it misses 0.15% in the high direction, where the schematic resolves 0.05%. So the drawing leaves a systematic offset of about 0.15 to 0.2% against the 0.6% that the error budget of the plan's review gives the comparator (Design review, Review of revision 2, finding 9).
 
-**Sign-off time with the blocks drawn.** With the three blocks drawn and simulated from Magic's extraction, `make signoff` took 25.9 minutes here against 14.0 minutes before, and its benches 141.9 CPU-minutes against 76.6. A 20 ns transient of the conversion gain bench at tt ran the same 20,014 time points and 62,350 Newton iterations with and without the drawn generator, but Sparse's factorisation took 41.9 s against 13.3 s, from the fill that the generator's coupling capacitors bring into the macro's matrix (`rusage all` in a copy of benches/cg.sp). KLU factorised the same matrix in 4.3 s and ran the bench in 61 s against 116 s, but the operating points of rfgain, two of the trim's 20 mismatch samples and the model's trim runs at the skewed references then failed with 'timestep too small', so the solver stays Sparse. The macro now simulates the generator and the quad bias with each capacitor between two of their own nets moved to vss with its value kept on both nets (tools/merge_fingers.py --ground-coupling), which cut the bench at tt from 116 s to 73 s and moved its conversion gain by 0.0001 dB. The comparator keeps its couplings, since the balance of its latch nodes depends on them.
+**Sign-off time with the blocks drawn.** With the three blocks drawn and simulated from Magic's extraction, `make signoff` took 25.9 minutes here against 14.0 minutes before, and its benches 141.9 CPU-minutes against 76.6. A 20 ns transient of the conversion gain bench at tt ran the same 20,014 time points and 62,350 Newton iterations with and without the drawn generator, but Sparse's factorisation took 41.9 s against 13.3 s, from the fill that the generator's coupling capacitors bring into the macro's matrix (`rusage all` in a copy of benches/cg.sp). KLU factorised the same matrix in 4.3 s and ran the bench in 61 s against 116 s, but the operating points of rfgain, two of the trim's 20 mismatch samples and the model's trim runs at the skewed references then failed with 'timestep too small', so the solver stays Sparse. The macro now simulates the generator and the quad bias with each capacitor between two of their own nets moved to vss with its value kept on both nets (tools/merge_fingers.py --ground-coupling), which cut the bench at tt from 116 s to 73 s and moved its conversion gain by 0.0001 dB. The comparator keeps its couplings, since the balance of its latch nodes depends on them. The clean-clone `.ci/run` on commit 10fbac0 then took 16.6 minutes, with 79.5 CPU-minutes of benches against 76.6 before the blocks were drawn.
+
+**Slower wake-up with the generator drawn.** With every block drawn, Q1's current settles within 2% after standby's fall in 1.78 µs at ss_hot against 1.68 µs on the schematics (the sign-off runs on commits 10fbac0 and 9c85f7c), and over 100 mismatch samples at ss_hot its mean + 3σ is 1.96 µs against 1.85 µs (`make standby-mismatch`). The 2 µs limit holds with 0.04 µs to spare at 3σ. The cause was not isolated between the generator's start-up on its extracted nets and the drawn blocks' wiring.
 
 **Replica of the quad bias against one finger.** A 100-sample run of the quad bias bench at tt on the drawn block read a sigma of 10.4 mV in V_G less a bench-side finger's threshold, from -10.6 to +46.0 mV, against the row's window of 0 to 50 mV. It compares the replica of one 2 µm finger with one other finger, while each quad phase is 20 µm of gate, so the replica's own share is about 7 mV. The replica is not enlarged here, and no row judges this spread.
 
