@@ -27,24 +27,11 @@ PMOS_TWINS = [("xm_held_n_p_feedback", "xm_held_p_feedback"), ("xm_held_n_p_set"
 TRACK_ORDER = ["tail", "vss", "held_stack", "held", "clear", "latch_set", "drain_clear", "strobe", "drain_set",
                "latch_clear", "set", "held_n", "held_n_stack", "vdd"]
 
-KINDS = {"sg13_lv_nmos": ("nmos", "vss"), "sg13_lv_pmos": ("pmos", "vdd")}
-
-
 # devices from the schematic
 
 def transistor(block, instance, segments=1, index=0, mirrored=False):
-    """one of the equal segments that draw a schematic MOS, with its nets and sizes"""
-    if instance.model not in KINDS:
-        raise LayoutError(f"{instance.name} is a {instance.model}, which the drawing takes for a MOS")
-    kind, body = KINDS[instance.model]
-    drain, gate, source, bulk = instance.nets
-    if bulk != body:
-        raise LayoutError(f"{instance.name} has its body on {bulk}, and the drawing ties every {kind} body to {body}")
-    fingers = instance.count("ng")
-    if fingers % segments:
-        raise LayoutError(f"{instance.name}'s {fingers} fingers do not split into {segments} segments")
-    return block.mos(f"{instance.name}_{index}", kind, drain, gate, source, w=instance.micrometres("w") / segments,
-                     l=instance.micrometres("l"), ng=fingers // segments, mirrored=mirrored)
+    """one of the equal segments that draw a schematic MOS"""
+    return block.schematic_mos(instance, f"{instance.name}_{index}", segments, mirrored)
 
 
 def resistor(block, instance):

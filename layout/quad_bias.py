@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import MOS_GAP, LayoutError, RowLayout, Schematic, segment_length, subckt_ports  # noqa: E402
+from rows import MOS_GAP, MOS_KINDS, LayoutError, RowLayout, Schematic, segment_length, subckt_ports  # noqa: E402
 
 OUTPUT = "build/layout/quad_bias.gds"
 SCHEMATIC = "spice/quad_bias.spice"
@@ -14,7 +14,6 @@ SCHEMATIC_DEVICES = Schematic(SCHEMATIC, "quad_bias")
 # the longest resistor segment, about the height of the row's capacitors
 SEGMENT_LENGTH = 18.0
 
-KINDS = {"sg13_lv_nmos": ("nmos", "vss"), "sg13_lv_pmos": ("pmos", "vdd")}
 
 
 class Block(RowLayout):
@@ -25,13 +24,8 @@ class Block(RowLayout):
 
     def transistor_from(self, name, gap=MOS_GAP):
         """an upright sg13_lv MOS in the upper row, its bulk the substrate or the well's supply"""
-        device = SCHEMATIC_DEVICES.take(name, *KINDS)
-        kind, bulk = KINDS[device.model]
-        drain, gate, source, body = device.nets
-        if body != bulk:
-            raise LayoutError(f"{name} has its bulk on {body}, and the drawing ties it to {bulk}")
-        return self.place("upper", self.mos(name, kind, drain, gate, source, device.micrometres("w"),
-                                            device.micrometres("l"), device.count("ng")), gap=gap)
+        device = SCHEMATIC_DEVICES.take(name, *MOS_KINDS)
+        return self.place("upper", self.schematic_mos(device), gap=gap)
 
     def resistor_from(self, name):
         """an rppd upright in the lower row, in series segments where it is longer than the row is high"""

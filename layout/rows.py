@@ -18,6 +18,8 @@ LAYERS = {
 }
 # the kit's drawing grid
 GRID = 0.005
+# each MOS model's PCell and the net that its bulk is drawn on, the substrate or its well's supply
+MOS_KINDS = {"sg13_lv_nmos": ("nmos", "vss"), "sg13_lv_pmos": ("pmos", "vdd")}
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
@@ -295,6 +297,21 @@ class RowLayout:
         shapes.append(("metal1", pya.DBox(contact.x - 0.145, contact.y - 0.18, contact.x + 0.145, contact.y + 0.18)))
         pins.append(Pin(gate, contact.x, contact.y, "metal1"))
         return Device(name, cell, pins, shapes, frame=pya.DTrans(pya.DTrans.M90) if mirrored else pya.DTrans())
+
+    def schematic_mos(self, device, label=None, segments=1, mirrored=False):
+        """a MOS of the schematic with its nets and sizes, or one of its equal segments of fingers"""
+        if device.model not in MOS_KINDS:
+            raise LayoutError(f"{device.name} is a {device.model}, which the drawing takes for a MOS")
+        kind, bulk = MOS_KINDS[device.model]
+        drain, gate, source, body = device.nets
+        if body != bulk:
+            raise LayoutError(f"{device.name} has its bulk on {body}, and the drawing ties every {kind} to {bulk}")
+        fingers = device.count("ng")
+        if fingers % segments:
+            raise LayoutError(f"{device.name}'s {fingers} fingers do not split into {segments} segments")
+        width = round(device.micrometres("w") / segments, 3)
+        return self.mos(label or device.name, kind, drain, gate, source, w=width, l=device.micrometres("l"),
+                        ng=fingers // segments, mirrored=mirrored)
 
     def resistor(self, name, top, bottom, w, l, turned=False, top_side="channel"):
         """rppd, bottom head at y < 0 and top head above l; turned lays it along x. A wide one takes each head

@@ -13,21 +13,12 @@ CELL = "vbe_bias_core"
 R1_SEGMENTS = 10
 
 PORTS = subckt_ports(SCHEMATIC, CELL)
-KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-WELLS = {"nmos": "vss", "pmos": "vdd"}
 
 
 def mos(block, schematic, name, model, label=None, fingers=None):
     """one MOS as the schematic has it, or one of its fingers when fingers gives their count"""
     device = schematic.take(name, model) if fingers is None else schematic.devices[name]
-    drain, gate, source, bulk = device.nets
-    kind = KINDS[model]
-    if bulk != WELLS[kind]:
-        raise LayoutError(f"{name} has its bulk on {bulk}, and every {kind} is drawn on {WELLS[kind]}")
-    width, length, count = device.micrometres("w"), device.micrometres("l"), device.count("ng")
-    if fingers is not None:
-        return block.mos(label, kind, drain, gate, source, w=round(width / count, 3), l=length)
-    return block.mos(label or name, kind, drain, gate, source, w=width, l=length, ng=count)
+    return block.schematic_mos(device, label, segments=fingers or 1)
 
 
 # blocks
