@@ -1,8 +1,11 @@
 LAYOUT_BUILD := build/layout
 KLAYOUT ?= klayout
 
-# the kit's PCells load only with its technology folder on the path
-LAYOUT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+# The kit's PCells load only with its technology folder on the path. Their
+# loader writes each PCell's code under one fixed name in the temporary folder
+# and deletes it, so two drawings built at once (the planted faults' builds)
+# lost each other's files. Each run gets a temporary folder of its own.
+LAYOUT_KLAYOUT = mkdir -p $(LAYOUT_BUILD)/$(notdir $@).tmp && TMPDIR=$(abspath $(LAYOUT_BUILD)/$(notdir $@).tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 
 LAYOUT_CELLS := ondrx24_core vbe_bias_core quad_bias comparator
 

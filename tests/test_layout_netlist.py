@@ -109,7 +109,9 @@ def draw_comparator(tmp_path, edit):
     (tmp_path / "spice" / "comparator.spice").write_text(edit(text))
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on the path"
-    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
+    # a temporary folder of its own, where the kit's PCell loader writes its code
+    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"),
+                       TMPDIR=str(tmp_path))
     return subprocess.run([klayout, "-zz", "-r", "layout/comparator.py"], cwd=tmp_path, env=environment,
                           capture_output=True, text=True)
 

@@ -201,6 +201,8 @@ The rfgain run at ff_cold of attempt 4 lost its operating point before the shunt
 
 **Slower wake-up with the generator drawn.** With every block drawn, Q1's current settles within 2% after standby's fall in 1.78 µs at ss_hot against 1.68 µs on the schematics (the sign-off runs on commits 10fbac0 and 9c85f7c), and over 100 mismatch samples at ss_hot its mean + 3σ is 1.96 µs against 1.85 µs (`make standby-mismatch`). The 2 µs limit holds with 0.04 µs to spare at 3σ. The cause was not isolated between the generator's start-up on its extracted nets and the drawn blocks' wiring.
 
+**Two drawings built at once.** A clean-clone run on commit dc6c2a5 failed two planted faults whose builds redrew the comparator and the quad bias side by side, with "No such file or directory: '/tmp/ptap1_code_pre.py'". The kit's PCell loader writes each PCell's code under one fixed name in the temporary folder and deletes it after loading, so one KLayout run deleted the other's file. Every drawing now runs with a temporary folder of its own (LAYOUT_KLAYOUT in layout/layout.mk), and `make -B -j4 layout` builds the four drawings at once unchanged.
+
 **Replica of the quad bias against one finger.** A 100-sample run of the quad bias bench at tt on the drawn block read a sigma of 10.4 mV in V_G less a bench-side finger's threshold, from -10.6 to +46.0 mV, against the row's window of 0 to 50 mV. It compares the replica of one 2 µm finger with one other finger, while each quad phase is 20 µm of gate, so the replica's own share is about 7 mV. The replica is not enlarged here, and no row judges this spread.
 
 ## Model
